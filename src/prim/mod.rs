@@ -1,0 +1,101 @@
+//! Primitives, and the enclosure that every MOS cell shares: ring, well and thick-oxide marker.
+
+pub mod diff_pair;
+pub mod mos;
+pub mod guard_ring;
+
+use crate::device::{via, Polarity, Track, LANDING};
+use crate::geom::{bbox, snap_down, Cell, Layer, Rect};
+use crate::tech::MV;
+use guard_ring::{Ring, Tap, DOUBLE_GAP, WIDTH};
+
+/// Space from everything a row draws (implants included) to the inner edge of its ring.
+pub const RING_MARGIN: i64 = 300;
+
+/// Check that a ring suits the device polarity.
+pub fn check_ring(polarity: Polarity, ring: Ring) -> crate::Result<()> {
+    let fits = match (polarity, ring) {
+        (_, Ring::None | Ring::Double) => true,
+        (Polarity::N, Ring::PTap) | (Polarity::P, Ring::NTap) => true,
+        _ => false,
+    };
+    if fits {
+        Ok(())
+    } else {
+        let need = match polarity {
+            Polarity::N => "PTap or Double, which ties the p-substrate body",
+            Polarity::P => "NTap or Double, which ties the n-well body",
+        };
+        Err(crate::Error::param("ring", format!("{ring:?}"), need, "nwell.4"))
+    }
+}
+
+/// Surround the rows of `cell` with its ring, symmetric about the doubled centre (cx2, cy2),
+/// and bring the body tracks onto the ring. Returns the ring interior where there is a ring.
+pub fn enclose(cell: &mut Cell, polarity: Polarity, ring: Ring, centre2: (i64, i64), body_tracks: Vec<Track>) -> Option<Rect> {
+    let mut core = cell.bbox();
+    for track in &body_tracks {
+        core = core.union(&track.rect);
+    }
+    let (cx2, cy2) = centre2;
+    let half2_x = (cx2 - 2 * core.x0).max(2 * core.x1 - cx2);
+    let half2_y = (cy2 - 2 * core.y0).max(2 * core.y1 - cy2);
+    let x0 = snap_down((cx2 - half2_x).div_euclid(2) - RING_MARGIN);
+    let y0 = snap_down((cy2 - half2_y).div_euclid(2) - RING_MARGIN);
+    let interior = Rect::new(x0, y0, cx2 - x0, cy2 - y0);
+
+    let body_tap = match polarity {
+        Polarity::N => Tap::P,
+        Polarity::P => Tap::N,
+    };
+    let guard_tap = match body_tap {
+        Tap::P => Tap::N,
+        Tap::N => Tap::P,
+    };
+    if ring != Ring::None {
+        guard_ring::draw(cell, body_tap, interior, "b");
+    }
+    if ring == Ring::Double {
+        guard_ring::draw(cell, guard_tap, interior.grow(WIDTH + DOUBLE_GAP), "guard");
+    }
+    if polarity == Polarity::P {
+        let body = if ring == Ring::None { core } else { interior.grow(WIDTH) };
+        cell.rect(Layer::Nwell, body.grow(MV.nwell_ntap_enclosure.value));
+    }
+
+    for track in body_tracks {
+        let rect = if ring == Ring::None {
+            track.rect
+        } else {
+            let left = interior.x0 - WIDTH / 2;
+            let right = interior.x1 + WIDTH / 2;
+            let cy = track.rect.y0 + LANDING / 2;
+            via(cell, left, cy);
+            via(cell, right, cy);
+            Rect::new(left - LANDING / 2, track.rect.y0, right + LANDING / 2, track.rect.y1)
+        };
+        cell.rect(Layer::Met2, rect);
+        cell.pin(&track.net, Layer::Met2, rect);
+    }
+    (ring != Ring::None).then_some(interior)
+}
+
+/// Lay a track on met2 with its pin.
+pub fn lay_track(cell: &mut Cell, track: &Track) {
+    cell.rect(Layer::Met2, track.rect);
+    cell.pin(&track.net, Layer::Met2, track.rect);
+}
+
+/// Thick-oxide marker over everything, then move the cell to the origin.
+pub fn finish(cell: &mut Cell) {
+    let active = bbox(
+        cell.shapes
+            .iter()
+            .filter(|s| matches!(s.layer, Layer::Diff | Layer::Tap | Layer::Nwell))
+            .map(|s| &s.rect),
+    )
+    .expect("cell with no diffusion");
+    cell.rect(Layer::Hvi, active.grow(MV.hvi_enclosure.value));
+    let outline = cell.bbox();
+    cell.transform(-outline.x0, -outline.y0, false);
+}
