@@ -1,0 +1,67 @@
+CARGO ?= cargo
+SIGNOFF ?= signoff
+LOCKED := $(if $(wildcard Cargo.lock),--locked)
+KAGSTACK := target/release/kagstack
+SWEEP := tests/cases/sweep.toml
+RUNS := primitives ota
+LOGS := build/logs
+
+# run $(2) and keep its time in $(LOGS)/$(1).seconds
+timed = mkdir -p $(LOGS); start=$$(date +%s); $(2); status=$$?; \
+	echo $$(($$(date +%s) - start)) >$(LOGS)/$(1).seconds; exit $$status
+
+# one sign-off run, its output kept for printing after all runs end
+signoff_run = (start=$$(date +%s); \
+	$(SIGNOFF) run signoff/$(1).toml >$(LOGS)/$(1).out 2>&1; echo $$? >$(LOGS)/$(1).status; \
+	echo $$(($$(date +%s) - start)) >$(LOGS)/signoff-$(1).seconds)
+
+.PHONY: all release sweep test clean
+
+all: sweep
+
+release:
+	@echo "$(CARGO) build --release $(LOCKED)"
+	@$(call timed,cargo-build,$(CARGO) build --release $(LOCKED))
+
+sweep: release
+	@echo "$(KAGSTACK) sweep $(SWEEP) --out build"
+	@$(call timed,sweep,$(KAGSTACK) sweep $(SWEEP) --out build)
+
+# signoff reads the cells that the sweep wrote, so the sweep comes first
+test: all
+	@echo "$(CARGO) test --release $(LOCKED)"
+	@$(call timed,cargo-test,$(CARGO) test --release $(LOCKED))
+	@mkdir -p $(LOGS)
+	@for run in $(RUNS); do rm -f $(LOGS)/$$run.out $(LOGS)/$$run.status; done
+	@if [ "$$(nproc)" -gt 4 ]; then \
+		for run in $(RUNS); do \
+			echo "$(SIGNOFF) run signoff/$$run.toml >$(LOGS)/$$run.out (in parallel)"; \
+			$(call signoff_run,$$run) & \
+		done; \
+		wait; \
+	else \
+		for run in $(RUNS); do \
+			echo "$(SIGNOFF) run signoff/$$run.toml >$(LOGS)/$$run.out"; \
+			$(call signoff_run,$$run); \
+		done; \
+	fi
+	@failed=; \
+	for run in $(RUNS); do \
+		echo; echo "signoff run signoff/$$run.toml"; \
+		cat $(LOGS)/$$run.out; \
+		status=$$(cat $(LOGS)/$$run.status 2>/dev/null || echo none); \
+		echo "exit status $$status"; \
+		passed=$$status; \
+		case "$$(tail -n 1 $(LOGS)/$$run.out)" in \
+		"SIGNOFF PASS" | "SIGNOFF PASS "* | "SIGNOFF OPEN" | "SIGNOFF OPEN "*) ;; \
+		*) passed=no;; \
+		esac; \
+		[ "$$passed" = 0 ] || failed="$$failed $$run"; \
+	done; \
+	echo; echo "signoff/pending"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no such file, so nothing is pending)"; fi; \
+	if [ -n "$$failed" ]; then echo; echo "sign-off failed:$$failed"; exit 1; fi
+
+clean:
+	rm -rf build target
+	rm -f spec/table.md spec/values.csv

@@ -1,0 +1,65 @@
+# kagstack
+
+kagstack is a Rust crate that draws analog layout for the SkyWater SKY130 process. Every cell is described by one parameter struct, and the crate writes a SPICE subcircuit, a GDS layout and a LEF abstract for it. Only the thick-oxide devices of the PDK are used (nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1 and res_xhigh_po), operated from a 3.3 V supply, and every shape is drawn by the crate itself. The first design built with it is a gain-boosted, fully differential folded-cascode OTA with switched-capacitor common-mode feedback.
+
+The binary writes one set of views per cell:
+
+| Command | Output |
+|---|---|
+| `kagstack build CELL... --out build` | the named cells |
+| `kagstack sweep tests/cases/sweep.toml --out build` | every parameter point of the primitive sweep |
+
+Each cell is written as `build/spice/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef`. No GDS or extraction output is committed.
+
+## Building and testing
+
+On a fresh machine, two commands build the cells and run the tests:
+
+```sh
+make
+make test
+```
+
+`make` builds the release binary (`cargo build --release --locked`) and runs the sweep into `build/`. `make test` runs `make` first, then `cargo test --release --locked`, then both sign-off runs (`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml`). The two runs are started in parallel on a machine with more than 4 cores and one after the other otherwise. The output of each run is kept in `build/logs/NAME.out` and printed when both have ended, and `signoff/pending` is printed after them. `make test` fails when either run exits non-zero or ends on a line other than `SIGNOFF PASS` or `SIGNOFF OPEN`. `make clean` removes `build/`, `target/` and the tables that signoff leaves in `spec/`.
+
+CI runs `.ci/run`, which needs nothing on the machine beyond the Rust toolchain in `/root/.rustup` and signoff. It installs the distribution packages it uses when they are missing, fetches the crates into `.cargo-home/` inside the tree, runs `make test` and prints the time of each stage.
+
+## Sign-off
+
+`signoff` is a tool that the project needs but does not contain. It is installed on the machine in `/opt/signoff` and judges the built cells (DRC, LVS, extraction, LEF and the specification rows at three corners). The verdict is the last line of its output. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which `make test` prints, so an open run lets CI pass but is not a sign-off.
+
+`signoff/NAME.limits.toml` holds the locked specification and corners of each configuration, and `signoff/NAME.toml` holds the cells and benches that follow the implementation.
+
+## Crates
+
+| Crate | Version | Use |
+|---|---|---|
+| gds21 | 0.2.0, as served by crates.io | GDS writer |
+| lef21 | 0.2.0, as served by crates.io | LEF writer |
+
+`Cargo.lock` pins every dependency, and every build uses `--locked`.
+
+## CI time on two cores
+
+The stages of one whole `.ci/run`, restricted to two cores with `taskset -c 0,1`:
+
+| Stage | Time |
+|---|---|
+| cargo build | not measured yet |
+| sweep | not measured yet |
+| cargo test | not measured yet |
+| signoff primitives | not measured yet |
+| signoff ota | not measured yet |
+| total | not measured yet |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `src/` | the crate and the `kagstack` binary |
+| `tests/cases/` | parameter points, including the primitive sweep |
+| `tests/faults/` | deliberate faults that signoff plants in a copy of the project |
+| `tests/fixtures/` | stored views that the writer tests compare against |
+| `benches/` | ngspice testbenches run by signoff |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | design documents |
