@@ -1,0 +1,240 @@
+Design review
+=============
+
+The crate and the amplifier follow the architecture plan. The plan was
+reviewed before design work began, and each finding of the design review
+changed the plan or added a test. A second review of the plan then raised five
+further cases. This document holds both sets, with the rule adopted for each
+and the test or run that covers it.
+
+Where the covering test is not built yet, the finding names its row in
+``signoff/pending``. That file is the one list of unmet figures and unbuilt
+parts, and a row is removed when its test is in place and passes.
+
+Findings of the design review
+-----------------------------
+
+The device layer, ``guard_ring`` and ``diff_pair`` are built, with their
+geometric invariants, Rust tests and the primitive sign-off configuration.
+No block of the amplifier is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The step and window benches give the amplifier inputs no DC path. A
+       150 um / 1 um pair with 1 pF feedback settled its gates at 1.93 V
+       instead of 1.65 V, and the value moves with corner.
+     - high
+     - Bench switches short each Cf and tie the inputs to vcm in the phase
+       before each edge. The closed-loop AC of the window bench ties each
+       input to vcm through a noiseless 1e13 ohm resistor.
+     - ``kagstack:test:input_common_mode`` (the input common mode at the
+       start of each edge is held within 50 mV of vcm),
+       ``kagstack:bench:window``
+   * - R2
+     - Single-threaded, the plan's ngspice runs take about 60 minutes on two
+       cores and the four fault entries about 60 more, near 139 minutes
+       against the 60-minute limit of CI.
+     - high
+     - Every part of CI has a two-core budget, 45 minutes in all. Transient
+       benches are bounded by a count of time steps, the step bench covers
+       only the reset phase and the two edges, AC benches use at most 10
+       points per decade and each fault entry names one row. The crossings
+       and the 300-sample Monte Carlo run outside CI.
+     - ``.ci/run`` prints the time of each stage, and the README keeps the
+       stage table of one whole run on two cores (``taskset -c 0,1``). Each
+       bench or fault is timed again when it is added.
+   * - R3
+     - With M3 equal to the tail current, a 1 V step steers the input pair
+       fully and one M4 carries no current. aux_p loses its node and
+       saturates, and recovery costs about 12 ns of the 40 ns. A plain PMOS
+       mirror at a different drain voltage gives 353 uA for a 400 uA
+       reference.
+     - high
+     - M3 carries at least 1.3 times the tail current at every corner (300 uA
+       tail, 2 x 400 uA sources). Both currents are copied by cascoded
+       mirrors at matched drain voltage.
+     - ``kagstack:goal:m4_min_ua`` (least M4 current in either edge at 20 %
+       or more of its quiescent value), ``kagstack:sizing`` (the 1.3 ratio at
+       every corner)
+   * - R4
+     - Halving L of M5 from 1 um to 0.5 um lowers the gain at tt only from
+       about 100 dB to 95 to 98 dB, because the PMOS side (0.77 Mohm before
+       boosting) dominates the NMOS side (7.3 Mohm). Drawn at 0.5 um, the
+       patched M5 would ask for 0.25 um and fail to build, which is no catch.
+     - medium
+     - M5 is drawn at 1 um or more. The sizing predicts the faulted gain at
+       each corner. A fault that the sound design does not catch is listed as
+       a miss with the gain it reached, and the design is not weakened to
+       catch it.
+     - ``kagstack:fault:short_nmos_cascode``, ``kagstack:sizing``
+   * - R5
+     - Without its compensation capacitor the two-pole regulation loop stays
+       stable. A linear half-circuit moved w4 from 224 MHz to 895 MHz, above
+       w6 = 707 MHz, while phase margin rose from 84 to 89 degrees and
+       settling stayed at 15.5 ns.
+     - medium
+     - One fault entry on the row that the sizing predicts will fail
+       (settling, where the auxiliary loop rings) and a second on the window
+       goal 0 < w4_position < 1. Both are run at schematic level before
+       layout, and an entry that still passes is listed as a miss with its
+       figure.
+     - ``kagstack:fault:aux_compensation_removed``,
+       ``kagstack:goal:w4_position``, ``kagstack:bench:window``
+   * - R6
+     - An inductor in the cmfb restorer (1 GH with 0.4 pF of Cc and 0.3 pF
+       of M6 gate) resonates near 6 Hz. The CM loop gain then peaks at
+       167 dB, and the phase at the 56 MHz crossover reads +270 degrees
+       instead of -90 degrees.
+     - medium
+     - The restorer is a behavioural source behind a noiseless 1e13 ohm
+       resistor, which gives a real pole near 0.02 Hz. Every AC sweep starts
+       at 10 Hz.
+     - ``kagstack:test:cmloop_hand_check``
+   * - R7
+     - In the row D A B B A D a one-pitch shift of the whole pair moves both
+       centroids and the centre of the matched fingers together, so a centre
+       taken from the matched fingers sees no error.
+     - medium
+     - The array centre is taken from the fixed outline, dummies included,
+       and from the ring interior where there is a ring. The fault patch
+       moves the active fingers against their dummies and ring.
+     - Rust test ``whole_pair_shift_is_caught`` in ``tests/invariants.rs``,
+       and the fault patch ``tests/faults/pair_off_centre.patch`` entered as
+       a ``[[fault]]`` of ``signoff/primitives.toml``
+   * - R8
+     - At 100 uA the folded aux_p has about 40 uA in its tail (gm 0.24 mS).
+       Placing w4 at 237 MHz leaves room for only 31 fF of compensation out
+       of 121 fF on the node. Removing it moves w4 only to 318 MHz, still
+       below w6, and the window position then rides on gate capacitance.
+     - high
+     - Each compensation capacitor is at least twice the other capacitance
+       of its node, which needs a gm near 0.53 mS. The budget gives aux_p
+       190 uA and aux_n 130 uA, about 1.27 mA in all.
+     - ``kagstack:bench:window`` (compensation share of each auxiliary
+       output node at tt), ``kagstack:sizing`` (w4 with and without the
+       capacitor)
+   * - R9
+     - The noise estimate left out flicker noise. At the plan's currents,
+       ngspice .noise of M1 (150/1), M3 (412/1) and M6 (75/1) gives
+       10.5 nV/rtHz at tt and 12.6 at slow_hot, about 8 nV of it flicker.
+       With M6 at 28/0.5 the totals are 17.3 and 18.9, which fail the
+       15 nV/rtHz row.
+     - medium
+     - The sizing adds flicker noise from ngspice operating points. M1, M3
+       and M6 are drawn at L = 1 um or longer, and the slow_hot total is held
+       at or below 13 nV/rtHz in the sizing.
+     - ``kagstack:sizing``, ``kagstack:test:noise_against_sizing`` (sizing
+       table against the noise bench at tt, within 25 %)
+   * - R10
+     - Drawn contact by contact, the input pair (2 x 150 um) needs about
+       1,760 licon and mcon boundaries (113 KB), the M3 and M4 stack about
+       7,300 (470 KB), and a guard ring of 140 um perimeter reaches 52 KB.
+     - medium
+     - Every row of contacts or vias is a GDS array reference of a
+       one-contact cell.
+     - Rust test ``written_views_stay_under_50_kb`` in ``tests/views.rs``
+       over every sweep point. The amplifier cells are
+       ``kagstack:test:ota_view_size``.
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and the specification only. No block of the
+amplifier is built, so none of these cases has been simulated, and each was
+judged by reasoning on the plan. All five hold. The rule adopted for each
+part is given below, and each case stays on the pending list until the part
+that carries it is built and the rule is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 39 32
+
+   * - Case
+     - Failing case
+     - Why it holds for the plan
+     - Rule adopted (pending row)
+   * - S1
+     - A miswired phase that keeps the phi2 switches of cmfb open is not
+       seen by any bench, and neither is charge injection that builds up
+       over many clock cycles.
+     - A miswired phase in the schematic is copied into the layout, so LVS
+       agrees. The AC, DC and noise benches hold phi2 low and take the cmfb
+       voltage from the restorer. The step bench starts from that same
+       voltage and runs for about 200 ns, during which Cc keeps its charge,
+       and it judges only the differential output. Without the restorer, in
+       use, cmfb starts anywhere and leakage moves it, so both outputs can
+       end at a rail.
+     - A clocked transient without the restorer is started once with cmfb
+       near vss and once near vdd, runs a fixed count of clock cycles long
+       enough to converge from either rail, and holds the final output
+       common-mode error to a limit at every corner. It runs with the
+       front-end reset switches of the step bench, so a slow build-up (S3)
+       shows as well, and its time on two cores is measured when it is added.
+       (``kagstack:review:S1``)
+   * - S2
+     - The common-mode loops of aux_n and aux_p are never opened, and no
+       value of the main loop's cm_pm_deg fails.
+     - The window bench probes only the differential path of each auxiliary
+       loop, and cmloop prints cm_pm_deg with no limit. An operating point
+       and an AC sweep linearise about an unstable equilibrium without
+       complaint, and a common-mode oscillation largely cancels in
+       outp - outn, so settle_ns can still pass. The review's example (a
+       crossover at 205 MHz with poles at 150, 300 and 700 MHz beyond the
+       dominant one, for -14 degrees of margin) is an illustration, not a
+       figure of the plan, but its arithmetic is right.
+     - The cmloop bench also opens the common-mode loops of aux_n and aux_p.
+       Goals of the project limit the phase margin of all three common-mode
+       loops and the common-mode ringing of the outputs in the step bench.
+       (``kagstack:review:S2``)
+   * - S3
+     - The front-end reset drives the vcm port from the outputs, and the
+       CMFB samples the moved vcm, so its error grows over many cycles.
+     - A ladder of at most 10 uA from 3.3 V has a source resistance of at
+       least 82 kohm at its midpoint. During the reset the outputs are tied
+       to vcm and, held by the CMFB at the sampled vcm plus a small error,
+       easily overpower the ladder. In the next phase Cs samples the moved
+       vcm. With 10 pF of decoupling the port recovers only about 6 % in
+       48 ns, so the error settles near 17 times its value per cycle. A
+       larger decoupling capacitor slows the recovery further.
+     - The CMFB refresh takes its reference from its own ladder and
+       decoupling, apart from the vcm port. Both ladders together stay
+       inside the 10 uA ladder budget. (``kagstack:review:S3``)
+   * - S4
+     - ``make crossings`` runs only the shortest bench, so no binding figure
+       is checked at a crossing.
+     - The shortest ota bench is op. Its only limited figure is idd_ma,
+       which a starved amplifier meets more easily, and its saturation
+       margins carry no limit. At slow_cold (ss, 3.0 V, -40 C) vcm is 1.5 V
+       and the gate-source voltage of the input pair is at its highest, so
+       the tail node can fall near 0.25 V and take M0 out of saturation.
+       None of the three locked corners combines ss or 3.0 V with -40 C.
+     - ``make crossings`` runs the op, loop, noise and step benches of the
+       ota at every crossing and holds them to the binding limits. The
+       crossings stay outside CI. (``kagstack:review:S4``)
+   * - S5
+     - The kit's skewed corners sf and fs are never simulated, although the
+       specification covers every process corner of the kit.
+     - All seven listed conditions use tt, ss or ff, where NMOS and PMOS
+       thresholds move together. If aux_n is a simple stage, its PMOS input
+       pair (gates near 0.4 V) stays saturated only while the gate-source
+       voltage of M5 is below the PMOS threshold magnitude, and slow NMOS
+       with fast PMOS narrows that margin. Body effect on M5, whose source
+       sits near 0.4 V, narrows it further. At the device level, an ngspice
+       operating point of one 10 um / 1 um device of each type (gate-source
+       1.2 V, drain-source 1.0 V, body at source, run by
+       ``tests/cases/threshold_skew.sh``) gives thresholds of 0.82 V
+       (NMOS) and 0.99 V (PMOS) in the kit's tt section at 27 C, but 0.89 V
+       and 0.90 V in its fs section, and 0.77 V against 0.70 V in fs at
+       125 C. For these thick-oxide devices the kit's fs section is the one
+       with slow NMOS and fast PMOS.
+     - ``make crossings`` adds sf and fs at 3.0 V and 3.6 V, each at -40 C
+       and 125 C, with the benches and limits of S4.
+       (``kagstack:review:S5``)
