@@ -43,7 +43,7 @@ pub fn on_grid(param: &str, value: i64) -> Result<()> {
     if value % tech::GRID == 0 {
         Ok(())
     } else {
-        Err(Error::param(param, value, &format!("a multiple of {} nm", tech::GRID), "x.2"))
+        Err(Error::param(param, value, &format!("a multiple of {} nm", tech::GRID), "x.1b"))
     }
 }
 

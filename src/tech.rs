@@ -125,7 +125,7 @@ pub const BASE: Rules = Rules {
     met2_via_enclosure: rule(55, "m2.4"),
     met2_via_enclosure_adjacent: rule(85, "m2.5"),
     implant_enclosure: rule(125, "nsd.5a"),
-    hvi_enclosure: rule(185, "nwell.9"),
+    hvi_enclosure: rule(185, "hvi over MV diff and tap, as Magic writes it"),
     hvntm_enclosure: rule(185, "hvntm.3"),
 };
 

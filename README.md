@@ -41,16 +41,18 @@ CI runs `.ci/run`, which needs nothing on the machine beyond the Rust toolchain 
 
 ## CI time on two cores
 
-The stages of one whole `.ci/run`, restricted to two cores with `taskset -c 0,1`:
+The stages of one whole `.ci/run` on a clean clone of commit 7cdce84, restricted to two cores with `taskset -c 0,1`, with an empty HOME and a fresh crate download:
 
-| Stage | Time |
+| Stage | Time (min:s) |
 |---|---|
-| cargo build | not measured yet |
-| sweep | not measured yet |
-| cargo test | not measured yet |
-| signoff primitives | not measured yet |
-| signoff ota | not measured yet |
-| total | not measured yet |
+| cargo build | 1:04 |
+| sweep | 0:00 |
+| cargo test | 0:04 |
+| signoff primitives (17 cells, offset row of 30 samples, 2 faults) | 0:52 |
+| signoff ota (no layout yet) | 0:01 |
+| total | 2:01 |
+
+The budget of the whole run is 45 minutes on two cores, and every bench or fault that is added is timed again.
 
 ## Repository
 
@@ -59,7 +61,6 @@ The stages of one whole `.ci/run`, restricted to two cores with `taskset -c 0,1`
 | `src/` | the crate and the `kagstack` binary |
 | `tests/cases/` | parameter points, including the primitive sweep |
 | `tests/faults/` | deliberate faults that signoff plants in a copy of the project |
-| `tests/fixtures/` | stored views that the writer tests compare against |
 | `benches/` | ngspice testbenches run by signoff |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | design documents |
+| `doc/` | the primitive library (`primitives.md`) and the review table (`design_review.rst`) |
