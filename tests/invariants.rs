@@ -115,3 +115,12 @@ fn ring_without_pin_is_caught() {
     assert_eq!(faults.len(), 1, "{faults:?}");
     assert!(faults[0].contains("outer has no pin"));
 }
+
+#[test]
+fn input_pair_ring_is_in_the_sweep() {
+    let pair = cell(INPUT_PAIR);
+    let interior = pair.rings[0].interior;
+    let name = format!("ring_ptap_{}x{}", interior.width(), interior.height());
+    let swept: Vec<String> = read_sweep(Path::new("tests/cases/sweep.toml")).unwrap().iter().map(|p| p.name()).collect();
+    assert!(swept.contains(&name), "{name} is not a sweep point");
+}

@@ -80,8 +80,8 @@ height = 5000
 [[cell]]
 kind = "ring"
 ring = "PTap"
-width = 10000
-height = 10000
+width = 38600
+height = 18380
 
 # diff pairs in each pattern; the first cc2d point is the amplifier's input pair
 [[cell]]
