@@ -36,8 +36,9 @@ OPERATING = (
     "capbd", "capbs", "cgso", "cgdo", "cgbo",
 )
 
-# servo gain from drain error to gate, the drain settles within |vg|/SERVO of its target
-SERVO = 1e6
+# servo gain from drain error to gate, the drain settles within SWING/SERVO of its target, and a
+# steeper servo stalls Newton once several devices share a deck
+SERVO = 1e4
 SWING = 1.65
 
 # the device values ngspice reports belong to the last Newton iterate, and inside the servo loop

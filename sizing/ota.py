@@ -1,0 +1,722 @@
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from sizing import devices, kit, passives
+from sizing.devices import Bias
+from sizing.network import (Network, NetworkError, bandwidth, log_grid, settling_time,
+                            step_response, unity_crossing)
+
+# conditions of the specification
+LOAD = 2e-12
+FEEDBACK = 1e-12
+BETA = 0.5
+STEP = 1.0
+ACCURACY = 1e-3
+
+# drain-source voltage above vdsat that the auxiliary common-mode loops hold at M3 and M6
+HEADROOM = 0.15
+
+FINGER = 6.25
+GRID = 0.005
+SIZING_CORNER = "tt"
+
+# the sign-off corner's figures that the specification limits
+LIMITS = {
+    "gain_db": (">=", 85.0),
+    "ugf_mhz": (">=", 50.0),
+    "pm_deg": (">=", 60.0),
+    "settle_ns": ("<=", 40.0),
+    "noise_nv": ("<=", 15.0),
+    "idd_ma": ("<=", 1.5),
+    "vpp_diff_v": (">=", 2.4),
+    "offset_mv": ("<=", 1.0),
+}
+BINDING = ("gain_db", "ugf_mhz", "pm_deg", "settle_ns", "noise_nv", "idd_ma")
+
+# limits of the design review
+M3_TO_TAIL = 1.3
+COMPENSATION_SHARE = 2 / 3
+SHARE_TARGET = 0.72
+NOISE_SLOW_HOT = 13.0
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Role:
+    name: str
+    block: str
+    device: str
+    l: float
+    gm_id: float
+    current: float
+    count: int
+    vds: float
+    about: str
+
+
+# currents in A per device, the tail and the sources of each block fixed by its budget
+TAIL = 300e-6
+SOURCE = 420e-6
+BRANCH = SOURCE - TAIL / 2
+
+ROLES = (
+    Role("m1", "ota_core", "nfet", 1.0, 13.0, TAIL / 2, 2, 1.0, "input pair, one side"),
+    Role("m0", "ota_core", "nfet", 1.0, 9.0, TAIL, 1, 0.4, "tail current source"),
+    Role("m0c", "ota_core", "nfet", 1.0, 12.0, TAIL, 1, 0.4, "tail cascode"),
+    Role("m3", "ota_core", "pfet", 2.0, 5.0, SOURCE, 2, 0.45, "PMOS current source at the folding node"),
+    Role("m4", "ota_core", "pfet", 0.5, 7.0, BRANCH, 2, 1.0, "PMOS cascode, gate from aux_p"),
+    Role("m5", "ota_core", "nfet", 1.0, 7.0, BRANCH, 2, 1.0, "NMOS cascode, gate from aux_n"),
+    Role("m6", "ota_core", "nfet", 2.0, 5.0, BRANCH, 2, 0.45, "NMOS current sink, gate from cmfb"),
+
+    Role("p1", "aux_p", "nfet", 0.5, 14.0, 40e-6, 2, 0.6, "NMOS input pair, one side"),
+    Role("p0", "aux_p", "nfet", 1.0, 9.0, 80e-6, 1, 0.6, "tail"),
+    Role("p3", "aux_p", "pfet", 1.0, 9.0, 75e-6, 2, 0.4, "PMOS source at the fold"),
+    Role("p4", "aux_p", "pfet", 0.5, 12.0, 35e-6, 2, 0.5, "PMOS cascode"),
+    Role("p5", "aux_p", "nfet", 0.5, 12.0, 35e-6, 2, 0.5, "NMOS cascode"),
+    Role("p6", "aux_p", "nfet", 1.0, 9.0, 35e-6, 2, 0.4, "NMOS sink, gate from the common-mode loop"),
+    Role("pcm1", "aux_p", "nfet", 0.5, 14.0, 5e-6, 4, 0.6, "common-mode sense pair, two devices a side"),
+    Role("pcm0", "aux_p", "nfet", 1.0, 9.0, 20e-6, 1, 0.6, "common-mode sense tail"),
+    Role("pcmd", "aux_p", "pfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode PMOS diode"),
+    Role("pcmm", "aux_p", "pfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode PMOS mirror"),
+    Role("pcmn", "aux_p", "nfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode NMOS diode, sets the gates of p6"),
+
+    Role("n1", "aux_n", "pfet", 0.5, 14.0, 40e-6, 2, 0.8, "PMOS input pair, one side"),
+    Role("n0", "aux_n", "pfet", 1.0, 9.0, 80e-6, 1, 1.0, "tail"),
+    Role("n3", "aux_n", "nfet", 1.0, 9.0, 60e-6, 2, 0.4, "NMOS sink at the fold"),
+    Role("n4", "aux_n", "nfet", 0.5, 12.0, 20e-6, 2, 0.5, "NMOS cascode"),
+    Role("n5", "aux_n", "pfet", 0.5, 12.0, 20e-6, 2, 0.5, "PMOS cascode"),
+    Role("n6", "aux_n", "pfet", 1.0, 9.0, 20e-6, 2, 0.4, "PMOS source, gate from the common-mode loop"),
+    Role("ncm1", "aux_n", "pfet", 0.5, 14.0, 2.5e-6, 4, 0.8, "common-mode sense pair, two devices a side"),
+    Role("ncm0", "aux_n", "pfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode sense tail"),
+    Role("ncmd", "aux_n", "nfet", 1.0, 9.0, 5e-6, 1, 1.0, "common-mode NMOS diode"),
+    Role("ncmm", "aux_n", "nfet", 1.0, 9.0, 5e-6, 1, 1.0, "common-mode NMOS mirror"),
+    Role("ncmp", "aux_n", "pfet", 1.0, 9.0, 5e-6, 1, 1.0, "common-mode PMOS diode, sets the gates of n6"),
+
+    Role("sn", "cmfb", "nfet", 0.5, 0.0, 0.0, 8, 0.0, "NMOS half of a transmission gate"),
+    Role("sp", "cmfb", "pfet", 0.5, 0.0, 0.0, 8, 0.0, "PMOS half of a transmission gate"),
+    Role("in", "cmfb", "nfet", 0.5, 0.0, 0.0, 2, 0.0, "NMOS of a phase inverter"),
+    Role("ip", "cmfb", "pfet", 0.5, 0.0, 0.0, 2, 0.0, "PMOS of a phase inverter"),
+
+    Role("bref", "bias", "nfet", 1.0, 9.0, 10e-6, 1, 0.4, "reference diode of ibias, M0 density"),
+    Role("brefc", "bias", "nfet", 1.0, 12.0, 10e-6, 1, 0.4, "cascode of the reference, M0c density"),
+    Role("bn3", "bias", "nfet", 1.0, 9.0, 20e-6, 1, 0.4, "copy of the reference feeding the M3 reference"),
+    Role("bn3c", "bias", "nfet", 1.0, 12.0, 20e-6, 1, 0.4, "cascode of that copy"),
+    Role("bp3", "bias", "pfet", 2.0, 7.0, 20e-6, 1, 0.45, "M3 reference at the M3 drain voltage"),
+    Role("bp3c", "bias", "pfet", 0.5, 11.0, 20e-6, 1, 1.0, "cascode of the M3 reference"),
+    Role("bcas", "bias", "nfet", 1.0, 4.0, 10e-6, 1, 1.0, "diode of the cascode gate voltages"),
+    Role("bcasp", "bias", "pfet", 1.0, 4.0, 10e-6, 1, 1.0, "diode of the PMOS cascode gate voltages"),
+    Role("br6", "bias", "nfet", 2.0, 7.0, 10e-6, 1, 0.45, "M6 replica, gate bias of the cmfb refresh"),
+    Role("br5", "bias", "nfet", 1.0, 11.0, 10e-6, 1, 1.0, "M5 replica above it"),
+    Role("bn6", "bias", "nfet", 2.0, 7.0, 10e-6, 1, 0.45, "M6 replica of the aux_n common-mode reference"),
+    Role("bp6", "bias", "pfet", 2.0, 7.0, 10e-6, 1, 0.45, "M3 replica of the aux_p common-mode reference"),
+    Role("bauxn", "bias", "nfet", 1.0, 9.0, 10e-6, 1, 0.6, "diode of the aux NMOS tails"),
+    Role("bauxp", "bias", "pfet", 1.0, 9.0, 10e-6, 1, 1.0, "diode of the aux PMOS tails"),
+)
+
+# switch and inverter widths in um, from the settling of Cs in a 48 ns phase
+SWITCHES = {"sn": 2.0, "sp": 4.0, "in": 1.0, "ip": 2.0}
+
+# capacitors of cmfb and the supply ladders
+SENSE = 250e-15
+REFRESH = 62.5e-15
+VCM_DECOUPLING = 4e-12
+REFERENCE_DECOUPLING = 2e-12
+LADDER_SEGMENT = passives.Segment(0.35, 22.0)
+LADDER_SEGMENTS = 6
+LADDERS = 2
+
+# bias branches from vdd that are not one of the roles above, in A
+BIAS_BRANCHES = {"ibias": 10e-6, "bn3": 20e-6, "bcas": 10e-6, "bcasp": 10e-6, "br6": 10e-6,
+                 "bn6": 10e-6, "bp6": 10e-6, "bauxn": 10e-6, "bauxp": 10e-6}
+
+
+def role(name):
+    for entry in ROLES:
+        if entry.name == name:
+            return entry
+    raise SizingError(f"no role {name}")
+
+
+# device sizes
+
+@dataclass(frozen=True)
+class Size:
+    device: str
+    finger: float
+    l: float
+    fingers: int
+    multiplier: int = 1
+
+    @property
+    def w(self):
+        return self.finger * self.fingers * self.multiplier
+
+
+def snap(value):
+    steps = round(value / GRID)
+    if steps < 1:
+        raise SizingError(f"{value} um is below the grid")
+    return round(steps * GRID, 3)
+
+
+def fold(width, l, device, multiple=1):
+    """Fingers of at most FINGER um, their count a multiple of the mirror ratios of the device."""
+    if not width > 0:
+        raise SizingError(f"width {width}")
+    groups = max(1, math.ceil(width / (FINGER * multiple) - 1e-9))
+    fingers = groups * multiple
+    finger = max(snap(width / fingers), 0.42)
+    return Size(device, finger, l, fingers)
+
+
+# bias devices that copy a device of a block: the copy's name, the copied role and the copy's current
+MIRRORS = {
+    "bref": ("m0", 10e-6),
+    "bn3": ("m0", 20e-6),
+    "brefc": ("m0c", 10e-6),
+    "bn3c": ("m0c", 20e-6),
+    "bp3": ("m3", 20e-6),
+    "bp6": ("m3", 10e-6),
+    "br6": ("m6", 10e-6),
+    "bn6": ("m6", 10e-6),
+    "br5": ("m5", 10e-6),
+    "bauxn": ("p0", 10e-6),
+    "bauxp": ("n0", 10e-6),
+}
+
+
+def ratio(target, current):
+    value = target.current / current
+    if abs(value - round(value)) > 1e-6:
+        raise SizingError(f"{target.name} carries {target.current} A, not a whole multiple of {current} A")
+    return round(value)
+
+
+def size_role(entry, corner_name=SIZING_CORNER):
+    if entry.block == "cmfb":
+        return fold(SWITCHES[entry.name], entry.l, entry.device)
+    vds = min(max(entry.vds, 0.4), 1.5)
+    point = devices.at(entry.device, corner_name, entry.l, vds, gm_id=entry.gm_id)
+    multiple = math.lcm(1, *(ratio(entry, current) for target, current in MIRRORS.values()
+                             if target == entry.name))
+    return fold(entry.current / point.id_w, entry.l, entry.device, multiple)
+
+
+def mirror(target, size, current):
+    """A bias device of the same fingers as target, at its current density."""
+    return replace(size, fingers=size.fingers // ratio(target, current))
+
+
+@dataclass
+class Design:
+    sizes: dict
+    compensation: dict
+    capacitors: dict
+    ladder: list
+
+
+def size_all():
+    sizes = {entry.name: size_role(entry) for entry in ROLES if entry.name not in MIRRORS}
+    for name, (target, current) in MIRRORS.items():
+        sizes[name] = mirror(role(target), sizes[target], current)
+    return Design(sizes=sizes, compensation={}, capacitors={}, ladder=[LADDER_SEGMENT] * LADDER_SEGMENTS)
+
+
+# operating points
+
+@dataclass
+class Point:
+    corner: kit.Corner
+    currents: dict
+    small: dict
+    nodes: dict
+
+
+def currents_at(design, corner, mirrors=None):
+    """Quiescent current of every role. The tail and M3 currents come from the mirror deck."""
+    currents = {entry.name: entry.current for entry in ROLES if entry.current > 0}
+    if mirrors is not None:
+        currents["m0"] = currents["m0c"] = mirrors["tail"]
+        currents["m3"] = mirrors["source"]
+        currents["m1"] = mirrors["tail"] / 2
+        currents["m4"] = currents["m5"] = currents["m6"] = mirrors["source"] - mirrors["tail"] / 2
+    return currents
+
+
+def _bias(design, name, current, vds, vsb=0.0):
+    """One finger of the device at its share of the current. Extraction writes every finger as a
+    device of its own, and the kit model moves by several percent with nf, so fingers are simulated
+    alone and scaled."""
+    size = design.sizes[name]
+    count = size.fingers * size.multiplier
+    return Bias(size.device, size.finger, size.l, current / count, max(vds, 0.05), vsb, 1)
+
+
+def scaled(small, count):
+    return replace(small, id=small.id * count, gm=small.gm * count, gds=small.gds * count,
+                   gmb=small.gmb * count, cgg=small.cgg * count, cgs=small.cgs * count,
+                   cgd=small.cgd * count, cdb=small.cdb * count, csb=small.csb * count)
+
+
+def small_signals(design, corner, biases, folder=None):
+    names = list(biases)
+    values = devices.small_signals(corner.name, [biases[name] for name in names], folder=folder)
+    return {name: scaled(value, design.sizes[name].fingers * design.sizes[name].multiplier)
+            for name, value in zip(names, values)}
+
+
+def operating(design, corner, mirrors=None, l5=None, folder=None):
+    """Node voltages and small-signal values of the differential half circuit at one corner.
+
+    Two passes: the first finds the gate-source and saturation voltages at estimated node
+    voltages, the second repeats them at the node voltages that follow."""
+    currents = currents_at(design, corner, mirrors)
+    vdd = corner.vdd
+    vcm = vdd / 2
+    sizes = dict(design.sizes)
+    if l5 is not None:
+        sizes["m5"] = replace(sizes["m5"], l=l5)
+    local = replace(design, sizes=sizes)
+    guess = {name: (0.3, 1.0) for name in currents}
+    small = None
+    nodes = {}
+    for _ in range(2):
+        vdsat = {name: guess[name][0] for name in guess}
+        vgs = {name: guess[name][1] for name in guess}
+        nodes = {
+            "vdd": vdd,
+            "out": vcm,
+            "f": vdd - vdsat["m3"] - HEADROOM,
+            "s5": vdsat["m6"] + HEADROOM,
+        }
+        nodes["tail"] = vcm - vgs["m1"]
+        nodes["g4"] = nodes["f"] - vgs["m4"]
+        nodes["g5"] = nodes["s5"] + vgs["m5"]
+        nodes["pt"] = nodes["f"] - vgs["p1"]
+        nodes["pf"] = vdd - vdsat["p3"] - HEADROOM
+        nodes["ps"] = vdsat["p6"] + HEADROOM
+        nodes["nt"] = nodes["s5"] + vgs["n1"]
+        nodes["nf"] = vdsat["n3"] + HEADROOM
+        nodes["ns"] = vdd - vdsat["n6"] - HEADROOM
+        biases = {
+            "m1": _bias(local, "m1", currents["m1"], nodes["f"] - nodes["tail"], nodes["tail"]),
+            "m3": _bias(local, "m3", currents["m3"], vdd - nodes["f"]),
+            "m4": _bias(local, "m4", currents["m4"], nodes["f"] - nodes["out"], vdd - nodes["f"]),
+            "m5": _bias(local, "m5", currents["m5"], nodes["out"] - nodes["s5"], nodes["s5"]),
+            "m6": _bias(local, "m6", currents["m6"], nodes["s5"]),
+            "p1": _bias(local, "p1", currents["p1"], nodes["pf"] - nodes["pt"], nodes["pt"]),
+            "p3": _bias(local, "p3", currents["p3"], vdd - nodes["pf"]),
+            "p4": _bias(local, "p4", currents["p4"], nodes["pf"] - nodes["g4"], vdd - nodes["pf"]),
+            "p5": _bias(local, "p5", currents["p5"], nodes["g4"] - nodes["ps"], nodes["ps"]),
+            "p6": _bias(local, "p6", currents["p6"], nodes["ps"]),
+            "n1": _bias(local, "n1", currents["n1"], nodes["nt"] - nodes["nf"], vdd - nodes["nt"]),
+            "n3": _bias(local, "n3", currents["n3"], nodes["nf"]),
+            "n4": _bias(local, "n4", currents["n4"], nodes["g5"] - nodes["nf"], nodes["nf"]),
+            "n5": _bias(local, "n5", currents["n5"], nodes["ns"] - nodes["g5"], vdd - nodes["ns"]),
+            "n6": _bias(local, "n6", currents["n6"], vdd - nodes["ns"]),
+        }
+        small = small_signals(local, corner, biases, folder)
+        guess = {name: (small[name].vdsat, small[name].vgs) for name in small}
+    for name, bias in biases.items():
+        if bias.vds < small[name].vdsat:
+            raise SizingError(f"{name} is out of saturation at {corner.name}: vds {bias.vds:.3f} V "
+                              f"under vdsat {small[name].vdsat:.3f} V")
+    return Point(corner=corner, currents=currents, small=small, nodes=nodes)
+
+
+# the differential half circuit
+
+def half_circuit(design, point, gate="in", aux_p_compensation=True, aux_n_compensation=True):
+    """Half circuit of the differential mode. Tails, cmfb and bias nodes are AC ground."""
+    small = point.small
+    network = Network()
+    network.mos("f", gate, "0", "0", small["m1"])
+    network.mos("f", "0", "0", "0", small["m3"])
+    network.mos("out", "g4", "f", "0", small["m4"])
+    network.mos("out", "g5", "s5", "0", small["m5"])
+    network.mos("s5", "0", "0", "0", small["m6"])
+    network.capacitance("out", "0", LOAD + SENSE)
+
+    # aux_p senses f and drives g4 through its fold pf and sink node ps
+    network.mos("pf", "f", "0", "0", small["p1"])
+    network.mos("pf", "0", "0", "0", small["p3"])
+    network.mos("g4", "0", "pf", "0", small["p4"])
+    network.mos("g4", "0", "ps", "0", small["p5"])
+    network.mos("ps", "0", "0", "0", small["p6"])
+
+    # aux_n senses s5 and drives g5 through its fold nf and source node ns
+    network.mos("nf", "s5", "0", "0", small["n1"])
+    network.mos("nf", "0", "0", "0", small["n3"])
+    network.mos("g5", "0", "nf", "0", small["n4"])
+    network.mos("g5", "0", "ns", "0", small["n5"])
+    network.mos("ns", "0", "0", "0", small["n6"])
+
+    if aux_p_compensation:
+        network.capacitance("g4", "0", design.compensation["aux_p"])
+    if aux_n_compensation:
+        network.capacitance("g5", "0", design.compensation["aux_n"])
+    return network
+
+
+def with_unity_feedback_load(network, point):
+    # at unity feedback the output also carries the gate of M1 of the other side
+    network.capacitance("out", "0", point.small["m1"].cgg)
+    return network
+
+
+def closed_loop(design, point, driven=False, **faults):
+    """Half circuit inside the step bench's capacitive feedback at beta = 0.5, summing node x.
+
+    With driven, Cs goes to a source node src, otherwise to ground as after the step."""
+    network = half_circuit(design, point, gate="x", **faults)
+    sampling = FEEDBACK - point.small["m1"].cgg
+    if sampling <= 0:
+        raise SizingError("input capacitance is larger than Cf")
+    network.capacitance("x", "src" if driven else "0", sampling)
+    network.capacitance("x", "out", FEEDBACK)
+    network.conductance("x", "0", 1e-13)
+    return network
+
+
+# figures
+
+@dataclass
+class Prediction:
+    corner: str
+    figures: dict = field(default_factory=dict)
+
+
+FREQUENCIES = log_grid(10.0, 1e11, 40)
+
+
+def loop_figures(design, point, **faults):
+    network = with_unity_feedback_load(half_circuit(design, point, **faults), point)
+    response = network.solve(FREQUENCIES, "in", "out")
+    loop = -response
+    gain = abs(loop[0])
+    ugf, margin = unity_crossing(FREQUENCIES, loop)
+    return {"gain_db": 20 * math.log10(gain), "ugf_mhz": ugf / 1e6, "pm_deg": margin}
+
+
+def settling_figures(design, point, **faults):
+    """Settling of a 1 V differential step at beta = 0.5: slewing at the tail current, then the
+    linear response of the half circuit from the error that slewing leaves."""
+    network = closed_loop(design, point, **faults)
+    sampling = FEEDBACK - point.small["m1"].cgg
+    half_step = STEP / 2
+    # a step at the source side of Cs puts -Cs times the input step on the summing node
+    input_step = half_step * FEEDBACK / sampling
+    times = np.linspace(0.0, 400e-9, 16001)
+    wave = step_response(network, {"x": sampling * input_step}, "out", times)
+    final = wave[-1]
+    if not math.isclose(abs(final), half_step, rel_tol=0.05):
+        raise SizingError(f"closed loop settles to {final:.4g} V, not {half_step} V")
+
+    response = closed_loop(design, point, driven=True, **faults).solve(FREQUENCIES, "src", "out")
+    linear_time = settling_time(times, wave, final, final, ACCURACY)
+
+    # slewing: each side moves at half the tail current into its load
+    load = LOAD + SENSE + FEEDBACK * sampling / (FEEDBACK + sampling)
+    slew = point.currents["m0"] / 2 / load
+    rate = abs(final) / _time_constant(times, wave, final)
+    if rate > slew:
+        # linear settling starts where the required rate falls to the slew rate
+        start = abs(final) * slew / rate
+        slewing = (abs(final) - start) / slew
+        shrink = start / abs(final)
+        linear_time = settling_time(times, wave, final, final, ACCURACY / shrink)
+        total = slewing + linear_time
+    else:
+        slewing = 0.0
+        total = linear_time
+    wave_bw = bandwidth(FREQUENCIES, response / response[0])
+    return {"settle_ns": total * 1e9, "slew_ns": slewing * 1e9, "linear_ns": linear_time * 1e9,
+            "slew_v_us": slew / 1e6, "beta_w5_mhz": wave_bw / 1e6}
+
+
+def _time_constant(times, wave, final):
+    """Time at which the wave first reaches 63 % of its final value."""
+    reached = np.nonzero(np.abs(wave) >= 0.632 * abs(final))[0]
+    if len(reached) == 0:
+        raise SizingError("step never reaches 63 % of its final value")
+    return times[reached[0]]
+
+
+def window_figures(design, point, **faults):
+    """w4 of each auxiliary loop from a probe at the cascode gate, w6 from the folding node."""
+    figures = {}
+    for name, gate, cascode, source in (("p", "g4", "m4", "f"), ("n", "g5", "m5", "s5")):
+        broken = _break_at(closed_loop(design, point, **faults), gate, "probe")
+        loop = -broken.solve(FREQUENCIES, "probe", gate)
+        w4, margin = unity_crossing(FREQUENCIES, loop)
+        figures[f"w4_{name}_mhz"] = w4 / 1e6
+        figures[f"aux_{name}_pm_deg"] = margin
+        figures[f"b0_{name}_db"] = 20 * math.log10(abs(loop[0]))
+        node = half_circuit(design, point, **faults)
+        total = node.capacitance_at(gate)
+        compensation = design.compensation[f"aux_{name}"] if faults.get(f"aux_{name}_compensation", True) else 0.0
+        figures[f"share_{name}"] = compensation / total
+        figures[f"w6_{name}_mhz"] = point.small[cascode].gm / (2 * math.pi * node.capacitance_at(source)) / 1e6
+    figures["w6_mhz"] = min(figures["w6_p_mhz"], figures["w6_n_mhz"])
+    return figures
+
+
+def _break_at(network, gate, probe):
+    """Drive the cascode's gate from a probe node, and leave its own load on the aux output."""
+    broken = Network()
+    names = {index: name for name, index in network.nodes.items()}
+    label = lambda index: names[index] if index is not None else "0"
+    for a, b, value in network.conductances:
+        broken.conductance(label(a), label(b), value)
+    for a, b, value in network.capacitances:
+        broken.capacitance(label(a), label(b), value)
+    gate_index = network.nodes[gate]
+    for out, back, plus, minus, value in network.transconductances:
+        terms = [label(index) for index in (out, back, plus, minus)]
+        # the cascode is the one element whose control is the gate and whose output is not the gate
+        if plus == gate_index and gate not in terms[:2]:
+            terms[2] = probe
+        broken.transconductance(*terms, value)
+    # the probe node needs a path to be solvable, it is forced anyway
+    broken.capacitance(probe, "0", 1e-18)
+    return broken
+
+
+def position(w4, beta_w5, w6):
+    if not (w4 > 0 and beta_w5 > 0 and w6 > 0) or w6 == beta_w5:
+        raise SizingError("window frequencies must be positive and w6 apart from beta w5")
+    return math.log(w4 / beta_w5) / math.log(w6 / beta_w5)
+
+
+def noise_figure(design, point):
+    """Differential input-referred noise at 1 MHz in nV/rtHz, thermal and flicker from the tables."""
+    total = 0.0
+    parts = {}
+    gm1 = point.small["m1"].gm
+    for name in ("m1", "m3", "m6"):
+        size = design.sizes[name]
+        thermal, flicker = devices.table_noise(
+            size.device, point.corner.name, size.w, size.l, point.currents[name],
+            min(max(point.small[name].vdsat + HEADROOM, 0.4), 1.0))
+        gain = point.small[name].gm / gm1
+        parts[name] = (thermal + flicker) * gain ** 2
+        parts[name + "_flicker"] = flicker * gain ** 2
+        total += parts[name]
+    return math.sqrt(2 * total) * 1e9, parts
+
+
+# kit mismatch, threshold only, in V um, per device
+MISMATCH = {"nfet": 8.2e-3, "pfet": 12e-3}
+
+
+def offset_figure(design, point):
+    """Sigma of the input-referred offset from threshold mismatch of M1, M3 and M6, in mV."""
+    gm1 = point.small["m1"].gm
+    total = 0.0
+    for name in ("m1", "m3", "m6"):
+        size = design.sizes[name]
+        sigma = MISMATCH[size.device] / math.sqrt(size.w * size.l)
+        total += 2 * (sigma * point.small[name].gm / gm1) ** 2
+    return math.sqrt(total) * 1e3
+
+
+def swing_figure(point):
+    """Differential peak-to-peak swing with every output device at its saturation voltage."""
+    small = point.small
+    high = point.nodes["f"] - small["m4"].vdsat
+    low = point.nodes["s5"] + small["m5"].vdsat
+    half = min(high - point.nodes["out"], point.nodes["out"] - low)
+    return 4 * half
+
+
+def mirror_deck(design, corner, point, folder=None):
+    """Tail and M3 currents from cascoded mirrors of the 10 uA reference, drains held where the
+    aux_p common-mode loop and the input pair hold them."""
+    sizes = design.sizes
+    vdd = corner.vdd
+    tail = point.nodes["tail"]
+    f = point.nodes["f"]
+    first = small_signals(design, corner, {"m0c": _bias(design, "m0c", TAIL, 0.3)}, folder)
+    m0c = first["m0c"]
+    m0 = small_signals(design, corner, {"m0": _bias(design, "m0", TAIL, m0c.vdsat + 0.1)}, folder)["m0"]
+    ncas = m0.vdsat + 0.1 + m0c.vgs
+    m3 = point.small["m3"]
+    drop = m3.vdsat + HEADROOM
+    p3c = small_signals(design, corner, {"bp3c": _bias(design, "bp3c", 20e-6, 0.3, drop)}, folder)["bp3c"]
+    pcas = vdd - drop - p3c.vgs
+
+    # every finger typed out as a device of its own, as extraction writes it
+    def mos(name, drain, gate, source, bulk, size):
+        return "\n".join(devices.instance(f"{name}_{index}", size.device, drain, gate, source, bulk,
+                                           size.finger, size.l, 1)
+                         for index in range(size.fingers * size.multiplier))
+
+    lines = [
+        f"* tail and source mirrors at {corner.name}",
+        kit.header(corner).rstrip(),
+        f"vsupply vdd 0 {vdd}",
+        "iref vdd nin 10u",
+        f"vncas ncas 0 {ncas:.4f}",
+        f"vpcas pcas 0 {pcas:.4f}",
+        mos("refc", "nin", "ncas", "nr", "0", sizes["brefc"]),
+        mos("ref", "nr", "nin", "0", "0", sizes["bref"]),
+        f"vtail tail 0 {tail:.4f}",
+        mos("m0c", "tail", "ncas", "n0", "0", sizes["m0c"]),
+        mos("m0", "n0", "nin", "0", "0", sizes["m0"]),
+        mos("n3c", "pref", "ncas", "n3", "0", sizes["bn3c"]),
+        mos("n3", "n3", "nin", "0", "0", sizes["bn3"]),
+        mos("p3c", "pref", "pcas", "p3", "vdd", sizes["bp3c"]),
+        mos("p3", "p3", "pref", "vdd", "vdd", sizes["bp3"]),
+        f"vfold fold 0 {f:.4f}",
+        mos("m3", "fold", "pref", "vdd", "vdd", sizes["m3"]),
+        ".control",
+        "op",
+        "let tail_a = -i(vtail)",
+        "let source_a = i(vfold)",
+        "print tail_a",
+        "print source_a",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def mirrors_at(design, corner, point, folder=None):
+    output = kit.run(mirror_deck(design, corner, point, folder), folder, f"mirrors_{corner.name}")
+    values = kit.figures(output, ["tail_a", "source_a"])
+    if values["tail_a"] <= 0 or values["source_a"] <= 0:
+        raise SizingError(f"mirror deck gave tail {values['tail_a']} A and source {values['source_a']} A")
+    return {"tail": values["tail_a"], "source": values["source_a"]}
+
+
+def supply_current(design, corner, point, ladder_current):
+    aux = sum(point.currents[name] for name in ("p0", "pcm0", "pcmm", "n0", "ncm0", "ncmm"))
+    aux += 2 * (point.currents["p6"] + point.currents["n6"])
+    bias = sum(BIAS_BRANCHES.values())
+    core = 2 * point.currents["m3"]
+    return core + aux + bias + LADDERS * ladder_current
+
+
+def predict(design, corner, folder=None):
+    """Every predicted figure at one corner."""
+    first = operating(design, corner, folder=folder)
+    mirrors = mirrors_at(design, corner, first, folder)
+    point = operating(design, corner, mirrors, folder=folder)
+    figures = {}
+    figures.update(loop_figures(design, point))
+    figures.update(settling_figures(design, point))
+    figures.update(window_figures(design, point))
+    for name in ("p", "n"):
+        figures[f"w4_{name}_position"] = position(figures[f"w4_{name}_mhz"], figures["beta_w5_mhz"],
+                                                  figures["w6_mhz"])
+    noise, parts = noise_figure(design, point)
+    figures["noise_nv"] = noise
+    figures["flicker_share"] = sum(value for key, value in parts.items() if key.endswith("_flicker")) / \
+        sum(value for key, value in parts.items() if not key.endswith("_flicker"))
+    ladder = passives.ladder_current(design.ladder, corner, folder)
+    figures["ladder_ua"] = ladder * 1e6 * LADDERS
+    figures["idd_ma"] = supply_current(design, corner, point, ladder) * 1e3
+    figures["vpp_diff_v"] = swing_figure(point)
+    figures["offset_mv"] = offset_figure(design, point)
+    figures["m3_to_tail"] = mirrors["source"] / mirrors["tail"]
+    tail = small_signals(design, corner, {"m0": _bias(design, "m0", mirrors["tail"], 0.3),
+                                          "m0c": _bias(design, "m0c", mirrors["tail"], 0.3)}, folder)
+    figures["tail_margin_v"] = point.nodes["tail"] - tail["m0"].vdsat - tail["m0c"].vdsat
+
+    # faults: M5 at half its length, and each auxiliary amplifier without its compensation
+    halved = operating(design, corner, mirrors, l5=design.sizes["m5"].l / 2, folder=folder)
+    figures["fault_l5_gain_db"] = loop_figures(design, halved)["gain_db"]
+    for name in ("p", "n"):
+        fault = {f"aux_{name}_compensation": False}
+        loop = loop_figures(design, point, **fault)
+        window = window_figures(design, point, **fault)
+        try:
+            settle = settling_figures(design, point, **fault)["settle_ns"]
+        except NetworkError as error:
+            settle = math.inf
+            figures[f"fault_{name}_note"] = str(error)
+        figures[f"fault_{name}_w4_mhz"] = window[f"w4_{name}_mhz"]
+        figures[f"fault_{name}_position"] = position(window[f"w4_{name}_mhz"], figures["beta_w5_mhz"],
+                                                     figures["w6_mhz"])
+        figures[f"fault_{name}_pm_deg"] = loop["pm_deg"]
+        figures[f"fault_{name}_aux_pm_deg"] = window[f"aux_{name}_pm_deg"]
+        figures[f"fault_{name}_settle_ns"] = settle
+    return Prediction(corner=corner.name, figures=figures), point
+
+
+# picking the worst
+
+def margin(value, limit):
+    sense, bound = limit
+    if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        raise SizingError(f"figure {value!r} is not a number")
+    if sense == ">=":
+        return value - bound
+    if sense == "<=":
+        return bound - value
+    raise SizingError(f"unknown sense {sense}")
+
+
+def worst(predictions, name, limit=None):
+    """The corner with the least margin of one figure, and that margin."""
+    if not predictions:
+        raise SizingError("no predictions")
+    limit = limit or LIMITS[name]
+    least = None
+    for prediction in predictions:
+        if name not in prediction.figures:
+            raise SizingError(f"{prediction.corner} has no figure {name}")
+        value = margin(prediction.figures[name], limit)
+        if least is None or value < least[1]:
+            least = (prediction.corner, value)
+    return least
+
+
+def fails(prediction, name, limit=None):
+    return margin(prediction.figures[name], limit or LIMITS[name]) < 0
+
+
+# compensation of the auxiliary amplifiers
+
+def compensate(design, point, rounds=4):
+    """Compensation capacitors that put each w4 at the geometric centre of its window, as MiM plates."""
+    design.compensation = {"aux_p": 0.3e-12, "aux_n": 0.3e-12}
+    for _ in range(rounds):
+        window = window_figures(design, point)
+        closed = settling_figures(design, point)
+        centre = math.sqrt(closed["beta_w5_mhz"] * window["w6_mhz"])
+        for name, gate in (("p", "g4"), ("n", "g5")):
+            total = half_circuit(design, point).capacitance_at(gate)
+            other = total - design.compensation[f"aux_{name}"]
+            wanted = total * window[f"w4_{name}_mhz"] / centre - other
+            # the share comes first: w4 moves below the centre rather than ride on gate capacitance
+            least = SHARE_TARGET / (1 - SHARE_TARGET) * other
+            design.compensation[f"aux_{name}"] = max(wanted, least)
+    plates = {}
+    for name in ("aux_p", "aux_n"):
+        plates[name] = passives.mim_for(design.compensation[name], point.corner)
+        design.compensation[name] = plates[name].capacitance(point.corner)
+    return plates
+
+
+def design_all(folder=None):
+    design = size_all()
+    corner = kit.corner(SIZING_CORNER)
+    point = operating(design, corner, folder=folder)
+    design.capacitors = compensate(design, point)
+    for name, value in (("sense", SENSE), ("refresh", REFRESH), ("vcm_decoupling", VCM_DECOUPLING),
+                        ("reference_decoupling", REFERENCE_DECOUPLING)):
+        design.capacitors[name] = passives.mim_for(value, corner)
+    return design
+
+
+def at_corner(design, corner, folder=None):
+    """Predictions at one corner, with the compensation plates' capacitance at that corner."""
+    local = replace(design, compensation={name: design.capacitors[name].capacitance(corner)
+                                          for name in ("aux_p", "aux_n")})
+    return predict(local, corner, folder)
