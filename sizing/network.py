@@ -50,7 +50,7 @@ class Network:
 
     @staticmethod
     def _check(value):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
             raise NetworkError(f"element value {value!r}")
 
     def matrices(self):
@@ -128,6 +128,8 @@ def unity_crossing(frequencies, loop):
 def bandwidth(frequencies, response):
     """First frequency where |response| falls 3 dB under its first point."""
     magnitude = np.abs(response)
+    if not np.all(np.isfinite(magnitude)):
+        raise NetworkError("response is not finite")
     target = magnitude[0] / math.sqrt(2)
     below = np.nonzero(magnitude <= target)[0]
     if len(below) == 0:
@@ -147,17 +149,37 @@ def step_response(network, charges, probe, times):
     for name, charge in charges.items():
         q[network.nodes[name]] = charge
     start = np.linalg.solve(c, q)
-    values, vectors = np.linalg.eig(-np.linalg.solve(c, g))
-    if np.any(values.real > 1e-3 * np.abs(values).max()):
+    system = -np.linalg.solve(c, g)
+    values, vectors = np.linalg.eig(system)
+    if np.any(values.real > 1e-9 * np.abs(values).max()):
         raise NetworkError("the network has a mode in the right half plane")
+    if np.linalg.cond(vectors) > 1e10:
+        # repeated modes leave no eigenvector basis, so the trapezoidal rule takes over
+        return _stepped(system, start, network.nodes[probe], times)
     weights = np.linalg.solve(vectors, start)
     row = vectors[network.nodes[probe]] * weights
     return np.real(np.exp(np.outer(times, values)) @ row)
 
 
+def _stepped(system, start, index, times, substeps=256):
+    wave = [start[index]]
+    state = start.copy()
+    identity = np.eye(len(state))
+    cache = {}
+    for begin, end in zip(times[:-1], times[1:]):
+        key = round((end - begin) / substeps, 30)
+        if key not in cache:
+            step = (end - begin) / substeps
+            single = np.linalg.solve(identity - step / 2 * system, identity + step / 2 * system)
+            cache[key] = np.linalg.matrix_power(single, substeps)
+        state = cache[key] @ state
+        wave.append(state[index])
+    return np.array(wave)
+
+
 def settling_time(times, wave, final, step, accuracy):
     """Last time at which the wave is outside accuracy * step of its final value."""
-    if step == 0 or not np.all(np.isfinite(wave)):
+    if step == 0 or not (math.isfinite(step) and math.isfinite(final) and np.all(np.isfinite(wave))):
         raise NetworkError("no step to settle")
     outside = np.nonzero(np.abs(wave - final) > accuracy * abs(step))[0]
     if len(outside) == 0:

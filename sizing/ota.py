@@ -190,6 +190,10 @@ MIRRORS = {
 }
 
 
+# the pair cell draws each side in units of two fingers, and its patterns need an even count of units
+PAIRS = {"m1": 4, "p1": 4, "n1": 4, "pcm1": 2, "ncm1": 2}
+
+
 def ratio(target, current):
     value = target.current / current
     if abs(value - round(value)) > 1e-6:
@@ -202,8 +206,8 @@ def size_role(entry, corner_name=SIZING_CORNER):
         return fold(SWITCHES[entry.name], entry.l, entry.device)
     vds = min(max(entry.vds, 0.4), 1.5)
     point = devices.at(entry.device, corner_name, entry.l, vds, gm_id=entry.gm_id)
-    multiple = math.lcm(1, *(ratio(entry, current) for target, current in MIRRORS.values()
-                             if target == entry.name))
+    multiple = math.lcm(PAIRS.get(entry.name, 1), *(ratio(entry, current) for target, current in MIRRORS.values()
+                                                    if target == entry.name))
     return fold(entry.current / point.id_w, entry.l, entry.device, multiple)
 
 

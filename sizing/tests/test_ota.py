@@ -1,0 +1,238 @@
+import math
+import tomllib
+
+import pytest
+
+from sizing import devices, kit, ota, report
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ota")
+    design, predictions = report.run(folder)
+    points = {corner.name: ota.at_corner(design, corner, folder)[1] for corner in kit.corners()[:1]}
+    return design, {prediction.corner: prediction for prediction in predictions}, points
+
+
+def fake(corner, **figures):
+    return ota.Prediction(corner=corner, figures=figures)
+
+
+# picking the worst
+
+def test_margin_just_past_each_limit():
+    assert ota.margin(84.99, (">=", 85.0)) < 0 < ota.margin(85.01, (">=", 85.0))
+    assert ota.margin(40.01, ("<=", 40.0)) < 0 < ota.margin(39.99, ("<=", 40.0))
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "85"])
+def test_margin_refuses_a_garbled_figure(value):
+    with pytest.raises(ota.SizingError):
+        ota.margin(value, (">=", 85.0))
+
+
+def test_margin_refuses_an_unknown_sense():
+    with pytest.raises(ota.SizingError):
+        ota.margin(1.0, ("==", 1.0))
+
+
+def test_worst_of_a_minimum_in_both_orders():
+    low, high = fake("slow_hot", gain_db=86.0), fake("tt", gain_db=100.0)
+    assert ota.worst([low, high], "gain_db") == ("slow_hot", pytest.approx(1.0))
+    assert ota.worst([high, low], "gain_db") == ("slow_hot", pytest.approx(1.0))
+
+
+def test_worst_of_a_maximum_in_both_orders():
+    slow, fast = fake("slow_hot", settle_ns=39.0), fake("fast_cold", settle_ns=20.0)
+    assert ota.worst([slow, fast], "settle_ns")[0] == "slow_hot"
+    assert ota.worst([fast, slow], "settle_ns")[0] == "slow_hot"
+
+
+def test_worst_needs_every_figure():
+    with pytest.raises(ota.SizingError):
+        ota.worst([fake("tt", gain_db=90.0), fake("slow_hot")], "gain_db")
+    with pytest.raises(ota.SizingError):
+        ota.worst([], "gain_db")
+
+
+def test_fails_just_past_the_limit():
+    assert ota.fails(fake("tt", noise_nv=15.01), "noise_nv")
+    assert not ota.fails(fake("tt", noise_nv=14.99), "noise_nv")
+
+
+# window position
+
+def test_position_at_the_geometric_centre_is_one_half():
+    assert ota.position(math.sqrt(60 * 700), 60, 700) == pytest.approx(0.5)
+
+
+def test_position_outside_the_window():
+    assert ota.position(800, 60, 700) > 1
+    assert ota.position(50, 60, 700) < 0
+
+
+@pytest.mark.parametrize("w4, low, high", [(100, 60, 60), (0, 60, 700), (100, -60, 700)])
+def test_position_refuses_a_bad_window(w4, low, high):
+    with pytest.raises(ota.SizingError):
+        ota.position(w4, low, high)
+
+
+# fingers and mirrors
+
+def test_fold_keeps_fingers_short_and_whole_multiples():
+    size = ota.fold(135.0, 1.0, "nfet", 30)
+    assert size.fingers % 30 == 0 and size.finger <= ota.FINGER
+    assert size.w == pytest.approx(135.0, abs=size.fingers * ota.GRID)
+
+
+@pytest.mark.parametrize("width", [0.0, -1.0])
+def test_fold_refuses_no_width(width):
+    with pytest.raises(ota.SizingError):
+        ota.fold(width, 1.0, "nfet")
+
+
+def test_mirror_ratio_must_be_whole():
+    with pytest.raises(ota.SizingError):
+        ota.ratio(ota.role("m1"), 40e-6)
+    assert ota.ratio(ota.role("m0"), 10e-6) == 30
+
+
+# the sized amplifier
+
+def test_committed_sizes_match_the_generator(sized):
+    design, _, _ = sized
+    assert report.SIZES.read_text() == report.sizes_toml(design)
+
+
+def test_sizes_hold_every_device_of_the_five_blocks(sized):
+    data = report.read_sizes()
+    for entry in ota.ROLES:
+        fields = data[entry.block][entry.name]
+        assert fields["device"] in ("Nfet5v", "Pfet5v")
+        assert fields["w"] >= 420 and fields["l"] >= 500 and fields["fingers"] >= 1
+        assert fields["multiplier"] == 1 and fields["w"] % 5 == 0
+    for block in ("cmfb", "aux_p", "aux_n"):
+        assert any(fields["device"] == "MimM3" for fields in data[block].values())
+    assert any(fields["device"] == "ResXhighPo" for fields in data["bias"].values())
+
+
+def test_missing_block_in_sizes_fails(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text('[ota_core.m1]\ndevice = "Nfet5v"\n')
+    with pytest.raises(ota.SizingError):
+        report.read_sizes(path)
+    path.write_text("[ota_core.m1\n")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        report.read_sizes(path)
+
+
+def test_lengths_of_the_review(sized):
+    design, _, _ = sized
+    # M5 at 1 um or more so that the halved-length fault still builds, and M1, M3, M6 for flicker
+    for name in ("m1", "m3", "m5", "m6"):
+        assert design.sizes[name].l >= 1.0
+
+
+def test_binding_rows_at_every_corner(sized):
+    _, predictions, _ = sized
+    for name in ota.BINDING:
+        for prediction in predictions.values():
+            assert not ota.fails(prediction, name), (prediction.corner, name, prediction.figures[name])
+
+
+def test_m3_current_above_the_tail_at_every_corner(sized):
+    _, predictions, _ = sized
+    for prediction in predictions.values():
+        assert prediction.figures["m3_to_tail"] >= ota.M3_TO_TAIL, prediction.corner
+
+
+def test_compensation_share_at_every_corner(sized):
+    _, predictions, _ = sized
+    for prediction in predictions.values():
+        for name in ("share_p", "share_n"):
+            assert prediction.figures[name] >= ota.COMPENSATION_SHARE, (prediction.corner, name)
+
+
+def test_noise_with_flicker_at_slow_hot(sized):
+    _, predictions, _ = sized
+    assert predictions["slow_hot"].figures["noise_nv"] <= ota.NOISE_SLOW_HOT
+    assert predictions["slow_hot"].figures["flicker_share"] > 0.2
+
+
+def test_window_inside_at_every_corner(sized):
+    _, predictions, _ = sized
+    for prediction in predictions.values():
+        for name in ("w4_p_position", "w4_n_position"):
+            assert 0 < prediction.figures[name] < 1, (prediction.corner, name)
+
+
+def test_faults_move_the_right_way(sized, capsys):
+    _, predictions, _ = sized
+    for prediction in predictions.values():
+        figures = prediction.figures
+        assert figures["fault_l5_gain_db"] < figures["gain_db"]
+        assert figures["fault_p_w4_mhz"] > figures["w4_p_mhz"]
+        assert figures["fault_n_w4_mhz"] > figures["w4_n_mhz"]
+        print(f"{prediction.corner}: gain with L5 halved {figures['fault_l5_gain_db']:.1f} dB, "
+              f"aux_p w4 without compensation {figures['fault_p_w4_mhz']:.0f} MHz")
+
+
+# second figures by hand at tt
+
+def test_gain_against_the_hand_formula(sized):
+    _, predictions, points = sized
+    small = points["tt"].small
+
+    def parallel(a, b):
+        return a * b / (a + b)
+
+    def cascode(device, below):
+        return (small[device].gm + small[device].gmb) / small[device].gds * below
+
+    # each auxiliary amplifier is a folded cascode, B0 = gm of its pair times its output resistance
+    aux_p = small["p1"].gm * parallel(cascode("p4", 1 / (small["p1"].gds + small["p3"].gds)),
+                                      cascode("p5", 1 / small["p6"].gds))
+    aux_n = small["n1"].gm * parallel(cascode("n4", 1 / (small["n1"].gds + small["n3"].gds)),
+                                      cascode("n5", 1 / small["n6"].gds))
+    upper = (small["m4"].gm * (1 + aux_p) + small["m4"].gmb) / small["m4"].gds / (small["m1"].gds + small["m3"].gds)
+    lower = (small["m5"].gm * (1 + aux_n) + small["m5"].gmb) / small["m5"].gds / small["m6"].gds
+    hand = small["m1"].gm * parallel(upper, lower)
+    gain = 10 ** (predictions["tt"].figures["gain_db"] / 20)
+    assert devices.within(gain, hand, 0.25) or pytest.fail(f"gain {gain:.4g} against {hand:.4g} by hand")
+
+
+def test_ugf_against_the_hand_formula(sized):
+    _, predictions, points = sized
+    small = points["tt"].small
+    load = ota.LOAD + ota.SENSE + small["m1"].cgg + small["m4"].cdb + small["m5"].cdb
+    hand = small["m1"].gm / (2 * math.pi * load) / 1e6
+    assert devices.within(predictions["tt"].figures["ugf_mhz"], hand, 0.25)
+
+
+def test_slew_against_the_hand_figure(sized):
+    _, predictions, _ = sized
+    hand = ota.TAIL / 2 / (ota.LOAD + ota.SENSE + 0.3e-12) / 1e6
+    assert devices.within(predictions["tt"].figures["slew_v_us"], hand, 0.25)
+
+
+def test_mirror_ratio_against_the_finger_count(sized):
+    design, predictions, _ = sized
+    hand = (design.sizes["m3"].fingers / design.sizes["bp3"].fingers * 20e-6) / \
+        (design.sizes["m0"].fingers / design.sizes["bref"].fingers * 10e-6)
+    assert predictions["tt"].figures["m3_to_tail"] == pytest.approx(hand, rel=0.05)
+
+
+def test_scaled_fingers_against_the_table(sized):
+    design, _, points = sized
+    size = design.sizes["m1"]
+    small = points["tt"].small["m1"]
+    point = devices.at("nfet", "tt", size.l, 1.0, id_w=small.id / size.w)
+    assert devices.within(small.gm / small.id, point.gm_id, 0.15)
+
+
+def test_offset_against_the_hand_formula(sized):
+    design, predictions, points = sized
+    size = design.sizes["m1"]
+    alone = math.sqrt(2) * 8.2 / math.sqrt(size.w * size.l)
+    figure = predictions["tt"].figures["offset_mv"]
+    assert alone < figure < 2 * alone

@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:04 UTC, from the tables that `python -m sizing.devices` wrote. The run took 11 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:06 UTC, from the tables that `python -m sizing.devices` wrote. The run took 12 s.
 
 ## Method
 
@@ -18,7 +18,7 @@ Loop gain, UGF and phase margin are taken at unity feedback with the other side'
 
 | Block | Role | Device | Finger w (um) | L (um) | Fingers | Count | Current (uA) | Purpose |
 |---|---|---|---|---|---|---|---|---|
-| ota_core | m1 | Nfet5v | 6.12 | 1 | 27 | 2 | 150 | input pair, one side |
+| ota_core | m1 | Nfet5v | 5.9 | 1 | 28 | 2 | 150 | input pair, one side |
 | ota_core | m0 | Nfet5v | 4.515 | 1 | 30 | 1 | 300 | tail current source |
 | ota_core | m0c | Nfet5v | 4.525 | 1 | 60 | 1 | 300 | tail cascode |
 | ota_core | m3 | Pfet5v | 4.065 | 2 | 84 | 2 | 420 | PMOS current source at the folding node |
@@ -31,7 +31,7 @@ Loop gain, UGF and phase margin are taken at unity feedback with the other side'
 | aux_p | p4 | Pfet5v | 5.515 | 0.5 | 7 | 2 | 35 | PMOS cascode |
 | aux_p | p5 | Nfet5v | 5.66 | 0.5 | 2 | 2 | 35 | NMOS cascode |
 | aux_p | p6 | Nfet5v | 5.265 | 1 | 3 | 2 | 35 | NMOS sink, gate from the common-mode loop |
-| aux_p | pcm1 | Nfet5v | 2.615 | 0.5 | 1 | 4 | 5 | common-mode sense pair, two devices a side |
+| aux_p | pcm1 | Nfet5v | 1.305 | 0.5 | 2 | 4 | 5 | common-mode sense pair, two devices a side |
 | aux_p | pcm0 | Nfet5v | 4.445 | 1 | 2 | 1 | 20 | common-mode sense tail |
 | aux_p | pcmd | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | common-mode PMOS diode |
 | aux_p | pcmm | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | common-mode PMOS mirror |
@@ -42,7 +42,7 @@ Loop gain, UGF and phase margin are taken at unity feedback with the other side'
 | aux_n | n4 | Nfet5v | 3.235 | 0.5 | 2 | 2 | 20 | NMOS cascode |
 | aux_n | n5 | Pfet5v | 5.515 | 0.5 | 4 | 2 | 20 | PMOS cascode |
 | aux_n | n6 | Pfet5v | 5.35 | 1 | 4 | 2 | 20 | PMOS source, gate from the common-mode loop |
-| aux_n | ncm1 | Pfet5v | 4.45 | 0.5 | 1 | 4 | 2.5 | common-mode sense pair, two devices a side |
+| aux_n | ncm1 | Pfet5v | 2.225 | 0.5 | 2 | 4 | 2.5 | common-mode sense pair, two devices a side |
 | aux_n | ncm0 | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | common-mode sense tail |
 | aux_n | ncmd | Nfet5v | 2.16 | 1 | 1 | 1 | 5 | common-mode NMOS diode |
 | aux_n | ncmm | Nfet5v | 2.16 | 1 | 1 | 1 | 5 | common-mode NMOS mirror |
@@ -79,13 +79,13 @@ Loop gain, UGF and phase margin are taken at unity feedback with the other side'
 | Row | Figure | Limit | tt | slow_hot | fast_cold | Least margin |
 |---|---|---|---|---|---|---|
 | gain (binding) | DC gain at unity feedback | >= 85 dB | 114 | 109 | 117 | 23.8 dB at slow_hot |
-| ugf (binding) | unity-gain frequency at unity feedback | >= 50 MHz | 127 | 96.1 | 161 | 46.1 MHz at slow_hot |
-| phase_margin (binding) | phase margin at unity feedback | >= 60 deg | 84.8 | 84.6 | 84.9 | 24.6 deg at slow_hot |
+| ugf (binding) | unity-gain frequency at unity feedback | >= 50 MHz | 126 | 95.8 | 160 | 45.8 MHz at slow_hot |
+| phase_margin (binding) | phase margin at unity feedback | >= 60 deg | 84.8 | 84.7 | 85 | 24.7 deg at slow_hot |
 | settling (binding) | settling to 0.1 % of a 1 V step, beta = 0.5 | <= 40 ns | 21.1 | 25.9 | 17.9 | 14.1 ns at slow_hot |
-| noise (binding) | input-referred noise at 1 MHz, flicker included | <= 15 nV/rtHz | 8.91 | 11.3 | 7.44 | 3.74 nV/rtHz at slow_hot |
+| noise (binding) | input-referred noise at 1 MHz, flicker included | <= 15 nV/rtHz | 8.92 | 11.3 | 7.46 | 3.72 nV/rtHz at slow_hot |
 | supply_current (binding) | supply current | <= 1.5 mA | 1.26 | 1.26 | 1.26 | 0.236 mA at fast_cold |
 | swing (stretch) | differential swing, every output device at vdsat | >= 2.4 V | 3.82 | 2.67 | 4.83 | 0.274 V at slow_hot |
-| offset_sigma (stretch) | sigma of the input offset from threshold mismatch | <= 1 mV | 1.25 | 1.29 | 1.22 | -0.293 mV at slow_hot, fails |
+| offset_sigma (stretch) | sigma of the input offset from threshold mismatch | <= 1 mV | 1.25 | 1.3 | 1.23 | -0.295 mV at slow_hot, fails |
 | gain_stretch (stretch) | DC gain | >= 90 dB | 114 | 109 | 117 | 18.8 dB at slow_hot |
 
 Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/pending` until a measured figure meets it.
@@ -94,21 +94,21 @@ Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/p
 
 | Figure | Unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| beta w5, closed-loop bandwidth at beta = 0.5 | MHz | 68 | 51.6 | 86.6 |
+| beta w5, closed-loop bandwidth at beta = 0.5 | MHz | 67.7 | 51.4 | 86.3 |
 | w4 of aux_p | MHz | 189 | 129 | 268 |
 | w4 of aux_n | MHz | 105 | 78.5 | 136 |
 | folding-node pole (M4) | MHz | 828 | 667 | 1.02e+03 |
 | pole at the M5 source | MHz | 1.07e+03 | 861 | 1.27e+03 |
 | w6, the lower of the two | MHz | 828 | 667 | 1.02e+03 |
-| w4_position of aux_p |  | 0.409 | 0.359 | 0.458 |
-| w4_position of aux_n |  | 0.173 | 0.164 | 0.183 |
+| w4_position of aux_p |  | 0.41 | 0.36 | 0.459 |
+| w4_position of aux_n |  | 0.175 | 0.165 | 0.184 |
 | phase margin of the aux_p loop | deg | 62.3 | 65.9 | 58.6 |
 | phase margin of the aux_n loop | deg | 70.1 | 71.6 | 68.6 |
 | compensation share at the aux_p output |  | 0.72 | 0.745 | 0.692 |
 | compensation share at the aux_n output |  | 0.72 | 0.745 | 0.692 |
 | M3 current over the tail current |  | 1.4 | 1.41 | 1.4 |
-| tail node above vdsat of M0 and its cascode | V | 0.252 | 0.117 | 0.393 |
-| flicker part of the noise power at 1 MHz |  | 0.449 | 0.355 | 0.532 |
+| tail node above vdsat of M0 and its cascode | V | 0.252 | 0.118 | 0.394 |
+| flicker part of the noise power at 1 MHz |  | 0.449 | 0.355 | 0.531 |
 | current of both ladders | uA | 6.79 | 5.37 | 8.72 |
 | slew rate of each output | V/us | 57.1 | 56.9 | 57.2 |
 
@@ -123,9 +123,9 @@ Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/p
 | w4_position of aux_p without its compensation |  | 0.907 | 0.886 | 0.921 |
 | phase margin of the aux_p loop without its compensation | deg | 13.5 | 15.7 | 11.9 |
 | main phase margin without the aux_p compensation | deg | 86.7 | 86.9 | 86.6 |
-| settling without the aux_p compensation | ns | 21.1 | 25.9 | 17.9 |
+| settling without the aux_p compensation | ns | 21.1 | 26 | 17.9 |
 | w4 of aux_n without its compensation | MHz | 463 | 374 | 551 |
-| w4_position of aux_n without its compensation |  | 0.767 | 0.774 | 0.75 |
+| w4_position of aux_n without its compensation |  | 0.768 | 0.774 | 0.75 |
 | phase margin of the aux_n loop without its compensation | deg | 25.6 | 26.2 | 25.5 |
 | settling without the aux_n compensation | ns | 21.1 | 25.9 | 17.9 |
 
