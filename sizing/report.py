@@ -126,8 +126,8 @@ def figure_table(predictions):
     for key, row, about, unit in ROWS:
         sense, bound = ota.LIMITS[key]
         kind = "binding" if key in ota.BINDING else "stretch"
-        values = " | ".join(number(prediction.figures[key]) for prediction in predictions)
         corner, least = ota.worst(predictions, key)
+        values = " | ".join(number(prediction.figures[key]) for prediction in predictions)
         verdict = "" if least >= 0 else ", fails"
         lines.append(f"| {row} ({kind}) | {about} | {sense} {bound:g} {unit} | {values} | "
                      f"{number(least)} {unit} at {corner}{verdict} |")

@@ -1,0 +1,55 @@
+import pytest
+
+from sizing import ota, report
+
+SOUND = dict(gain_db=100.0, ugf_mhz=120.0, pm_deg=80.0, settle_ns=20.0, noise_nv=10.0, idd_ma=1.2,
+             vpp_diff_v=3.0, offset_mv=0.9, fault_l5_gain_db=97.0, fault_p_settle_ns=21.0,
+             fault_n_settle_ns=21.0, fault_p_position=0.8, fault_n_position=0.7)
+
+
+def corners(first, second):
+    return [ota.Prediction("tt", {**SOUND, **first}), ota.Prediction("slow_hot", {**SOUND, **second})]
+
+
+def row(table, name):
+    return next(line for line in table.splitlines() if line.startswith(f"| {name} "))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_margin_names_the_worse_corner_in_both_orders(order):
+    predictions = corners({"noise_nv": 14.0}, {"noise_nv": 15.5})
+    if order:
+        predictions.reverse()
+    line = row(report.figure_table(predictions), "noise")
+    assert "at slow_hot, fails" in line
+
+
+def test_row_just_inside_the_limit_does_not_fail():
+    line = row(report.figure_table(corners({"gain_db": 85.01}, {})), "gain")
+    assert "fails" not in line and "at tt" in line
+
+
+def test_row_just_past_the_limit_fails():
+    line = row(report.figure_table(corners({}, {"ugf_mhz": 49.99})), "ugf")
+    assert line.endswith("at slow_hot, fails |")
+
+
+def test_missing_figure_fails():
+    predictions = corners({}, {})
+    del predictions[1].figures["settle_ns"]
+    with pytest.raises(ota.SizingError):
+        report.figure_table(predictions)
+
+
+def test_fault_text_names_the_corner_that_catches_it():
+    lines = report.faults_text(corners({}, {"fault_l5_gain_db": 84.0, "fault_p_settle_ns": 41.0,
+                                            "fault_n_position": 1.2}))
+    assert "fail the gain row at slow_hot" in lines[0]
+    assert "settling is predicted to fail at slow_hot" in lines[1]
+    assert "window goal is predicted to fail at slow_hot" in lines[2]
+
+
+def test_fault_text_of_a_miss():
+    lines = report.faults_text(corners({}, {}))
+    assert "expected to be a miss" in lines[0]
+    assert "stay inside 40 ns" in lines[1] and "below 1" in lines[1]
