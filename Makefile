@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 LOCKED := $(if $(wildcard Cargo.lock),--locked)
 KAGSTACK := target/release/kagstack
 SWEEP := tests/cases/sweep.toml
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 RUNS := primitives ota
 LOGS := build/logs
 
@@ -15,7 +17,7 @@ signoff_run = (start=$$(date +%s); \
 	$(SIGNOFF) run signoff/$(1).toml >$(LOGS)/$(1).out 2>&1; echo $$? >$(LOGS)/$(1).status; \
 	echo $$(($$(date +%s) - start)) >$(LOGS)/signoff-$(1).seconds)
 
-.PHONY: all release sweep test clean
+.PHONY: all release sweep test sizing-test clean
 
 all: sweep
 
@@ -27,10 +29,22 @@ sweep: release
 	@echo "$(KAGSTACK) sweep $(SWEEP) --out build"
 	@$(call timed,sweep,$(KAGSTACK) sweep $(SWEEP) --out build)
 
+# the sizing's own packages, pinned in its requirements
+$(PYTHON): sizing/requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r sizing/requirements.txt
+	@touch $(PYTHON)
+
+sizing-test: $(PYTHON)
+	@echo "$(PYTHON) -m pytest sizing"
+	@$(call timed,sizing-test,$(PYTHON) -m pytest sizing -q -p no:cacheprovider)
+
 # signoff reads the cells that the sweep wrote, so the sweep comes first
-test: all
+test: all $(PYTHON)
 	@echo "$(CARGO) test --release $(LOCKED)"
 	@$(call timed,cargo-test,$(CARGO) test --release $(LOCKED))
+	@echo "$(PYTHON) -m pytest sizing"
+	@$(call timed,sizing-test,$(PYTHON) -m pytest sizing -q -p no:cacheprovider)
 	@mkdir -p $(LOGS)
 	@for run in $(RUNS); do rm -f $(LOGS)/$$run.out $(LOGS)/$$run.status; done
 	@if [ "$$(nproc)" -gt 4 ]; then \
@@ -63,5 +77,5 @@ test: all
 	if [ -n "$$failed" ]; then echo; echo "sign-off failed:$$failed"; exit 1; fi
 
 clean:
-	rm -rf build target
+	rm -rf build target $(VENV)
 	rm -f spec/table.md spec/values.csv

@@ -512,8 +512,8 @@ def small_signals(corner_name, biases, folder=None):
         raise DeviceError("no biases")
     for bias in biases:
         _check(bias)
-    entry = kit.corner(corner_name)
-    output = kit.run(small_deck(entry, biases), folder=folder, name=f"small_{corner_name}")
+    entry = corner_name if isinstance(corner_name, kit.Corner) else kit.corner(corner_name)
+    output = kit.run(small_deck(entry, biases), folder=folder, name=f"small_{entry.name}")
     names = [f"b{index}_{quantity}" for index in range(1, len(biases) + 1)
              for quantity in OPERATING + ("vgs", "vds")]
     found = kit.figures(output, names)
@@ -546,6 +546,47 @@ def small_signals(corner_name, biases, folder=None):
 
 def small_signal(corner_name, bias, folder=None):
     return small_signals(corner_name, [bias], folder)[0]
+
+
+def simulated_noise(entry, bias, folder=None):
+    """Gate-referred thermal and flicker PSD at 1 MHz from ngspice .noise of the device itself, for
+    conditions that have no table. The gate is held at the servo's vgs and the drain at vds."""
+    vgs = small_signal(entry, bias, folder).vgs
+    model = MODEL[bias.device]
+    if bias.device == "nfet":
+        supply = [f"vb b 0 dc 0", f"vsrc s 0 dc {bias.vsb:.7g}", f"vd dd 0 dc {bias.vsb + bias.vds:.7g}",
+                  f"vg g 0 dc {bias.vsb + vgs:.7g} ac 1"]
+    else:
+        supply = [f"vb b 0 dc {entry.vdd:g}", f"vsrc b s dc {bias.vsb:.7g}",
+                  f"vd b dd dc {bias.vsb + bias.vds:.7g}", f"vg b g dc {bias.vsb + vgs:.7g} ac 1"]
+    deck = "\n".join([
+        f"* noise of one device at {entry.name}",
+        kit.header(entry).rstrip(),
+        TOLERANCE,
+        *supply,
+        "vsense dd d 0",
+        instance(1, bias.device, "d", "g", "s", "b", bias.w, bias.l, bias.nf),
+        "h1 out 0 vsense 1",
+        ".control",
+        "op",
+        f"let device_gm = abs({probe(1, bias.device, 'gm')})",
+        f"let device_id = abs({probe(1, bias.device, 'id')})",
+        "print device_gm device_id",
+        f"noise v(out) vg lin 2 {SPOT:g} {100 * SPOT:g} 1",
+        "setplot noise1",
+        f"let device_total = onoise.m.x1.m{model}[0]^2",
+        f"let device_flicker = onoise.m.x1.m{model}.1overf[0]^2",
+        "print device_total device_flicker",
+        ".endc",
+        ".end",
+        "",
+    ])
+    names = ["device_gm", "device_id", "device_total", "device_flicker"]
+    found = kit.figures(kit.run(deck, folder=folder, name=f"noise_{entry.name}"), names)
+    if abs(found["device_id"] - bias.id) > CURRENT_LIMIT * bias.id:
+        raise DeviceError(f"{bias} ran at {found['device_id']:.4g} A in the noise deck")
+    gain = found["device_gm"] ** 2
+    return (found["device_total"] - found["device_flicker"]) / gain, found["device_flicker"] / gain
 
 
 def main():

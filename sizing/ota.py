@@ -46,6 +46,18 @@ class SizingError(ValueError):
     pass
 
 
+# crossings of the plan run outside CI, and the skewed process corners of the second review
+CROSSINGS = (
+    kit.Corner("slow_cold", "ss", 3.0, -40.0, "high", "high"),
+    kit.Corner("fast_hot_low", "ff", 3.0, 125.0, "low", "low"),
+    kit.Corner("passives_high", "ff", 3.3, 27.0, "high", "high"),
+    kit.Corner("passives_low", "ss", 3.3, 27.0, "low", "low"),
+) + tuple(
+    kit.Corner(f"{process}_{vdd * 10:.0f}v_{'cold' if temp < 0 else 'hot'}", process, vdd, temp, "nom", "nom")
+    for process in ("sf", "fs") for vdd in (3.0, 3.6) for temp in (-40.0, 125.0)
+)
+
+
 @dataclass(frozen=True)
 class Role:
     name: str
@@ -269,7 +281,7 @@ def scaled(small, count):
 
 def small_signals(design, corner, biases, folder=None):
     names = list(biases)
-    values = devices.small_signals(corner.name, [biases[name] for name in names], folder=folder)
+    values = devices.small_signals(corner, [biases[name] for name in names], folder=folder)
     return {name: scaled(value, design.sizes[name].fingers * design.sizes[name].multiplier)
             for name, value in zip(names, values)}
 
@@ -497,16 +509,26 @@ def position(w4, beta_w5, w6):
     return math.log(w4 / beta_w5) / math.log(w6 / beta_w5)
 
 
-def noise_figure(design, point):
-    """Differential input-referred noise at 1 MHz in nV/rtHz, thermal and flicker from the tables."""
+def noise_figure(design, point, folder=None):
+    """Differential input-referred noise at 1 MHz in nV/rtHz, thermal and flicker included.
+
+    At a locked corner the densities come from the tables, elsewhere from ngspice .noise of one
+    finger, whose density is the whole device's times its finger count."""
     total = 0.0
     parts = {}
     gm1 = point.small["m1"].gm
+    tabled = point.corner.name in [entry.name for entry in kit.corners()]
     for name in ("m1", "m3", "m6"):
         size = design.sizes[name]
-        thermal, flicker = devices.table_noise(
-            size.device, point.corner.name, size.w, size.l, point.currents[name],
-            min(max(point.small[name].vdsat + HEADROOM, 0.4), 1.0))
+        vds = min(max(point.small[name].vdsat + HEADROOM, 0.4), 1.0)
+        if tabled:
+            thermal, flicker = devices.table_noise(size.device, point.corner.name, size.w, size.l,
+                                                   point.currents[name], vds)
+        else:
+            count = size.fingers * size.multiplier
+            thermal, flicker = devices.simulated_noise(point.corner, _bias(design, name, point.currents[name], vds),
+                                                       folder)
+            thermal, flicker = thermal / count, flicker / count
         gain = point.small[name].gm / gm1
         parts[name] = (thermal + flicker) * gain ** 2
         parts[name + "_flicker"] = flicker * gain ** 2
@@ -618,7 +640,7 @@ def predict(design, corner, folder=None):
     for name in ("p", "n"):
         figures[f"w4_{name}_position"] = position(figures[f"w4_{name}_mhz"], figures["beta_w5_mhz"],
                                                   figures["w6_mhz"])
-    noise, parts = noise_figure(design, point)
+    noise, parts = noise_figure(design, point, folder)
     figures["noise_nv"] = noise
     figures["flicker_share"] = sum(value for key, value in parts.items() if key.endswith("_flicker")) / \
         sum(value for key, value in parts.items() if not key.endswith("_flicker"))

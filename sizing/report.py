@@ -2,7 +2,9 @@ import argparse
 import math
 import sys
 import time
+import tempfile
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sizing import kit, ota
@@ -231,7 +233,7 @@ def faults_text(predictions):
     return lines
 
 
-def document(design, predictions, seconds):
+def document(design, predictions, crossed, seconds):
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     fails = [(key, row) for key, row, _, _ in ROWS if any(ota.fails(p, key) for p in predictions)]
     lines = [
@@ -300,6 +302,13 @@ def document(design, predictions, seconds):
         "",
     ]
     lines += faults_text(predictions)
+    if crossed:
+        lines += ["", "## Crossings", "",
+                  "The crossings of the specification and the skewed process corners sf and fs at 3.0 and 3.6 V, "
+                  "each at -40 and 125 C, are predicted with the same model. Their noise comes from ngspice .noise "
+                  "of one finger of M1, M3 and M6, because the tables hold the locked corners only. The "
+                  "crossings are run on the blocks by `make crossings` once the blocks exist, and these figures "
+                  "are the sizing's forecast of that run.", "", crossing_table(crossed)]
     lines += ["", "## Commands", "",
               "| Command | Output |", "|---|---|",
               "| `python -m sizing.devices` | the gm/ID tables in `sizing/tables/` |",
@@ -309,22 +318,55 @@ def document(design, predictions, seconds):
     return "\n".join(lines)
 
 
-def run(folder=None):
-    design = ota.design_all(folder=folder)
-    predictions = [ota.at_corner(design, corner, folder)[0] for corner in kit.corners()]
-    return design, predictions
+def run(folder=None, crossings=True, workers=2):
+    """Sizes at tt, then every corner in its own run folder, workers corners at a time."""
+    folder = Path(folder) if folder is not None else Path(tempfile.mkdtemp(prefix="sizing-ota-"))
+    design = ota.design_all(folder=folder / ota.SIZING_CORNER)
+    conditions = list(kit.corners()) + (list(ota.CROSSINGS) if crossings else [])
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(lambda corner: ota.at_corner(design, corner, folder / corner.name)[0], conditions))
+    count = len(kit.corners())
+    return design, done[:count], done[count:]
+
+
+CROSSING_ROWS = ("gain_db", "ugf_mhz", "pm_deg", "settle_ns", "noise_nv", "idd_ma", "vpp_diff_v")
+
+
+def crossing_table(crossed):
+    lines = ["| Crossing | Process | VDD (V) | T (C) | R and C | " +
+             " | ".join(key for key in CROSSING_ROWS) + " | tail margin (V) | w4_position p, n | Rows failed |",
+             "|---|---|---|---|---|" + "---|" * len(CROSSING_ROWS) + "---|---|---|"]
+    for prediction in crossed:
+        corner = next(entry for entry in ota.CROSSINGS if entry.name == prediction.corner)
+        figures = prediction.figures
+        failed = [key for key in CROSSING_ROWS if ota.fails(prediction, key)]
+        if figures["tail_margin_v"] <= 0:
+            failed.append("tail margin")
+        if not all(0 < figures[key] < 1 for key in ("w4_p_position", "w4_n_position")):
+            failed.append("window")
+        values = " | ".join(number(figures[key]) for key in CROSSING_ROWS)
+        lines.append(f"| {corner.name} | {corner.process} | {corner.vdd:g} | {corner.temp:g} | {corner.res} | "
+                     f"{values} | {number(figures['tail_margin_v'], 2)} | "
+                     f"{number(figures['w4_p_position'], 2)}, {number(figures['w4_n_position'], 2)} | "
+                     f"{', '.join(failed) if failed else 'none'} |")
+    return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Size the amplifier and predict its figures.")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "sizing" / "ota")
+    parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
     start = time.perf_counter()
-    design, predictions = run(arguments.folder)
+    design, predictions, crossed = run(arguments.folder, workers=arguments.workers)
     seconds = time.perf_counter() - start
     SIZES.write_text(sizes_toml(design))
-    DOC.write_text(document(design, predictions, seconds))
+    DOC.write_text(document(design, predictions, crossed, seconds))
     print(figure_table(predictions))
+    print()
+    print(crossing_table(crossed))
     print()
     for line in faults_text(predictions):
         print(line)

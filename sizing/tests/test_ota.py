@@ -4,14 +4,15 @@ import tomllib
 import pytest
 
 from sizing import devices, kit, ota, report
+from sizing.tests.test_devices import direct_noise
 
 
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ota")
-    design, predictions = report.run(folder)
+    design, predictions, crossed = report.run(folder)
     points = {corner.name: ota.at_corner(design, corner, folder)[1] for corner in kit.corners()[:1]}
-    return design, {prediction.corner: prediction for prediction in predictions}, points
+    return design, {prediction.corner: prediction for prediction in predictions}, points, crossed
 
 
 def fake(corner, **figures):
@@ -100,7 +101,7 @@ def test_mirror_ratio_must_be_whole():
 # the sized amplifier
 
 def test_committed_sizes_match_the_generator(sized):
-    design, _, _ = sized
+    design, _, _, _ = sized
     assert report.SIZES.read_text() == report.sizes_toml(design)
 
 
@@ -127,47 +128,55 @@ def test_missing_block_in_sizes_fails(tmp_path):
 
 
 def test_lengths_of_the_review(sized):
-    design, _, _ = sized
+    design, _, _, _ = sized
     # M5 at 1 um or more so that the halved-length fault still builds, and M1, M3, M6 for flicker
     for name in ("m1", "m3", "m5", "m6"):
         assert design.sizes[name].l >= 1.0
 
 
 def test_binding_rows_at_every_corner(sized):
-    _, predictions, _ = sized
+    _, predictions, _, _ = sized
     for name in ota.BINDING:
         for prediction in predictions.values():
             assert not ota.fails(prediction, name), (prediction.corner, name, prediction.figures[name])
 
 
+def test_binding_rows_at_every_crossing(sized):
+    _, _, _, crossed = sized
+    for prediction in crossed:
+        for name in ota.BINDING:
+            assert not ota.fails(prediction, name), (prediction.corner, name, prediction.figures[name])
+        assert prediction.figures["tail_margin_v"] > 0, prediction.corner
+
+
 def test_m3_current_above_the_tail_at_every_corner(sized):
-    _, predictions, _ = sized
+    _, predictions, _, _ = sized
     for prediction in predictions.values():
         assert prediction.figures["m3_to_tail"] >= ota.M3_TO_TAIL, prediction.corner
 
 
 def test_compensation_share_at_every_corner(sized):
-    _, predictions, _ = sized
+    _, predictions, _, _ = sized
     for prediction in predictions.values():
         for name in ("share_p", "share_n"):
             assert prediction.figures[name] >= ota.COMPENSATION_SHARE, (prediction.corner, name)
 
 
 def test_noise_with_flicker_at_slow_hot(sized):
-    _, predictions, _ = sized
+    _, predictions, _, _ = sized
     assert predictions["slow_hot"].figures["noise_nv"] <= ota.NOISE_SLOW_HOT
     assert predictions["slow_hot"].figures["flicker_share"] > 0.2
 
 
 def test_window_inside_at_every_corner(sized):
-    _, predictions, _ = sized
+    _, predictions, _, _ = sized
     for prediction in predictions.values():
         for name in ("w4_p_position", "w4_n_position"):
             assert 0 < prediction.figures[name] < 1, (prediction.corner, name)
 
 
 def test_faults_move_the_right_way(sized, capsys):
-    _, predictions, _ = sized
+    _, predictions, _, _ = sized
     for prediction in predictions.values():
         figures = prediction.figures
         assert figures["fault_l5_gain_db"] < figures["gain_db"]
@@ -180,7 +189,7 @@ def test_faults_move_the_right_way(sized, capsys):
 # second figures by hand at tt
 
 def test_gain_against_the_hand_formula(sized):
-    _, predictions, points = sized
+    _, predictions, points, _ = sized
     small = points["tt"].small
 
     def parallel(a, b):
@@ -202,7 +211,7 @@ def test_gain_against_the_hand_formula(sized):
 
 
 def test_ugf_against_the_hand_formula(sized):
-    _, predictions, points = sized
+    _, predictions, points, _ = sized
     small = points["tt"].small
     load = ota.LOAD + ota.SENSE + small["m1"].cgg + small["m4"].cdb + small["m5"].cdb
     hand = small["m1"].gm / (2 * math.pi * load) / 1e6
@@ -210,20 +219,20 @@ def test_ugf_against_the_hand_formula(sized):
 
 
 def test_slew_against_the_hand_figure(sized):
-    _, predictions, _ = sized
+    _, predictions, _, _ = sized
     hand = ota.TAIL / 2 / (ota.LOAD + ota.SENSE + 0.3e-12) / 1e6
     assert devices.within(predictions["tt"].figures["slew_v_us"], hand, 0.25)
 
 
 def test_mirror_ratio_against_the_finger_count(sized):
-    design, predictions, _ = sized
+    design, predictions, _, _ = sized
     hand = (design.sizes["m3"].fingers / design.sizes["bp3"].fingers * 20e-6) / \
         (design.sizes["m0"].fingers / design.sizes["bref"].fingers * 10e-6)
     assert predictions["tt"].figures["m3_to_tail"] == pytest.approx(hand, rel=0.05)
 
 
 def test_scaled_fingers_against_the_table(sized):
-    design, _, points = sized
+    design, _, points, _ = sized
     size = design.sizes["m1"]
     small = points["tt"].small["m1"]
     point = devices.at("nfet", "tt", size.l, 1.0, id_w=small.id / size.w)
@@ -231,8 +240,21 @@ def test_scaled_fingers_against_the_table(sized):
 
 
 def test_offset_against_the_hand_formula(sized):
-    design, predictions, points = sized
+    design, predictions, points, _ = sized
     size = design.sizes["m1"]
     alone = math.sqrt(2) * 8.2 / math.sqrt(size.w * size.l)
     figure = predictions["tt"].figures["offset_mv"]
     assert alone < figure < 2 * alone
+
+
+@pytest.mark.parametrize("name", ["m6", "m3"])
+def test_current_source_noise_against_ngspice(sized, name, tmp_path):
+    # the sizing's own figure of the device, against .noise of one finger scaled to the whole device
+    design, _, points, _ = sized
+    point = points["tt"]
+    size = design.sizes[name]
+    vds = min(max(point.small[name].vdsat + ota.HEADROOM, 0.4), 1.0)
+    thermal, flicker = devices.table_noise(size.device, "tt", size.w, size.l, point.currents[name], vds)
+    finger = ota._bias(design, name, point.currents[name], vds)
+    measured = direct_noise(finger, tmp_path) / (size.fingers * size.multiplier)
+    assert devices.within(thermal + flicker, measured), (thermal + flicker, measured)

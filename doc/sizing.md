@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:06 UTC, from the tables that `python -m sizing.devices` wrote. The run took 12 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:12 UTC, from the tables that `python -m sizing.devices` wrote. The run took 29 s.
 
 ## Method
 
@@ -132,6 +132,25 @@ Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/p
 Halving L of M5 is predicted to leave the gain above 85 dB at every corner (110 dB at tt, 106 dB at slow_hot, 112 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
 Without the compensation of aux_p, settling is predicted to stay inside 40 ns at every corner, and w4_position is predicted to stay below 1 at every corner.
 Without the compensation of aux_n, settling is predicted to stay inside 40 ns at every corner, and w4_position is predicted to stay below 1 at every corner.
+
+## Crossings
+
+The crossings of the specification and the skewed process corners sf and fs at 3.0 and 3.6 V, each at -40 and 125 C, are predicted with the same model. Their noise comes from ngspice .noise of one finger of M1, M3 and M6, because the tables hold the locked corners only. The crossings are run on the blocks by `make crossings` once the blocks exist, and these figures are the sizing's forecast of that run.
+
+| Crossing | Process | VDD (V) | T (C) | R and C | gain_db | ugf_mhz | pm_deg | settle_ns | noise_nv | idd_ma | vpp_diff_v | tail margin (V) | w4_position p, n | Rows failed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | ss | 3 | -40 | high | 118 | 154 | 84.2 | 18.5 | 7.52 | 1.26 | 3.54 | 0.1 | 0.4, 0.12 | none |
+| fast_hot_low | ff | 3 | 125 | low | 106 | 97.8 | 85.2 | 25.4 | 11.1 | 1.26 | 2.79 | 0.2 | 0.42, 0.22 | none |
+| passives_high | ff | 3.3 | 27 | high | 112 | 128 | 84.6 | 20.9 | 8.87 | 1.26 | 3.87 | 0.29 | 0.37, 0.13 | none |
+| passives_low | ss | 3.3 | 27 | low | 115 | 125 | 85 | 21.3 | 8.93 | 1.26 | 3.78 | 0.21 | 0.45, 0.22 | none |
+| sf_30v_cold | sf | 3 | -40 | nom | 117 | 158 | 84.4 | 18.2 | 7.46 | 1.26 | 3.55 | 0.21 | 0.43, 0.15 | none |
+| sf_30v_hot | sf | 3 | 125 | nom | 108 | 98 | 84.8 | 25.5 | 11.1 | 1.26 | 2.69 | 0.24 | 0.39, 0.19 | none |
+| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 161 | 84.5 | 18 | 7.41 | 1.26 | 4.77 | 0.43 | 0.43, 0.15 | none |
+| sf_36v_hot | sf | 3.6 | 125 | nom | 110 | 99.5 | 84.9 | 25.2 | 11 | 1.26 | 3.92 | 0.45 | 0.39, 0.19 | none |
+| fs_30v_cold | fs | 3 | -40 | nom | 117 | 153 | 84.8 | 18.5 | 7.54 | 1.26 | 3.6 | 0.062 | 0.42, 0.16 | none |
+| fs_30v_hot | fs | 3 | 125 | nom | 107 | 95.6 | 85.1 | 25.9 | 11.2 | 1.26 | 2.77 | 0.081 | 0.39, 0.2 | none |
+| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 158 | 84.8 | 18.2 | 7.46 | 1.26 | 4.82 | 0.28 | 0.43, 0.16 | none |
+| fs_36v_hot | fs | 3.6 | 125 | nom | 110 | 97.5 | 85.2 | 25.5 | 11.1 | 1.26 | 3.99 | 0.29 | 0.39, 0.2 | none |
 
 ## Commands
 
