@@ -142,6 +142,19 @@ def bandwidth(frequencies, response):
     return 10 ** (x0 + share * (x1 - x0))
 
 
+def modes(network):
+    """Natural frequencies of the network in rad/s, from C dv/dt + G v = 0."""
+    g, c = network.matrices()
+    return np.linalg.eigvals(-np.linalg.solve(c, g))
+
+
+def fastest_growth(network):
+    """Largest real part among the modes, against the tolerance of the eigenvalue solution."""
+    values = modes(network)
+    growth = float(values.real.max())
+    return growth if growth > 1e-9 * np.abs(values).max() else 0.0
+
+
 def step_response(network, charges, probe, times):
     """Voltage at probe after charge is placed on nodes at t = 0, by the network's modes."""
     g, c = network.matrices()

@@ -5,7 +5,7 @@ import numpy as np
 
 from sizing import devices, kit, passives
 from sizing.devices import Bias
-from sizing.network import (Network, NetworkError, bandwidth, log_grid, settling_time,
+from sizing.network import (Network, NetworkError, bandwidth, fastest_growth, log_grid, settling_time,
                             step_response, unity_crossing)
 
 # conditions of the specification
@@ -81,13 +81,13 @@ ROLES = (
     Role("m0", "ota_core", "nfet", 1.0, 9.0, TAIL, 1, 0.4, "tail current source"),
     Role("m0c", "ota_core", "nfet", 1.0, 12.0, TAIL, 1, 0.4, "tail cascode"),
     Role("m3", "ota_core", "pfet", 2.0, 5.0, SOURCE, 2, 0.45, "PMOS current source at the folding node"),
-    Role("m4", "ota_core", "pfet", 0.5, 7.0, BRANCH, 2, 1.0, "PMOS cascode, gate from aux_p"),
-    Role("m5", "ota_core", "nfet", 1.0, 7.0, BRANCH, 2, 1.0, "NMOS cascode, gate from aux_n"),
+    Role("m4", "ota_core", "pfet", 0.5, 6.0, BRANCH, 2, 1.0, "PMOS cascode, gate from aux_p"),
+    Role("m5", "ota_core", "nfet", 1.0, 6.0, BRANCH, 2, 1.0, "NMOS cascode, gate from aux_n"),
     Role("m6", "ota_core", "nfet", 2.0, 5.0, BRANCH, 2, 0.45, "NMOS current sink, gate from cmfb"),
 
-    Role("p1", "aux_p", "nfet", 0.5, 14.0, 40e-6, 2, 0.6, "NMOS input pair, one side"),
-    Role("p0", "aux_p", "nfet", 1.0, 9.0, 80e-6, 1, 0.6, "tail"),
-    Role("p3", "aux_p", "pfet", 1.0, 9.0, 75e-6, 2, 0.4, "PMOS source at the fold"),
+    Role("p1", "aux_p", "nfet", 0.5, 14.0, 50e-6, 2, 0.6, "NMOS input pair, one side"),
+    Role("p0", "aux_p", "nfet", 1.0, 9.0, 100e-6, 1, 0.6, "tail"),
+    Role("p3", "aux_p", "pfet", 1.0, 9.0, 85e-6, 2, 0.4, "PMOS source at the fold"),
     Role("p4", "aux_p", "pfet", 0.5, 12.0, 35e-6, 2, 0.5, "PMOS cascode"),
     Role("p5", "aux_p", "nfet", 0.5, 12.0, 35e-6, 2, 0.5, "NMOS cascode"),
     Role("p6", "aux_p", "nfet", 1.0, 9.0, 35e-6, 2, 0.4, "NMOS sink, gate from the common-mode loop"),
@@ -97,9 +97,9 @@ ROLES = (
     Role("pcmm", "aux_p", "pfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode PMOS mirror"),
     Role("pcmn", "aux_p", "nfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode NMOS diode, sets the gates of p6"),
 
-    Role("n1", "aux_n", "pfet", 0.5, 14.0, 40e-6, 2, 0.8, "PMOS input pair, one side"),
-    Role("n0", "aux_n", "pfet", 1.0, 9.0, 80e-6, 1, 1.0, "tail"),
-    Role("n3", "aux_n", "nfet", 1.0, 9.0, 60e-6, 2, 0.4, "NMOS sink at the fold"),
+    Role("n1", "aux_n", "pfet", 0.5, 14.0, 50e-6, 2, 0.8, "PMOS input pair, one side"),
+    Role("n0", "aux_n", "pfet", 1.0, 9.0, 100e-6, 1, 1.0, "tail"),
+    Role("n3", "aux_n", "nfet", 1.0, 9.0, 70e-6, 2, 0.4, "NMOS sink at the fold"),
     Role("n4", "aux_n", "nfet", 0.5, 12.0, 20e-6, 2, 0.5, "NMOS cascode"),
     Role("n5", "aux_n", "pfet", 0.5, 12.0, 20e-6, 2, 0.5, "PMOS cascode"),
     Role("n6", "aux_n", "pfet", 1.0, 9.0, 20e-6, 2, 0.4, "PMOS source, gate from the common-mode loop"),
@@ -416,7 +416,11 @@ def loop_figures(design, point, **faults):
     loop = -response
     gain = abs(loop[0])
     ugf, margin = unity_crossing(FREQUENCIES, loop)
-    return {"gain_db": 20 * math.log10(gain), "ugf_mhz": ugf / 1e6, "pm_deg": margin}
+    # the loop closed for real: the M1 gate on its own output, a growing mode means oscillation
+    closed = half_circuit(design, point, gate="out", **faults)
+    growth = fastest_growth(closed)
+    return {"gain_db": 20 * math.log10(gain), "ugf_mhz": ugf / 1e6, "pm_deg": margin,
+            "growth_per_us": growth / 1e6}
 
 
 def settling_figures(design, point, **faults):
@@ -670,6 +674,7 @@ def predict(design, corner, folder=None):
         figures[f"fault_{name}_position"] = position(window[f"w4_{name}_mhz"], figures["beta_w5_mhz"],
                                                      figures["w6_mhz"])
         figures[f"fault_{name}_pm_deg"] = loop["pm_deg"]
+        figures[f"fault_{name}_growth_per_us"] = loop["growth_per_us"]
         figures[f"fault_{name}_aux_pm_deg"] = window[f"aux_{name}_pm_deg"]
         figures[f"fault_{name}_settle_ns"] = settle
     return Prediction(corner=corner.name, figures=figures), point

@@ -154,6 +154,7 @@ def window_table(predictions):
         ("aux_n_pm_deg", "phase margin of the aux_n loop", "deg"),
         ("share_p", "compensation share at the aux_p output", ""),
         ("share_n", "compensation share at the aux_n output", ""),
+        ("growth_per_us", "fastest growing mode at unity feedback, 0 when every mode decays", "1/us"),
         ("m3_to_tail", "M3 current over the tail current", ""),
         ("tail_margin_v", "tail node above vdsat of M0 and its cascode", "V"),
         ("flicker_share", "flicker part of the noise power at 1 MHz", ""),
@@ -177,10 +178,13 @@ def fault_table(predictions):
         ("fault_p_position", "w4_position of aux_p without its compensation", ""),
         ("fault_p_aux_pm_deg", "phase margin of the aux_p loop without its compensation", "deg"),
         ("fault_p_pm_deg", "main phase margin without the aux_p compensation", "deg"),
+        ("fault_p_growth_per_us", "fastest growing mode at unity feedback without the aux_p compensation", "1/us"),
         ("fault_p_settle_ns", "settling without the aux_p compensation", "ns"),
         ("fault_n_w4_mhz", "w4 of aux_n without its compensation", "MHz"),
         ("fault_n_position", "w4_position of aux_n without its compensation", ""),
         ("fault_n_aux_pm_deg", "phase margin of the aux_n loop without its compensation", "deg"),
+        ("fault_n_pm_deg", "main phase margin without the aux_n compensation", "deg"),
+        ("fault_n_growth_per_us", "fastest growing mode at unity feedback without the aux_n compensation", "1/us"),
         ("fault_n_settle_ns", "settling without the aux_n compensation", "ns"),
     )
     lines = ["| Figure | Unit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
@@ -222,14 +226,23 @@ def faults_text(predictions):
                      "so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because "
                      "the design is not weakened to catch a fault.")
     for name, block in (("p", "aux_p"), ("n", "aux_n")):
-        settle = [p.corner for p in predictions if p.figures[f"fault_{name}_settle_ns"] > ota.LIMITS["settle_ns"][1]]
-        window = [p.corner for p in predictions if not 0 < p.figures[f"fault_{name}_position"] < 1]
+        checks = (
+            ("settling", f"fault_{name}_settle_ns", lambda value: value > ota.LIMITS["settle_ns"][1]),
+            ("phase_margin", f"fault_{name}_pm_deg", lambda value: value < ota.LIMITS["pm_deg"][1]),
+            ("the window goal", f"fault_{name}_position", lambda value: not 0 < value < 1),
+        )
         parts = []
-        parts.append(f"settling is predicted to fail at {', '.join(settle)}" if settle else
-                     "settling is predicted to stay inside 40 ns at every corner")
-        parts.append(f"the window goal is predicted to fail at {', '.join(window)}" if window else
-                     "w4_position is predicted to stay below 1 at every corner")
-        lines.append(f"Without the compensation of {block}, {parts[0]}, and {parts[1]}.")
+        for row, key, failing in checks:
+            where = [p.corner for p in predictions if failing(p.figures[key])]
+            parts.append(f"{row} at {', '.join(where)}" if where else None)
+        caught = [part for part in parts if part]
+        if caught:
+            lines.append(f"Without the compensation of {block}, the rows predicted to fail are "
+                         f"{'; '.join(caught)}.")
+        else:
+            lines.append(f"Without the compensation of {block}, no row is predicted to fail: settling stays "
+                         "inside 40 ns, the phase margin above 60 degrees and w4_position below 1 at every "
+                         "corner, so both entries are expected to be misses.")
     return lines
 
 

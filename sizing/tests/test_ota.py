@@ -149,6 +149,12 @@ def test_binding_rows_at_every_crossing(sized):
         assert prediction.figures["tail_margin_v"] > 0, prediction.corner
 
 
+def test_no_growing_mode_at_unity_feedback(sized):
+    _, predictions, _, crossed = sized
+    for prediction in list(predictions.values()) + crossed:
+        assert prediction.figures["growth_per_us"] == 0, prediction.corner
+
+
 def test_m3_current_above_the_tail_at_every_corner(sized):
     _, predictions, _, _ = sized
     for prediction in predictions.values():

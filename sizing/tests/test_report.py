@@ -4,7 +4,8 @@ from sizing import ota, report
 
 SOUND = dict(gain_db=100.0, ugf_mhz=120.0, pm_deg=80.0, settle_ns=20.0, noise_nv=10.0, idd_ma=1.2,
              vpp_diff_v=3.0, offset_mv=0.9, fault_l5_gain_db=97.0, fault_p_settle_ns=21.0,
-             fault_n_settle_ns=21.0, fault_p_position=0.8, fault_n_position=0.7)
+             fault_n_settle_ns=21.0, fault_p_position=0.8, fault_n_position=0.7, fault_p_pm_deg=80.0,
+             fault_n_pm_deg=80.0)
 
 
 def corners(first, second):
@@ -45,11 +46,18 @@ def test_fault_text_names_the_corner_that_catches_it():
     lines = report.faults_text(corners({}, {"fault_l5_gain_db": 84.0, "fault_p_settle_ns": 41.0,
                                             "fault_n_position": 1.2}))
     assert "fail the gain row at slow_hot" in lines[0]
-    assert "settling is predicted to fail at slow_hot" in lines[1]
-    assert "window goal is predicted to fail at slow_hot" in lines[2]
+    assert "settling at slow_hot" in lines[1] and "phase_margin" not in lines[1]
+    assert "the window goal at slow_hot" in lines[2]
+
+
+def test_fault_text_names_every_failing_row_in_both_orders():
+    lines = report.faults_text(corners({"fault_p_pm_deg": 59.9}, {"fault_p_position": 1.01}))
+    assert "phase_margin at tt" in lines[1] and "the window goal at slow_hot" in lines[1]
+    lines = report.faults_text(corners({"fault_p_position": 1.01}, {"fault_p_pm_deg": 59.9}))
+    assert "phase_margin at slow_hot" in lines[1] and "the window goal at tt" in lines[1]
 
 
 def test_fault_text_of_a_miss():
     lines = report.faults_text(corners({}, {}))
     assert "expected to be a miss" in lines[0]
-    assert "stay inside 40 ns" in lines[1] and "below 1" in lines[1]
+    assert "no row is predicted to fail" in lines[1] and "misses" in lines[2]

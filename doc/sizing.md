@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:12 UTC, from the tables that `python -m sizing.devices` wrote. The run took 29 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:16 UTC, from the tables that `python -m sizing.devices` wrote. The run took 30 s.
 
 ## Method
 
@@ -22,12 +22,12 @@ Loop gain, UGF and phase margin are taken at unity feedback with the other side'
 | ota_core | m0 | Nfet5v | 4.515 | 1 | 30 | 1 | 300 | tail current source |
 | ota_core | m0c | Nfet5v | 4.525 | 1 | 60 | 1 | 300 | tail cascode |
 | ota_core | m3 | Pfet5v | 4.065 | 2 | 84 | 2 | 420 | PMOS current source at the folding node |
-| ota_core | m4 | Pfet5v | 5.815 | 0.5 | 13 | 2 | 270 | PMOS cascode, gate from aux_p |
-| ota_core | m5 | Nfet5v | 2.58 | 1 | 27 | 2 | 270 | NMOS cascode, gate from aux_n |
+| ota_core | m4 | Pfet5v | 5.735 | 0.5 | 10 | 2 | 270 | PMOS cascode, gate from aux_p |
+| ota_core | m5 | Nfet5v | 1.92 | 1 | 27 | 2 | 270 | NMOS cascode, gate from aux_n |
 | ota_core | m6 | Nfet5v | 3.085 | 2 | 27 | 2 | 270 | NMOS current sink, gate from cmfb |
-| aux_p | p1 | Nfet5v | 5.225 | 0.5 | 4 | 2 | 40 | NMOS input pair, one side |
-| aux_p | p0 | Nfet5v | 4.445 | 1 | 8 | 1 | 80 | tail |
-| aux_p | p3 | Pfet5v | 6.17 | 1 | 13 | 2 | 75 | PMOS source at the fold |
+| aux_p | p1 | Nfet5v | 3.265 | 0.5 | 8 | 2 | 50 | NMOS input pair, one side |
+| aux_p | p0 | Nfet5v | 4.445 | 1 | 10 | 1 | 100 | tail |
+| aux_p | p3 | Pfet5v | 6.065 | 1 | 15 | 2 | 85 | PMOS source at the fold |
 | aux_p | p4 | Pfet5v | 5.515 | 0.5 | 7 | 2 | 35 | PMOS cascode |
 | aux_p | p5 | Nfet5v | 5.66 | 0.5 | 2 | 2 | 35 | NMOS cascode |
 | aux_p | p6 | Nfet5v | 5.265 | 1 | 3 | 2 | 35 | NMOS sink, gate from the common-mode loop |
@@ -36,9 +36,9 @@ Loop gain, UGF and phase margin are taken at unity feedback with the other side'
 | aux_p | pcmd | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | common-mode PMOS diode |
 | aux_p | pcmm | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | common-mode PMOS mirror |
 | aux_p | pcmn | Nfet5v | 4.315 | 1 | 1 | 1 | 10 | common-mode NMOS diode, sets the gates of p6 |
-| aux_n | n1 | Pfet5v | 5.93 | 0.5 | 12 | 2 | 40 | PMOS input pair, one side |
-| aux_n | n0 | Pfet5v | 4.81 | 1 | 16 | 1 | 80 | tail |
-| aux_n | n3 | Nfet5v | 5.415 | 1 | 5 | 2 | 60 | NMOS sink at the fold |
+| aux_n | n1 | Pfet5v | 5.56 | 0.5 | 16 | 2 | 50 | PMOS input pair, one side |
+| aux_n | n0 | Pfet5v | 4.81 | 1 | 20 | 1 | 100 | tail |
+| aux_n | n3 | Nfet5v | 5.265 | 1 | 6 | 2 | 70 | NMOS sink at the fold |
 | aux_n | n4 | Nfet5v | 3.235 | 0.5 | 2 | 2 | 20 | NMOS cascode |
 | aux_n | n5 | Pfet5v | 5.515 | 0.5 | 4 | 2 | 20 | PMOS cascode |
 | aux_n | n6 | Pfet5v | 5.35 | 1 | 4 | 2 | 20 | PMOS source, gate from the common-mode loop |
@@ -60,13 +60,13 @@ Loop gain, UGF and phase margin are taken at unity feedback with the other side'
 | bias | bcas | Nfet5v | 0.925 | 1 | 1 | 1 | 10 | diode of the cascode gate voltages |
 | bias | bcasp | Pfet5v | 2.365 | 1 | 1 | 1 | 10 | diode of the PMOS cascode gate voltages |
 | bias | br6 | Nfet5v | 3.085 | 2 | 1 | 1 | 10 | M6 replica, gate bias of the cmfb refresh |
-| bias | br5 | Nfet5v | 2.58 | 1 | 1 | 1 | 10 | M5 replica above it |
+| bias | br5 | Nfet5v | 1.92 | 1 | 1 | 1 | 10 | M5 replica above it |
 | bias | bn6 | Nfet5v | 3.085 | 2 | 1 | 1 | 10 | M6 replica of the aux_n common-mode reference |
 | bias | bp6 | Pfet5v | 4.065 | 2 | 2 | 1 | 10 | M3 replica of the aux_p common-mode reference |
 | bias | bauxn | Nfet5v | 4.445 | 1 | 1 | 1 | 10 | diode of the aux NMOS tails |
 | bias | bauxp | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | diode of the aux PMOS tails |
-| aux_p | cc | MimM3 | 11.44 | 11.44 | 1 | 2 | | compensation capacitor on each output, 268.7 fF |
-| aux_n | cc | MimM3 | 14.57 | 14.565 | 1 | 2 | | compensation capacitor on each output, 433.2 fF |
+| aux_p | cc | MimM3 | 11.8 | 11.795 | 1 | 2 | | compensation capacitor on each output, 285.5 fF |
+| aux_n | cc | MimM3 | 12.75 | 12.75 | 1 | 2 | | compensation capacitor on each output, 332.8 fF |
 | cmfb | cc | MimM3 | 11.035 | 11.03 | 1 | 2 | | sense capacitor from each output to the cmfb node, 250.1 fF |
 | cmfb | cs | MimM3 | 5.445 | 5.44 | 1 | 2 | | refresh capacitor, vcm and the M6 replica in phi1, across Cc in phi2, 62.55 fF |
 | bias | vcm_decoupling | MimM3 | 44.575 | 44.57 | 1 | 1 | | decoupling of the vcm port, 4000 fF |
@@ -78,15 +78,15 @@ Loop gain, UGF and phase margin are taken at unity feedback with the other side'
 
 | Row | Figure | Limit | tt | slow_hot | fast_cold | Least margin |
 |---|---|---|---|---|---|---|
-| gain (binding) | DC gain at unity feedback | >= 85 dB | 114 | 109 | 117 | 23.8 dB at slow_hot |
-| ugf (binding) | unity-gain frequency at unity feedback | >= 50 MHz | 126 | 95.8 | 160 | 45.8 MHz at slow_hot |
-| phase_margin (binding) | phase margin at unity feedback | >= 60 deg | 84.8 | 84.7 | 85 | 24.7 deg at slow_hot |
-| settling (binding) | settling to 0.1 % of a 1 V step, beta = 0.5 | <= 40 ns | 21.1 | 25.9 | 17.9 | 14.1 ns at slow_hot |
+| gain (binding) | DC gain at unity feedback | >= 85 dB | 114 | 108 | 117 | 23.3 dB at slow_hot |
+| ugf (binding) | unity-gain frequency at unity feedback | >= 50 MHz | 128 | 97.3 | 162 | 47.3 MHz at slow_hot |
+| phase_margin (binding) | phase margin at unity feedback | >= 60 deg | 85 | 84.7 | 85.2 | 24.7 deg at slow_hot |
+| settling (binding) | settling to 0.1 % of a 1 V step, beta = 0.5 | <= 40 ns | 21 | 25.8 | 17.9 | 14.2 ns at slow_hot |
 | noise (binding) | input-referred noise at 1 MHz, flicker included | <= 15 nV/rtHz | 8.92 | 11.3 | 7.46 | 3.72 nV/rtHz at slow_hot |
-| supply_current (binding) | supply current | <= 1.5 mA | 1.26 | 1.26 | 1.26 | 0.236 mA at fast_cold |
-| swing (stretch) | differential swing, every output device at vdsat | >= 2.4 V | 3.82 | 2.67 | 4.83 | 0.274 V at slow_hot |
+| supply_current (binding) | supply current | <= 1.5 mA | 1.3 | 1.3 | 1.3 | 0.196 mA at fast_cold |
+| swing (stretch) | differential swing, every output device at vdsat | >= 2.4 V | 3.7 | 2.51 | 4.73 | 0.114 V at slow_hot |
 | offset_sigma (stretch) | sigma of the input offset from threshold mismatch | <= 1 mV | 1.25 | 1.3 | 1.23 | -0.295 mV at slow_hot, fails |
-| gain_stretch (stretch) | DC gain | >= 90 dB | 114 | 109 | 117 | 18.8 dB at slow_hot |
+| gain_stretch (stretch) | DC gain | >= 90 dB | 114 | 108 | 117 | 18.3 dB at slow_hot |
 
 Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/pending` until a measured figure meets it.
 
@@ -94,18 +94,19 @@ Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/p
 
 | Figure | Unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| beta w5, closed-loop bandwidth at beta = 0.5 | MHz | 67.7 | 51.4 | 86.3 |
-| w4 of aux_p | MHz | 189 | 129 | 268 |
-| w4 of aux_n | MHz | 105 | 78.5 | 136 |
-| folding-node pole (M4) | MHz | 828 | 667 | 1.02e+03 |
-| pole at the M5 source | MHz | 1.07e+03 | 861 | 1.27e+03 |
-| w6, the lower of the two | MHz | 828 | 667 | 1.02e+03 |
-| w4_position of aux_p |  | 0.41 | 0.36 | 0.459 |
-| w4_position of aux_n |  | 0.175 | 0.165 | 0.184 |
-| phase margin of the aux_p loop | deg | 62.3 | 65.9 | 58.6 |
-| phase margin of the aux_n loop | deg | 70.1 | 71.6 | 68.6 |
-| compensation share at the aux_p output |  | 0.72 | 0.745 | 0.692 |
+| beta w5, closed-loop bandwidth at beta = 0.5 | MHz | 68.2 | 51.9 | 86.8 |
+| w4 of aux_p | MHz | 223 | 152 | 317 |
+| w4 of aux_n | MHz | 162 | 121 | 210 |
+| folding-node pole (M4) | MHz | 729 | 582 | 905 |
+| pole at the M5 source | MHz | 970 | 784 | 1.16e+03 |
+| w6, the lower of the two | MHz | 729 | 582 | 905 |
+| w4_position of aux_p |  | 0.5 | 0.445 | 0.553 |
+| w4_position of aux_n |  | 0.365 | 0.35 | 0.378 |
+| phase margin of the aux_p loop | deg | 58 | 62.3 | 53.6 |
+| phase margin of the aux_n loop | deg | 62.4 | 64.2 | 60.4 |
+| compensation share at the aux_p output |  | 0.767 | 0.788 | 0.742 |
 | compensation share at the aux_n output |  | 0.72 | 0.745 | 0.692 |
+| fastest growing mode at unity feedback, 0 when every mode decays | 1/us | 0 | 0 | 0 |
 | M3 current over the tail current |  | 1.4 | 1.41 | 1.4 |
 | tail node above vdsat of M0 and its cascode | V | 0.252 | 0.118 | 0.394 |
 | flicker part of the noise power at 1 MHz |  | 0.449 | 0.355 | 0.531 |
@@ -116,22 +117,25 @@ Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/p
 
 | Figure | Unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gain, sound design | dB | 114 | 109 | 117 |
-| gain with L of M5 halved | dB | 110 | 106 | 112 |
-| w4 of aux_p, sound design | MHz | 189 | 129 | 268 |
-| w4 of aux_p without its compensation | MHz | 656 | 499 | 840 |
-| w4_position of aux_p without its compensation |  | 0.907 | 0.886 | 0.921 |
-| phase margin of the aux_p loop without its compensation | deg | 13.5 | 15.7 | 11.9 |
-| main phase margin without the aux_p compensation | deg | 86.7 | 86.9 | 86.6 |
-| settling without the aux_p compensation | ns | 21.1 | 26 | 17.9 |
-| w4 of aux_n without its compensation | MHz | 463 | 374 | 551 |
-| w4_position of aux_n without its compensation |  | 0.768 | 0.774 | 0.75 |
-| phase margin of the aux_n loop without its compensation | deg | 25.6 | 26.2 | 25.5 |
-| settling without the aux_n compensation | ns | 21.1 | 25.9 | 17.9 |
+| gain, sound design | dB | 114 | 108 | 117 |
+| gain with L of M5 halved | dB | 110 | 106 | 113 |
+| w4 of aux_p, sound design | MHz | 223 | 152 | 317 |
+| w4 of aux_p without its compensation | MHz | 788 | 601 | 1.01e+03 |
+| w4_position of aux_p without its compensation |  | 1.03 | 1.01 | 1.05 |
+| phase margin of the aux_p loop without its compensation | deg | 3.03 | 5.31 | 1.37 |
+| main phase margin without the aux_p compensation | deg | -25 | 87.1 | -68 |
+| fastest growing mode at unity feedback without the aux_p compensation | 1/us | 45.1 | 0 | 138 |
+| settling without the aux_p compensation | ns | 30.9 | 27.8 | 46.9 |
+| w4 of aux_n without its compensation | MHz | 640 | 513 | 770 |
+| w4_position of aux_n without its compensation |  | 0.945 | 0.948 | 0.931 |
+| phase margin of the aux_n loop without its compensation | deg | 12.6 | 13.6 | 12.2 |
+| main phase margin without the aux_n compensation | deg | 85 | 84.7 | 85.2 |
+| fastest growing mode at unity feedback without the aux_n compensation | 1/us | 0 | 0 | 0 |
+| settling without the aux_n compensation | ns | 21 | 25.8 | 17.9 |
 
-Halving L of M5 is predicted to leave the gain above 85 dB at every corner (110 dB at tt, 106 dB at slow_hot, 112 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
-Without the compensation of aux_p, settling is predicted to stay inside 40 ns at every corner, and w4_position is predicted to stay below 1 at every corner.
-Without the compensation of aux_n, settling is predicted to stay inside 40 ns at every corner, and w4_position is predicted to stay below 1 at every corner.
+Halving L of M5 is predicted to leave the gain above 85 dB at every corner (110 dB at tt, 106 dB at slow_hot, 113 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
+Without the compensation of aux_p, the rows predicted to fail are settling at fast_cold; phase_margin at tt, fast_cold; the window goal at tt, slow_hot, fast_cold.
+Without the compensation of aux_n, no row is predicted to fail: settling stays inside 40 ns, the phase margin above 60 degrees and w4_position below 1 at every corner, so both entries are expected to be misses.
 
 ## Crossings
 
@@ -139,18 +143,18 @@ The crossings of the specification and the skewed process corners sf and fs at 3
 
 | Crossing | Process | VDD (V) | T (C) | R and C | gain_db | ugf_mhz | pm_deg | settle_ns | noise_nv | idd_ma | vpp_diff_v | tail margin (V) | w4_position p, n | Rows failed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | ss | 3 | -40 | high | 118 | 154 | 84.2 | 18.5 | 7.52 | 1.26 | 3.54 | 0.1 | 0.4, 0.12 | none |
-| fast_hot_low | ff | 3 | 125 | low | 106 | 97.8 | 85.2 | 25.4 | 11.1 | 1.26 | 2.79 | 0.2 | 0.42, 0.22 | none |
-| passives_high | ff | 3.3 | 27 | high | 112 | 128 | 84.6 | 20.9 | 8.87 | 1.26 | 3.87 | 0.29 | 0.37, 0.13 | none |
-| passives_low | ss | 3.3 | 27 | low | 115 | 125 | 85 | 21.3 | 8.93 | 1.26 | 3.78 | 0.21 | 0.45, 0.22 | none |
-| sf_30v_cold | sf | 3 | -40 | nom | 117 | 158 | 84.4 | 18.2 | 7.46 | 1.26 | 3.55 | 0.21 | 0.43, 0.15 | none |
-| sf_30v_hot | sf | 3 | 125 | nom | 108 | 98 | 84.8 | 25.5 | 11.1 | 1.26 | 2.69 | 0.24 | 0.39, 0.19 | none |
-| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 161 | 84.5 | 18 | 7.41 | 1.26 | 4.77 | 0.43 | 0.43, 0.15 | none |
-| sf_36v_hot | sf | 3.6 | 125 | nom | 110 | 99.5 | 84.9 | 25.2 | 11 | 1.26 | 3.92 | 0.45 | 0.39, 0.19 | none |
-| fs_30v_cold | fs | 3 | -40 | nom | 117 | 153 | 84.8 | 18.5 | 7.54 | 1.26 | 3.6 | 0.062 | 0.42, 0.16 | none |
-| fs_30v_hot | fs | 3 | 125 | nom | 107 | 95.6 | 85.1 | 25.9 | 11.2 | 1.26 | 2.77 | 0.081 | 0.39, 0.2 | none |
-| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 158 | 84.8 | 18.2 | 7.46 | 1.26 | 4.82 | 0.28 | 0.43, 0.16 | none |
-| fs_36v_hot | fs | 3.6 | 125 | nom | 110 | 97.5 | 85.2 | 25.5 | 11.1 | 1.26 | 3.99 | 0.29 | 0.39, 0.2 | none |
+| slow_cold | ss | 3 | -40 | high | 118 | 157 | 84.4 | 18.5 | 7.52 | 1.3 | 3.43 | 0.1 | 0.49, 0.32 | none |
+| fast_hot_low | ff | 3 | 125 | low | 106 | 99.1 | 85.4 | 25.2 | 11.1 | 1.3 | 2.64 | 0.2 | 0.5, 0.4 | none |
+| passives_high | ff | 3.3 | 27 | high | 112 | 129 | 84.7 | 20.8 | 8.87 | 1.3 | 3.75 | 0.29 | 0.45, 0.32 | none |
+| passives_low | ss | 3.3 | 27 | low | 115 | 126 | 85.3 | 21.3 | 8.93 | 1.3 | 3.65 | 0.21 | 0.55, 0.42 | none |
+| sf_30v_cold | sf | 3 | -40 | nom | 117 | 160 | 84.6 | 18.2 | 7.46 | 1.3 | 3.45 | 0.21 | 0.52, 0.35 | none |
+| sf_30v_hot | sf | 3 | 125 | nom | 107 | 99.4 | 84.9 | 25.4 | 11.1 | 1.3 | 2.54 | 0.24 | 0.48, 0.38 | none |
+| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 163 | 84.7 | 18 | 7.41 | 1.3 | 4.66 | 0.43 | 0.53, 0.35 | none |
+| sf_36v_hot | sf | 3.6 | 125 | nom | 110 | 101 | 85.1 | 25.1 | 11 | 1.3 | 3.77 | 0.45 | 0.48, 0.38 | none |
+| fs_30v_cold | fs | 3 | -40 | nom | 117 | 156 | 85 | 18.5 | 7.54 | 1.3 | 3.5 | 0.062 | 0.52, 0.35 | none |
+| fs_30v_hot | fs | 3 | 125 | nom | 107 | 96.9 | 85.2 | 25.8 | 11.2 | 1.3 | 2.62 | 0.081 | 0.47, 0.38 | none |
+| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 160 | 85.1 | 18.1 | 7.46 | 1.3 | 4.72 | 0.28 | 0.52, 0.35 | none |
+| fs_36v_hot | fs | 3.6 | 125 | nom | 110 | 98.8 | 85.3 | 25.4 | 11.1 | 1.3 | 3.85 | 0.29 | 0.47, 0.37 | none |
 
 ## Commands
 
