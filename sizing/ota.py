@@ -1,4 +1,5 @@
 import math
+from contextlib import contextmanager
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -145,6 +146,21 @@ LADDERS = 2
 # bias branches from vdd that are not one of the roles above, in A
 BIAS_BRANCHES = {"ibias": 10e-6, "bn3": 20e-6, "bcas": 10e-6, "bcasp": 10e-6, "br6": 10e-6,
                  "bn6": 10e-6, "bp6": 10e-6, "bauxn": 10e-6, "bauxp": 10e-6}
+
+
+@contextmanager
+def roles_changed(changes):
+    """ROLES with some fields of some roles changed, for the attempts of the report only."""
+    global ROLES
+    kept = ROLES
+    unknown = set(changes) - {entry.name for entry in kept}
+    if unknown:
+        raise SizingError(f"no role {', '.join(sorted(unknown))}")
+    ROLES = tuple(replace(entry, **changes.get(entry.name, {})) for entry in kept)
+    try:
+        yield
+    finally:
+        ROLES = kept
 
 
 def role(name):

@@ -246,7 +246,7 @@ def faults_text(predictions):
     return lines
 
 
-def document(design, predictions, crossed, seconds):
+def document(design, predictions, crossed, seconds, tried=()):
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     fails = [(key, row) for key, row, _, _ in ROWS if any(ota.fails(p, key) for p in predictions)]
     lines = [
@@ -304,6 +304,25 @@ def document(design, predictions, crossed, seconds):
     if fails:
         lines += ["Rows predicted to fail: " + ", ".join(row for _, row in fails) +
                   ". Each stays a `kagstack:` row in `signoff/pending` until a measured figure meets it.", ""]
+    if tried:
+        lines += [
+            "## Offset",
+            "",
+            "The offset sigma is the one row predicted to fail. Threshold mismatch of M1, M3 and M6 adds in "
+            "power, each referred to the input by its gm over gm of M1. For a current source at a fixed current "
+            "the referred term falls as 1/L whatever its gm/ID, and the term of M1 falls as 1/sqrt(W L). The "
+            "attempts below were made at tt by the same run.",
+            "",
+            "Only an input pair of more than twice the area brings the sigma to 1 mV, and its gate capacitance "
+            "then comes near Cf = 1 pF. The step bench hides that, because it lowers Cs by the input "
+            "capacitance to hold beta at 0.5, but a front end with Cs = Cf = 1 pF would see its feedback "
+            "factor fall from about 0.41 to 0.34, with the noise gain and the settling time rising by the same "
+            "ratio. The input pair is therefore kept at 1 um and gm/ID 13, and the offset row stays unmet at "
+            "the figure of the sizes above, on the pending list.",
+            "",
+            attempt_table(tried),
+            "",
+        ]
     lines += [
         "## Window, mirrors and margins",
         "",
@@ -328,6 +347,38 @@ def document(design, predictions, crossed, seconds):
               f"| `{COMMAND}` | `sizing/ota_sizes.toml` and this document |",
               "| `python -m sizing.regulated_cascode` | the regulated-cascode model against ngspice at tt |",
               "| `python -m pytest sizing` | the sizing tests |", ""]
+    return "\n".join(lines)
+
+
+# attempts at the offset row, each against the sizes of ota.py
+ATTEMPTS = (
+    ("M3 and M6 at the plan's 1 um, gm/ID 6", {"m3": {"l": 1.0, "gm_id": 6.0}, "m6": {"l": 1.0, "gm_id": 6.0}}),
+    ("M3 and M6 at 2 um, gm/ID 5 (the sizes above)", {}),
+    ("as above, M1 at 1.5 um", {"m1": {"l": 1.5}}),
+    ("as above, M1 at 1 um and gm/ID 16", {"m1": {"gm_id": 16.0}}),
+)
+
+
+def attempts(folder):
+    corner = kit.corner(ota.SIZING_CORNER)
+    found = []
+    for index, (about, changes) in enumerate(ATTEMPTS):
+        with ota.roles_changed(changes):
+            design = ota.design_all(folder=folder / f"attempt{index}")
+            prediction, point = ota.at_corner(design, corner, folder / f"attempt{index}")
+        found.append((about, design, prediction, point))
+    return found
+
+
+def attempt_table(found):
+    lines = ["| Attempt | M1 W x L (um) | M1 gate capacitance (pF) | offset sigma (mV) | noise (nV/rtHz) | "
+             "settling (ns) | UGF (MHz) |", "|---|---|---|---|---|---|---|"]
+    for about, design, prediction, point in found:
+        size = design.sizes["m1"]
+        figures = prediction.figures
+        lines.append(f"| {about} | {size.w:.0f} x {size.l:g} | {point.small['m1'].cgg * 1e12:.2f} | "
+                     f"{number(figures['offset_mv'])} | {number(figures['noise_nv'])} | "
+                     f"{number(figures['settle_ns'])} | {number(figures['ugf_mhz'])} |")
     return "\n".join(lines)
 
 
@@ -374,9 +425,10 @@ def main(argv=None):
         parser.error("--workers must be at least 1")
     start = time.perf_counter()
     design, predictions, crossed = run(arguments.folder, workers=arguments.workers)
+    tried = attempts(arguments.folder)
     seconds = time.perf_counter() - start
     SIZES.write_text(sizes_toml(design))
-    DOC.write_text(document(design, predictions, crossed, seconds))
+    DOC.write_text(document(design, predictions, crossed, seconds, tried))
     print(figure_table(predictions))
     print()
     print(crossing_table(crossed))

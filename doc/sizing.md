@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:16 UTC, from the tables that `python -m sizing.devices` wrote. The run took 30 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:18 UTC, from the tables that `python -m sizing.devices` wrote. The run took 43 s.
 
 ## Method
 
@@ -89,6 +89,19 @@ Loop gain, UGF and phase margin are taken at unity feedback with the other side'
 | gain_stretch (stretch) | DC gain | >= 90 dB | 114 | 108 | 117 | 18.3 dB at slow_hot |
 
 Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/pending` until a measured figure meets it.
+
+## Offset
+
+The offset sigma is the one row predicted to fail. Threshold mismatch of M1, M3 and M6 adds in power, each referred to the input by its gm over gm of M1. For a current source at a fixed current the referred term falls as 1/L whatever its gm/ID, and the term of M1 falls as 1/sqrt(W L). The attempts below were made at tt by the same run.
+
+Only an input pair of more than twice the area brings the sigma to 1 mV, and its gate capacitance then comes near Cf = 1 pF. The step bench hides that, because it lowers Cs by the input capacitance to hold beta at 0.5, but a front end with Cs = Cf = 1 pF would see its feedback factor fall from about 0.41 to 0.34, with the noise gain and the settling time rising by the same ratio. The input pair is therefore kept at 1 um and gm/ID 13, and the offset row stays unmet at the figure of the sizes above, on the pending list.
+
+| Attempt | M1 W x L (um) | M1 gate capacitance (pF) | offset sigma (mV) | noise (nV/rtHz) | settling (ns) | UGF (MHz) |
+|---|---|---|---|---|---|---|
+| M3 and M6 at the plan's 1 um, gm/ID 6 | 165 x 1 | 0.41 | 2.03 | 11.5 | 20.9 | 125 |
+| M3 and M6 at 2 um, gm/ID 5 (the sizes above) | 165 x 1 | 0.41 | 1.25 | 8.92 | 21 | 128 |
+| as above, M1 at 1.5 um | 266 x 1.5 | 0.96 | 1.06 | 8.05 | 19.7 | 104 |
+| as above, M1 at 1 um and gm/ID 16 | 376 x 1 | 0.94 | 0.924 | 6.93 | 16.7 | 136 |
 
 ## Window, mirrors and margins
 
