@@ -16,7 +16,9 @@ Findings of the design review
 
 The device layer, ``guard_ring`` and ``diff_pair`` are built, with their
 geometric invariants, Rust tests and the primitive sign-off configuration.
-No block of the amplifier is built yet.
+The amplifier is sized (``doc/sizing.md``), and the sizing tests in
+``sizing/tests/`` cover the findings that the sizing can judge before
+layout. No block of the amplifier is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +63,11 @@ No block of the amplifier is built yet.
      - M3 carries at least 1.3 times the tail current at every corner (300 uA
        tail, 2 x 400 uA sources). Both currents are copied by cascoded
        mirrors at matched drain voltage.
-     - ``kagstack:goal:m4_min_ua`` (least M4 current in either edge at 20 %
-       or more of its quiescent value), ``kagstack:sizing`` (the 1.3 ratio at
-       every corner)
+     - Sizing test ``test_m3_current_above_the_tail_at_every_corner``: the
+       cascoded mirrors of the sizing give 1.40 to 1.42 times the tail
+       current at every corner and crossing (420 uA against 300 uA).
+       ``kagstack:goal:m4_min_ua`` (least M4 current in either edge at 20 %
+       or more of its quiescent value)
    * - R4
      - Halving L of M5 from 1 um to 0.5 um lowers the gain at tt only from
        about 100 dB to 95 to 98 dB, because the PMOS side (0.77 Mohm before
@@ -74,7 +78,11 @@ No block of the amplifier is built yet.
        each corner. A fault that the sound design does not catch is listed as
        a miss with the gain it reached, and the design is not weakened to
        catch it.
-     - ``kagstack:fault:short_nmos_cascode``, ``kagstack:sizing``
+     - M5 is sized at 1 um (sizing test ``test_lengths_of_the_review``).
+       The sizing predicts 110, 106 and 113 dB with L5 halved at tt,
+       slow_hot and fast_cold (``doc/sizing.md``, Fault predictions), so
+       the entry is expected to be a miss.
+       ``kagstack:fault:short_nmos_cascode``
    * - R5
      - Without its compensation capacitor the two-pole regulation loop stays
        stable. A linear half-circuit moved w4 from 224 MHz to 895 MHz, above
@@ -86,7 +94,13 @@ No block of the amplifier is built yet.
        goal 0 < w4_position < 1. Both are run at schematic level before
        layout, and an entry that still passes is listed as a miss with its
        figure.
-     - ``kagstack:fault:aux_compensation_removed``,
+     - The sizing predicts w4 and the figures of the faulted amplifier at
+       each corner (``doc/sizing.md``, Fault predictions). Without the
+       compensation of aux_p, w4_position rises above 1 at every corner, the
+       amplifier at unity feedback has a growing mode at tt and fast_cold,
+       and settling passes 40 ns at fast_cold. Without that of aux_n no row
+       is predicted to fail. The fault therefore drops the capacitors of
+       aux_p. ``kagstack:fault:aux_compensation_removed``,
        ``kagstack:goal:w4_position``, ``kagstack:bench:window``
    * - R6
      - An inductor in the cmfb restorer (1 GH with 0.4 pF of Cc and 0.3 pF
@@ -118,9 +132,11 @@ No block of the amplifier is built yet.
      - Each compensation capacitor is at least twice the other capacitance
        of its node, which needs a gm near 0.53 mS. The budget gives aux_p
        190 uA and aux_n 130 uA, about 1.27 mA in all.
-     - ``kagstack:bench:window`` (compensation share of each auxiliary
-       output node at tt), ``kagstack:sizing`` (w4 with and without the
-       capacitor)
+     - Sizing test ``test_compensation_share_at_every_corner``: 0.74 to
+       0.79 at the aux_p output and 0.69 to 0.75 at the aux_n output. The
+       sizing gives aux_p 200 uA and aux_n 155 uA, 1.30 mA in all.
+       ``kagstack:bench:window`` (compensation share of each auxiliary
+       output node at tt)
    * - R9
      - The noise estimate left out flicker noise. At the plan's currents,
        ngspice .noise of M1 (150/1), M3 (412/1) and M6 (75/1) gives
@@ -131,8 +147,13 @@ No block of the amplifier is built yet.
      - The sizing adds flicker noise from ngspice operating points. M1, M3
        and M6 are drawn at L = 1 um or longer, and the slow_hot total is held
        at or below 13 nV/rtHz in the sizing.
-     - ``kagstack:sizing``, ``kagstack:test:noise_against_sizing`` (sizing
-       table against the noise bench at tt, within 25 %)
+     - Sizing test ``test_noise_with_flicker_at_slow_hot``: 11.3 nV/rtHz at
+       slow_hot with M3 and M6 at 2 um. Sizing tests
+       ``test_current_source_noise_against_ngspice`` (M6 and M3 of the sizing
+       at their operating points) and ``test_table_noise_matches_a_direct_run``
+       hold the table noise to ngspice .noise within 25 %.
+       ``kagstack:test:noise_against_sizing`` (sizing table against the noise
+       bench at tt, within 25 %)
    * - R10
      - Drawn contact by contact, the input pair (2 x 150 um) needs about
        1,760 licon and mcon boundaries (113 KB), the M3 and M4 stack about
@@ -218,7 +239,11 @@ that carries it is built and the rule is met.
        None of the three locked corners combines ss or 3.0 V with -40 C.
      - ``make crossings`` runs the op, loop, noise and step benches of the
        ota at every crossing and holds them to the binding limits. The
-       crossings stay outside CI. (``kagstack:review:S4``)
+       crossings stay outside CI. The sizing forecasts every binding row at
+       every crossing (``doc/sizing.md``, Crossings). All are met, and the
+       tail node keeps 0.10 V above the saturation voltages of M0 and its
+       cascode at slow_cold and 0.06 V at fs, 3.0 V, -40 C, the least of all
+       conditions. (``kagstack:review:S4``)
    * - S5
      - The kit's skewed corners sf and fs are never simulated, although the
        specification covers every process corner of the kit.
@@ -236,5 +261,8 @@ that carries it is built and the rule is met.
        125 C. For these thick-oxide devices the kit's fs section is the one
        with slow NMOS and fast PMOS.
      - ``make crossings`` adds sf and fs at 3.0 V and 3.6 V, each at -40 C
-       and 125 C, with the benches and limits of S4.
+       and 125 C, with the benches and limits of S4. aux_n is sized as a
+       folded stage, so its input pair does not set the M5 gate level, and
+       the sizing's forecast at the eight sf and fs conditions meets every
+       binding row, with the gain at 107 dB or more.
        (``kagstack:review:S5``)

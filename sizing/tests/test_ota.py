@@ -155,6 +155,12 @@ def test_no_growing_mode_at_unity_feedback(sized):
         assert prediction.figures["growth_per_us"] == 0, prediction.corner
 
 
+def test_both_ladders_inside_10_ua(sized):
+    _, predictions, _, crossed = sized
+    for prediction in list(predictions.values()) + crossed:
+        assert prediction.figures["ladder_ua"] <= 10.0, prediction.corner
+
+
 def test_m3_current_above_the_tail_at_every_corner(sized):
     _, predictions, _, _ = sized
     for prediction in predictions.values():

@@ -20,15 +20,27 @@ make
 make test
 ```
 
-`make` builds the release binary (`cargo build --release --locked`) and runs the sweep into `build/`. `make test` runs `make` first, then `cargo test --release --locked`, then both sign-off runs (`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml`). The two runs are started in parallel on a machine with more than 4 cores and one after the other otherwise. The output of each run is kept in `build/logs/NAME.out` and printed when both have ended, and `signoff/pending` is printed after them. `make test` fails when either run exits non-zero or ends on a line other than `SIGNOFF PASS` or `SIGNOFF OPEN`. `make clean` removes `build/`, `target/` and the tables that signoff leaves in `spec/`.
+`make` builds the release binary (`cargo build --release --locked`) and runs the sweep into `build/`. `make test` runs `make` first, then `cargo test --release --locked`, then the sizing tests (`python -m pytest sizing` in `.venv/`, which is made from `sizing/requirements.txt` on first use), then both sign-off runs (`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml`). The two runs are started in parallel on a machine with more than 4 cores and one after the other otherwise. The output of each run is kept in `build/logs/NAME.out` and printed when both have ended, and `signoff/pending` is printed after them. `make test` fails when either run exits non-zero or ends on a line other than `SIGNOFF PASS` or `SIGNOFF OPEN`. `make clean` removes `build/`, `target/`, `.venv/` and the tables that signoff leaves in `spec/`.
 
-CI runs `.ci/run`, which needs nothing on the machine beyond the Rust toolchain in `/root/.rustup` and signoff. It installs the distribution packages it uses when they are missing, fetches the crates into `.cargo-home/` inside the tree, runs `make test` and prints the time of each stage.
+CI runs `.ci/run`, which needs nothing on the machine beyond the Rust toolchain in `/root/.rustup`, signoff, ngspice 45 and the sky130A kit under `PDK_ROOT`. It installs the distribution packages it uses when they are missing (python3-venv among them), fetches the crates into `.cargo-home/` and numpy, sympy and pytest into `.venv/` inside the tree, runs `make test` and prints the time of each stage.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs but does not contain. It is installed on the machine in `/opt/signoff` and judges the built cells (DRC, LVS, extraction, LEF and the specification rows at three corners). The verdict is the last line of its output. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which `make test` prints, so an open run lets CI pass but is not a sign-off.
 
 `signoff/NAME.limits.toml` holds the locked specification and corners of each configuration, and `signoff/NAME.toml` holds the cells and benches that follow the implementation.
+
+## Sizing
+
+The amplifier is sized in Python before it is laid out. The device tables, the regulated-cascode model and the device sizes are each written by one command, run from the root of the tree with the Python of `.venv/`:
+
+| Command | Output |
+|---|---|
+| `python -m sizing.devices` | gm/ID tables of both thick-oxide devices at the three locked corners, `sizing/tables/` |
+| `python -m sizing.regulated_cascode` | the regulated-cascode model derived with sympy and compared with ngspice at tt |
+| `python -m sizing.report` | `sizing/ota_sizes.toml`, the sizes of every device of the five blocks, and `doc/sizing.md`, the predicted figures at every corner and crossing |
+
+The tables, the sizes and the document are generated and committed, and each says which command wrote it. `doc/sizing.md` is the reference for the sizes, the predicted figures beside the limits, and the faults.
 
 ## Crates
 
@@ -59,8 +71,9 @@ The budget of the whole run is 45 minutes on two cores, and every bench or fault
 | Path | Contents |
 |---|---|
 | `src/` | the crate and the `kagstack` binary |
+| `sizing/` | the Python sizing, its device tables, the sizes of the amplifier and the sizing tests |
 | `tests/cases/` | parameter points, including the primitive sweep |
 | `tests/faults/` | deliberate faults that signoff plants in a copy of the project |
 | `benches/` | ngspice testbenches run by signoff |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | the primitive library (`primitives.md`) and the review table (`design_review.rst`) |
+| `doc/` | the primitive library (`primitives.md`), the sizing (`sizing.md`) and the review table (`design_review.rst`) |
