@@ -35,12 +35,19 @@ class Corner:
     cap: str
 
 
+def _tables(path, name):
+    """Every [[name]] table of a limits file, at least one."""
+    with open(path, "rb") as handle:
+        entries = tomllib.load(handle).get(name, [])
+    if not entries:
+        raise SimError(f"no [[{name}]] in {path}")
+    return entries
+
+
 def corners(path=LIMITS):
     """The locked corners of the amplifier, in the order of the limits file."""
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
     found = []
-    for entry in data.get("corner", []):
+    for entry in _tables(path, "corner"):
         found.append(Corner(
             name=entry["name"],
             process=entry["process"],
@@ -49,8 +56,28 @@ def corners(path=LIMITS):
             res=NOMINAL[entry.get("res")],
             cap=NOMINAL[entry.get("cap")],
         ))
-    if not found:
-        raise SimError(f"no [[corner]] in {path}")
+    return found
+
+
+@dataclass(frozen=True)
+class Limit:
+    name: str
+    figure: str
+    sense: str
+    bound: float
+    stretch: bool
+
+
+def limits(path=LIMITS):
+    """The specification rows of the limits file, each with its one bound."""
+    found = {}
+    for entry in _tables(path, "spec"):
+        bounds = [(sense, entry[key]) for key, sense in (("min", ">="), ("max", "<=")) if key in entry]
+        if len(bounds) != 1:
+            raise SimError(f"spec row {entry.get('name')} needs exactly one of min and max")
+        sense, bound = bounds[0]
+        found[entry["name"]] = Limit(entry["name"], entry["figure"], sense, float(bound),
+                                     bool(entry.get("stretch", False)))
     return found
 
 

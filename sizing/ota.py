@@ -23,18 +23,21 @@ FINGER = 6.25
 GRID = 0.005
 SIZING_CORNER = "tt"
 
-# the sign-off corner's figures that the specification limits
-LIMITS = {
-    "gain_db": (">=", 85.0),
-    "ugf_mhz": (">=", 50.0),
-    "pm_deg": (">=", 60.0),
-    "settle_ns": ("<=", 40.0),
-    "noise_nv": ("<=", 15.0),
-    "idd_ma": ("<=", 1.5),
-    "vpp_diff_v": (">=", 2.4),
-    "offset_mv": ("<=", 1.0),
+# figures of the sizing for the specification's rows, whose bounds come from the locked limits
+ROW_FIGURES = {
+    "gain": "gain_db",
+    "ugf": "ugf_mhz",
+    "phase_margin": "pm_deg",
+    "settling": "settle_ns",
+    "noise": "noise_nv",
+    "supply_current": "idd_ma",
+    "swing": "vpp_diff_v",
+    "offset_sigma": "offset_mv",
 }
-BINDING = ("gain_db", "ugf_mhz", "pm_deg", "settle_ns", "noise_nv", "idd_ma")
+SPECIFICATION = kit.limits()
+LIMITS = {figure: (SPECIFICATION[row].sense, SPECIFICATION[row].bound) for row, figure in ROW_FIGURES.items()}
+BINDING = tuple(figure for row, figure in ROW_FIGURES.items() if not SPECIFICATION[row].stretch)
+STRETCH_GAIN = (SPECIFICATION["gain_stretch"].sense, SPECIFICATION["gain_stretch"].bound)
 
 # limits of the design review
 M3_TO_TAIL = 1.3
@@ -406,7 +409,7 @@ def closed_loop(design, point, driven=False, **faults):
 
     With driven, Cs goes to a source node src, otherwise to ground as after the step."""
     network = half_circuit(design, point, gate="x", **faults)
-    sampling = FEEDBACK - point.small["m1"].cgg
+    sampling = FEEDBACK * (1 - BETA) / BETA - point.small["m1"].cgg
     if sampling <= 0:
         raise SizingError("input capacitance is larger than Cf")
     network.capacitance("x", "src" if driven else "0", sampling)
@@ -443,7 +446,7 @@ def settling_figures(design, point, **faults):
     """Settling of a 1 V differential step at beta = 0.5: slewing at the tail current, then the
     linear response of the half circuit from the error that slewing leaves."""
     network = closed_loop(design, point, **faults)
-    sampling = FEEDBACK - point.small["m1"].cgg
+    sampling = FEEDBACK * (1 - BETA) / BETA - point.small["m1"].cgg
     half_step = STEP / 2
     # a step at the source side of Cs puts -Cs times the input step on the summing node
     input_step = half_step * FEEDBACK / sampling
@@ -492,7 +495,6 @@ def window_figures(design, point, **faults):
         w4, margin = unity_crossing(FREQUENCIES, loop)
         figures[f"w4_{name}_mhz"] = w4 / 1e6
         figures[f"aux_{name}_pm_deg"] = margin
-        figures[f"b0_{name}_db"] = 20 * math.log10(abs(loop[0]))
         node = half_circuit(design, point, **faults)
         total = node.capacitance_at(gate)
         compensation = design.compensation[f"aux_{name}"] if faults.get(f"aux_{name}_compensation", True) else 0.0

@@ -112,7 +112,6 @@ ROWS = (
     ("vpp_diff_v", "swing", "differential swing, every output device at vdsat", "V"),
     ("offset_mv", "offset_sigma", "sigma of the input offset from threshold mismatch", "mV"),
 )
-STRETCH_GAIN = (">=", 90.0)
 
 
 def number(value, digits=3):
@@ -133,9 +132,11 @@ def figure_table(predictions):
         verdict = "" if least >= 0 else ", fails"
         lines.append(f"| {row} ({kind}) | {about} | {sense} {bound:g} {unit} | {values} | "
                      f"{number(least)} {unit} at {corner}{verdict} |")
-    corner, least = ota.worst(predictions, "gain_db", STRETCH_GAIN)
+    corner, least = ota.worst(predictions, "gain_db", ota.STRETCH_GAIN)
     values = " | ".join(number(prediction.figures["gain_db"]) for prediction in predictions)
-    lines.append(f"| gain_stretch (stretch) | DC gain | >= 90 dB | {values} | {number(least)} dB at {corner} |")
+    sense, bound = ota.STRETCH_GAIN
+    lines.append(f"| gain_stretch (stretch) | DC gain | {sense} {bound:g} dB | {values} | "
+                 f"{number(least)} dB at {corner} |")
     return "\n".join(lines)
 
 
@@ -222,7 +223,8 @@ def faults_text(predictions):
     if caught:
         lines.append(f"Halving L of M5 is predicted to fail the gain row at {', '.join(caught)} ({gains}).")
     else:
-        lines.append(f"Halving L of M5 is predicted to leave the gain above 85 dB at every corner ({gains}), "
+        lines.append(f"Halving L of M5 is predicted to leave the gain above {ota.LIMITS['gain_db'][1]:g} dB at "
+                     f"every corner ({gains}), "
                      "so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because "
                      "the design is not weakened to catch a fault.")
     for name, block in (("p", "aux_p"), ("n", "aux_n")):
@@ -241,8 +243,9 @@ def faults_text(predictions):
                          f"{'; '.join(caught)}.")
         else:
             lines.append(f"Without the compensation of {block}, no row is predicted to fail: settling stays "
-                         "inside 40 ns, the phase margin above 60 degrees and w4_position below 1 at every "
-                         "corner, so both entries are expected to be misses.")
+                         f"inside {ota.LIMITS['settle_ns'][1]:g} ns, the phase margin above "
+                         f"{ota.LIMITS['pm_deg'][1]:g} degrees and w4_position below 1 at every corner, so "
+                         "both entries are expected to be misses.")
     return lines
 
 

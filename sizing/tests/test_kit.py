@@ -50,3 +50,19 @@ def test_failing_deck_fails(tmp_path):
     with pytest.raises(kit.SimError):
         output = kit.run(deck, tmp_path)
         kit.figures(output, ["gain"])
+
+
+def test_limits_of_the_specification():
+    rows = kit.limits()
+    assert (rows["gain"].sense, rows["gain"].bound, rows["gain"].stretch) == (">=", 85.0, False)
+    assert (rows["settling"].sense, rows["settling"].bound) == ("<=", 40.0)
+    assert rows["offset_sigma"].stretch
+
+
+@pytest.mark.parametrize("text", ["", '[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\n',
+                                  '[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\nmin = 1\nmax = 2\n'])
+def test_limits_without_one_bound_fail(text, tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(kit.SimError):
+        kit.limits(path)
