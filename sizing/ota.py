@@ -6,6 +6,7 @@ import numpy as np
 
 from sizing import devices, kit, passives
 from sizing.devices import Bias
+from sizing.regulated_cascode import Cascode
 from sizing.network import (Network, NetworkError, bandwidth, fastest_growth, log_grid, settling_time,
                             step_response, unity_crossing)
 
@@ -504,6 +505,51 @@ def window_figures(design, point, **faults):
     return figures
 
 
+# the auxiliary amplifier alone: sensed node, its devices, and the cascode gate it drives
+AUXILIARY = {
+    "p": {"devices": ("p1", "p3", "p4", "p5", "p6"), "cascode": "m4", "below": ("m1", "m3")},
+    "n": {"devices": ("n1", "n3", "n4", "n5", "n6"), "cascode": "m5", "below": ("m6",)},
+}
+
+
+def boost(design, point, name):
+    """B0 and the -3 dB frequency in rad/s of one auxiliary amplifier, loaded by its cascode gate."""
+    small = point.small
+    first, source, cascode, upper, sink = AUXILIARY[name]["devices"]
+    network = Network()
+    network.mos("fold", "in", "0", "0", small[first])
+    network.mos("fold", "0", "0", "0", small[source])
+    network.mos("gate", "0", "fold", "0", small[cascode])
+    network.mos("gate", "0", "bottom", "0", small[upper])
+    network.mos("bottom", "0", "0", "0", small[sink])
+    main = small[AUXILIARY[name]["cascode"]]
+    network.capacitance("gate", "0", design.compensation[f"aux_{name}"] + main.cgs + main.cgd)
+    response = -network.solve(FREQUENCIES, "in", "gate")
+    return abs(response[0]), 2 * math.pi * bandwidth(FREQUENCIES, response)
+
+
+def doublet_figures(design, point):
+    """Zero and pole of the doublet that each auxiliary amplifier puts in the gain, apart.
+
+    The regulated-cascode model takes the cascode, the conductance under it, B0 and the aux pole,
+    with the whole output capacitance as its load."""
+    small = point.small
+    load = LOAD + SENSE + small["m1"].cgg + small["m4"].cdb + small["m5"].cdb + small["m4"].cgd + small["m5"].cgd
+    figures = {}
+    for name in ("p", "n"):
+        gain, pole = boost(design, point, name)
+        cascode = small[AUXILIARY[name]["cascode"]]
+        model = Cascode(gm1=small["m1"].gm, go1=sum(small[other].gds for other in AUXILIARY[name]["below"]),
+                        gm2=cascode.gm, go2=cascode.gds, b0=gain, wb=pole, cl=load, gmb2=cascode.gmb)
+        zero = model.gain_zero
+        poles = [abs(value) for value in model.poles()]
+        near = min(poles, key=lambda value: abs(math.log(value / zero)))
+        figures[f"b0_{name}_db"] = 20 * math.log10(gain)
+        figures[f"doublet_{name}_zero_mhz"] = zero / (2 * math.pi * 1e6)
+        figures[f"doublet_{name}_pole_mhz"] = near / (2 * math.pi * 1e6)
+    return figures
+
+
 def _break_at(network, gate, probe):
     """Drive the cascode's gate from a probe node, and leave its own load on the aux output."""
     broken = Network()
@@ -659,6 +705,7 @@ def predict(design, corner, folder=None):
     figures.update(loop_figures(design, point))
     figures.update(settling_figures(design, point))
     figures.update(window_figures(design, point))
+    figures.update(doublet_figures(design, point))
     for name in ("p", "n"):
         figures[f"w4_{name}_position"] = position(figures[f"w4_{name}_mhz"], figures["beta_w5_mhz"],
                                                   figures["w6_mhz"])

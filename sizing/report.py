@@ -7,7 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sizing import kit, ota
+from sizing import kit, ota, regulated_cascode
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizing" / "ota_sizes.toml"
@@ -149,6 +149,12 @@ def window_table(predictions):
         ("w6_p_mhz", "folding-node pole (M4)", "MHz"),
         ("w6_n_mhz", "pole at the M5 source", "MHz"),
         ("w6_mhz", "w6, the lower of the two", "MHz"),
+        ("b0_p_db", "DC gain B0 of aux_p", "dB"),
+        ("b0_n_db", "DC gain B0 of aux_n", "dB"),
+        ("doublet_p_zero_mhz", "zero of the aux_p doublet", "MHz"),
+        ("doublet_p_pole_mhz", "pole of the aux_p doublet", "MHz"),
+        ("doublet_n_zero_mhz", "zero of the aux_n doublet", "MHz"),
+        ("doublet_n_pole_mhz", "pole of the aux_n doublet", "MHz"),
         ("w4_p_position", "w4_position of aux_p", ""),
         ("w4_n_position", "w4_position of aux_n", ""),
         ("aux_p_pm_deg", "phase margin of the aux_p loop", "deg"),
@@ -249,7 +255,17 @@ def faults_text(predictions):
     return lines
 
 
-def document(design, predictions, crossed, seconds, tried=()):
+def cascode_table(bench):
+    measured, inputs = bench
+    units = {"rout": "Rout (ohm)", "gain": "DC gain magnitude", "zero": "zero of Zout (rad/s)"}
+    lines = ["| Figure | Model | ngspice | Model / ngspice |", "|---|---|---|---|"]
+    for name, (model, found) in regulated_cascode.pairs(measured, inputs).items():
+        ratio = regulated_cascode.compare(model, found)
+        lines.append(f"| {units[name]} | {model:.4g} | {found:.4g} | {ratio:.3f} |")
+    return "\n".join(lines)
+
+
+def document(design, predictions, crossed, seconds, tried=(), bench=None):
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     fails = [(key, row) for key, row, _, _ in ROWS if any(ota.fails(p, key) for p in predictions)]
     lines = [
@@ -293,8 +309,33 @@ def document(design, predictions, crossed, seconds, tried=()):
         "of M1, M3 and M6 at 1 MHz from the tables, referred to the input by their gm. The offset sigma "
         "uses the kit's threshold mismatch (8.2 mV um for the NMOS and 12 mV um for the PMOS device). "
         "The supply current adds both sides of M3, both auxiliary amplifiers, the bias branches and the "
-        "two ladders, whose current is simulated.",
+        "two ladders, whose current is simulated. A growing mode of the half circuit with the M1 gate tied "
+        "to its own output shows an amplifier that oscillates at unity feedback, whatever the phase margin "
+        "reads. The area row is not predicted, because no layout exists yet.",
         "",
+    ]
+    if bench is not None:
+        measured, inputs = bench
+        lines += [
+            "## Regulated-cascode model",
+            "",
+            "The model in `sizing/regulated_cascode.py` is derived with sympy from the nodal equations of the "
+            "regulated cascode, after the sections Connections and sign, Each step of the DC gain increase and "
+            "Keeping one pole of the auxiliary amplifier of Dynamic model of the regulated cascode and gain "
+            "boosting. It gives Rout = ro1 + ro2 + (gm2 (1 + B0) + gmb2) ro1 ro2, the DC gain, and with "
+            "B(s) = B0 / (1 + s/wb) a left-half-plane zero of Zout near (1 + B0) wb and its pole at wb, "
+            "reported apart. It is held to an ngspice bench of kit devices at tt (M1 and M2 20/1 at 100 uA, "
+            "a common-source auxiliary amplifier whose pole is set by a MiM capacitor, "
+            f"B0 = {inputs['b0']:.3g} and wb = {inputs['wb']:.4g} rad/s), within 25 %:",
+            "",
+            cascode_table(bench),
+            "",
+            "In the amplifier the same model gives the zero and the pole of the doublet of each auxiliary "
+            "amplifier, with B0 and the pole of that amplifier from its own devices loaded by the cascode gate, "
+            "and the whole output capacitance as the load (the table of the window below).",
+            "",
+        ]
+    lines += [
         "## Sizes",
         "",
         size_table(design),
@@ -429,9 +470,10 @@ def main(argv=None):
     start = time.perf_counter()
     design, predictions, crossed = run(arguments.folder, workers=arguments.workers)
     tried = attempts(arguments.folder)
+    bench = regulated_cascode.run_bench(arguments.folder / "regulated_cascode")
     seconds = time.perf_counter() - start
     SIZES.write_text(sizes_toml(design))
-    DOC.write_text(document(design, predictions, crossed, seconds, tried))
+    DOC.write_text(document(design, predictions, crossed, seconds, tried, bench))
     print(figure_table(predictions))
     print()
     print(crossing_table(crossed))

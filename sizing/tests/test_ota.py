@@ -187,6 +187,15 @@ def test_window_inside_at_every_corner(sized):
             assert 0 < prediction.figures[name] < 1, (prediction.corner, name)
 
 
+def test_doublet_sits_near_w4(sized):
+    # two ways to the same place: the probe of the aux loop, and the regulated-cascode model
+    _, predictions, _, _ = sized
+    figures = predictions["tt"].figures
+    for name in ("p", "n"):
+        assert devices.within(figures[f"doublet_{name}_zero_mhz"], figures[f"w4_{name}_mhz"], 0.25), name
+        assert figures[f"doublet_{name}_zero_mhz"] != figures[f"doublet_{name}_pole_mhz"]
+
+
 def test_faults_move_the_right_way(sized, capsys):
     _, predictions, _, _ = sized
     for prediction in predictions.values():

@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:22 UTC, from the tables that `python -m sizing.devices` wrote. The run took 53 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:27 UTC, from the tables that `python -m sizing.devices` wrote. The run took 59 s.
 
 ## Method
 
@@ -12,7 +12,19 @@ Each device is sized at tt from a gm/ID target at its length, with fingers of at
 
 At each corner the node voltages are found in two passes of ngspice operating points: M3 and M6 sit 150 mV above their saturation voltage, as the auxiliary common-mode loops hold them, the output sits at vdd/2, and every other node follows from the gate-source voltages. The tail and M3 currents come from a deck of the cascoded mirrors of the 10 uA reference with the drains held where the input pair and the aux_p loop hold them. The half circuit contains M1, M3, M4, M5, M6 and every signal device of both auxiliary amplifiers, with the 2 pF load and the sense capacitor of cmfb on the output.
 
-Loop gain, UGF and phase margin are taken at unity feedback with the other side's M1 gate on the output. Settling is the slew at half the tail current into each output, followed by the linear step response of the half circuit inside Cf = 1 pF and Cs = 1 pF minus the input capacitance, from the error that the slew leaves. w4 of each auxiliary amplifier is the unity-gain frequency of its loop, broken at the cascode gate inside the closed loop at beta = 0.5, and w6 is gm of the cascode over the total capacitance of its source node. Noise is the thermal and flicker density of M1, M3 and M6 at 1 MHz from the tables, referred to the input by their gm. The offset sigma uses the kit's threshold mismatch (8.2 mV um for the NMOS and 12 mV um for the PMOS device). The supply current adds both sides of M3, both auxiliary amplifiers, the bias branches and the two ladders, whose current is simulated.
+Loop gain, UGF and phase margin are taken at unity feedback with the other side's M1 gate on the output. Settling is the slew at half the tail current into each output, followed by the linear step response of the half circuit inside Cf = 1 pF and Cs = 1 pF minus the input capacitance, from the error that the slew leaves. w4 of each auxiliary amplifier is the unity-gain frequency of its loop, broken at the cascode gate inside the closed loop at beta = 0.5, and w6 is gm of the cascode over the total capacitance of its source node. Noise is the thermal and flicker density of M1, M3 and M6 at 1 MHz from the tables, referred to the input by their gm. The offset sigma uses the kit's threshold mismatch (8.2 mV um for the NMOS and 12 mV um for the PMOS device). The supply current adds both sides of M3, both auxiliary amplifiers, the bias branches and the two ladders, whose current is simulated. A growing mode of the half circuit with the M1 gate tied to its own output shows an amplifier that oscillates at unity feedback, whatever the phase margin reads. The area row is not predicted, because no layout exists yet.
+
+## Regulated-cascode model
+
+The model in `sizing/regulated_cascode.py` is derived with sympy from the nodal equations of the regulated cascode, after the sections Connections and sign, Each step of the DC gain increase and Keeping one pole of the auxiliary amplifier of Dynamic model of the regulated cascode and gain boosting. It gives Rout = ro1 + ro2 + (gm2 (1 + B0) + gmb2) ro1 ro2, the DC gain, and with B(s) = B0 / (1 + s/wb) a left-half-plane zero of Zout near (1 + B0) wb and its pole at wb, reported apart. It is held to an ngspice bench of kit devices at tt (M1 and M2 20/1 at 100 uA, a common-source auxiliary amplifier whose pole is set by a MiM capacitor, B0 = 22.6 and wb = 1.169e+04 rad/s), within 25 %:
+
+| Figure | Model | ngspice | Model / ngspice |
+|---|---|---|---|
+| Rout (ohm) | 4.801e+08 | 4.812e+08 | 0.998 |
+| DC gain magnitude | 3.106e+05 | 3.105e+05 | 1.000 |
+| zero of Zout (rad/s) | 2.149e+05 | 2.162e+05 | 0.994 |
+
+In the amplifier the same model gives the zero and the pole of the doublet of each auxiliary amplifier, with B0 and the pole of that amplifier from its own devices loaded by the cascode gate, and the whole output capacitance as the load (the table of the window below).
 
 ## Sizes
 
@@ -113,6 +125,12 @@ Only an input pair of more than twice the area brings the sigma to 1 mV, and its
 | folding-node pole (M4) | MHz | 729 | 582 | 905 |
 | pole at the M5 source | MHz | 970 | 784 | 1.16e+03 |
 | w6, the lower of the two | MHz | 729 | 582 | 905 |
+| DC gain B0 of aux_p | dB | 55.2 | 53.8 | 56.1 |
+| DC gain B0 of aux_n | dB | 56.7 | 56.2 | 56.8 |
+| zero of the aux_p doublet | MHz | 237 | 160 | 342 |
+| pole of the aux_p doublet | MHz | 232 | 156 | 335 |
+| zero of the aux_n doublet | MHz | 174 | 131 | 225 |
+| pole of the aux_n doublet | MHz | 170 | 127 | 220 |
 | w4_position of aux_p |  | 0.5 | 0.445 | 0.553 |
 | w4_position of aux_n |  | 0.365 | 0.35 | 0.378 |
 | phase margin of the aux_p loop | deg | 58 | 62.3 | 53.6 |
