@@ -31,8 +31,9 @@ sweep: release
 
 # the sizing's own packages, pinned in its requirements
 $(PYTHON): sizing/requirements.txt
-	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r sizing/requirements.txt
+	@echo "python3 -m venv $(VENV) and pip install -r sizing/requirements.txt"
+	@$(call timed,sizing-setup,python3 -m venv $(VENV) && \
+		$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r sizing/requirements.txt)
 	@touch $(PYTHON)
 
 sizing-test: $(PYTHON)
