@@ -501,8 +501,22 @@ def window_figures(design, point, **faults):
         compensation = design.compensation[f"aux_{name}"] if faults.get(f"aux_{name}_compensation", True) else 0.0
         figures[f"share_{name}"] = compensation / total
         figures[f"w6_{name}_mhz"] = point.small[cascode].gm / (2 * math.pi * node.capacitance_at(source)) / 1e6
-    figures["w6_mhz"] = min(figures["w6_p_mhz"], figures["w6_n_mhz"])
+    figures["w6_mhz"] = lowest(figures["w6_p_mhz"], figures["w6_n_mhz"])
     return figures
+
+
+def lowest(*values):
+    if not values or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise SizingError(f"cannot pick the lowest of {values}")
+    return min(values)
+
+
+def nearest(values, target):
+    """The value closest to target on a log scale."""
+    values = [value for value in values if value > 0]
+    if not values or not target > 0:
+        raise SizingError(f"no value near {target}")
+    return min(values, key=lambda value: abs(math.log(value / target)))
 
 
 # the auxiliary amplifier alone: sensed node, its devices, and the cascode gate it drives
@@ -543,7 +557,7 @@ def doublet_figures(design, point):
                         gm2=cascode.gm, go2=cascode.gds, b0=gain, wb=pole, cl=load, gmb2=cascode.gmb)
         zero = model.gain_zero
         poles = [abs(value) for value in model.poles()]
-        near = min(poles, key=lambda value: abs(math.log(value / zero)))
+        near = nearest(poles, zero)
         figures[f"b0_{name}_db"] = 20 * math.log10(gain)
         figures[f"doublet_{name}_zero_mhz"] = zero / (2 * math.pi * 1e6)
         figures[f"doublet_{name}_pole_mhz"] = near / (2 * math.pi * 1e6)
@@ -624,7 +638,7 @@ def swing_figure(point):
     small = point.small
     high = point.nodes["f"] - small["m4"].vdsat
     low = point.nodes["s5"] + small["m5"].vdsat
-    half = min(high - point.nodes["out"], point.nodes["out"] - low)
+    half = lowest(high - point.nodes["out"], point.nodes["out"] - low)
     return 4 * half
 
 
@@ -688,6 +702,46 @@ def mirrors_at(design, corner, point, folder=None):
     return {"tail": values["tail_a"], "source": values["source_a"]}
 
 
+# the CMFB phases of the step bench: 10 MHz with 2 ns of non-overlap
+PHASE = 48e-9
+
+
+def switch_deck(design, corner):
+    """On-resistance of one transmission gate of cmfb at vdd/2, the middle of the rail."""
+    level = corner.vdd / 2
+
+    def mos(name, drain, gate, source, bulk, size):
+        return "\n".join(devices.instance(f"{name}_{index}", size.device, drain, gate, source, bulk,
+                                           size.finger, size.l, 1)
+                         for index in range(size.fingers * size.multiplier))
+
+    lines = [
+        f"* transmission gate of cmfb at {corner.name}",
+        kit.header(corner).rstrip(),
+        f"vsupply vdd 0 {corner.vdd}",
+        f"vleft left 0 {level:.4f}",
+        f"vright right 0 {level + 1e-3:.4f}",
+        mos("sn", "left", "vdd", "right", "0", design.sizes["sn"]),
+        mos("sp", "left", "0", "right", "vdd", design.sizes["sp"]),
+        ".control",
+        "op",
+        "let switch_ohm = 1e-3 / i(vright)",
+        "print switch_ohm",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def switch_figures(design, corner, folder=None):
+    output = kit.run(switch_deck(design, corner), folder, f"switch_{corner.name}")
+    resistance = abs(kit.figures(output, ["switch_ohm"])["switch_ohm"])
+    # Cs moves through two gates in series in either phase
+    constant = 2 * resistance * design.capacitors["refresh"].capacitance(corner)
+    return {"switch_kohm": resistance / 1e3, "switch_tau_ns": constant * 1e9,
+            "switch_settled_bits": PHASE / constant / math.log(2)}
+
+
 def supply_current(design, corner, point, ladder_current):
     aux = sum(point.currents[name] for name in ("p0", "pcm0", "pcmm", "n0", "ncm0", "ncmm"))
     aux += 2 * (point.currents["p6"] + point.currents["n6"])
@@ -706,6 +760,7 @@ def predict(design, corner, folder=None):
     figures.update(settling_figures(design, point))
     figures.update(window_figures(design, point))
     figures.update(doublet_figures(design, point))
+    figures.update(switch_figures(design, corner, folder))
     for name in ("p", "n"):
         figures[f"w4_{name}_position"] = position(figures[f"w4_{name}_mhz"], figures["beta_w5_mhz"],
                                                   figures["w6_mhz"])
@@ -779,6 +834,14 @@ def fails(prediction, name, limit=None):
 
 # compensation of the auxiliary amplifiers
 
+def compensation_for(wanted, other):
+    """The capacitor that w4 asks for, but never less than the share target allows.
+
+    The share comes first: w4 moves below the centre rather than ride on gate capacitance."""
+    if not (math.isfinite(wanted) and other > 0):
+        raise SizingError(f"compensation of {wanted} F beside {other} F")
+    return max(wanted, SHARE_TARGET / (1 - SHARE_TARGET) * other)
+
 def compensate(design, point, rounds=4):
     """Compensation capacitors that put each w4 at the geometric centre of its window, as MiM plates."""
     design.compensation = {"aux_p": 0.3e-12, "aux_n": 0.3e-12}
@@ -790,9 +853,7 @@ def compensate(design, point, rounds=4):
             total = half_circuit(design, point).capacitance_at(gate)
             other = total - design.compensation[f"aux_{name}"]
             wanted = total * window[f"w4_{name}_mhz"] / centre - other
-            # the share comes first: w4 moves below the centre rather than ride on gate capacitance
-            least = SHARE_TARGET / (1 - SHARE_TARGET) * other
-            design.compensation[f"aux_{name}"] = max(wanted, least)
+            design.compensation[f"aux_{name}"] = compensation_for(wanted, other)
     plates = {}
     for name in ("aux_p", "aux_n"):
         plates[name] = passives.mim_for(design.compensation[name], point.corner)

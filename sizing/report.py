@@ -166,6 +166,9 @@ def window_table(predictions):
         ("tail_margin_v", "tail node above vdsat of M0 and its cascode", "V"),
         ("flicker_share", "flicker part of the noise power at 1 MHz", ""),
         ("ladder_ua", "current of both ladders", "uA"),
+        ("switch_kohm", "on-resistance of one cmfb transmission gate at vdd/2", "kohm"),
+        ("switch_tau_ns", "time constant of Cs through two gates", "ns"),
+        ("switch_settled_bits", "settling of Cs in a 48 ns phase, in bits", ""),
         ("slew_v_us", "slew rate of each output", "V/us"),
     )
     lines = ["| Figure | Unit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]

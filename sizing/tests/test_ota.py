@@ -161,6 +161,13 @@ def test_both_ladders_inside_10_ua(sized):
         assert prediction.figures["ladder_ua"] <= 10.0, prediction.corner
 
 
+def test_cmfb_switches_settle_cs_in_one_phase(sized):
+    # 0.1 % of a step in the 48 ns of a phase asks for a time constant of 6.9 ns or less
+    _, predictions, _, crossed = sized
+    for prediction in list(predictions.values()) + crossed:
+        assert prediction.figures["switch_tau_ns"] <= ota.PHASE / math.log(1000) * 1e9, prediction.corner
+
+
 def test_m3_current_above_the_tail_at_every_corner(sized):
     _, predictions, _, _ = sized
     for prediction in predictions.values():
@@ -279,3 +286,76 @@ def test_current_source_noise_against_ngspice(sized, name, tmp_path):
     finger = ota._bias(design, name, point.currents[name], vds)
     measured = direct_noise(finger, tmp_path) / (size.fingers * size.multiplier)
     assert devices.within(thermal + flicker, measured), (thermal + flicker, measured)
+
+
+# picks inside the model, each with unequal values in both orders
+
+def test_lowest_in_both_orders():
+    assert ota.lowest(700.0, 900.0) == ota.lowest(900.0, 700.0) == 700.0
+    with pytest.raises(ota.SizingError):
+        ota.lowest(700.0, float("nan"))
+
+
+def test_nearest_on_a_log_scale_in_both_orders():
+    assert ota.nearest([1e6, 3e8, 1e9], 2.5e8) == 3e8
+    assert ota.nearest([1e9, 3e8, 1e6], 2.5e8) == 3e8
+    # 9e8 is nearer than 1e8 to 4e8 on a log scale, though further on a linear one
+    assert ota.nearest([1e8, 9e8], 4e8) == ota.nearest([9e8, 1e8], 4e8) == 9e8
+    with pytest.raises(ota.SizingError):
+        ota.nearest([], 1.0)
+
+
+def test_compensation_takes_the_larger_of_window_and_share():
+    floor = ota.SHARE_TARGET / (1 - ota.SHARE_TARGET) * 100e-15
+    assert ota.compensation_for(50e-15, 100e-15) == pytest.approx(floor)
+    assert ota.compensation_for(500e-15, 100e-15) == pytest.approx(500e-15)
+    with pytest.raises(ota.SizingError):
+        ota.compensation_for(float("nan"), 100e-15)
+
+
+# the upper side binds in the first case, the lower side in the second
+@pytest.mark.parametrize("f, s5, expected", [(2.9, 0.3, 4 * (2.7 - 1.65)), (3.0, 0.5, 4 * (1.65 - 0.7))])
+def test_swing_takes_the_tighter_side(f, s5, expected):
+    class Device:
+        vdsat = 0.2
+
+    point = ota.Point(corner=kit.corner("tt"), currents={}, small={"m4": Device, "m5": Device},
+                      nodes={"f": f, "s5": s5, "out": 1.65})
+    assert ota.swing_figure(point) == pytest.approx(expected)
+
+
+def test_switch_time_constant_against_a_transient(sized, tmp_path):
+    # Cs charged through both gates by a 10 mV step, time to 63 % against the sizing's 2 Ron Cs
+    design, predictions, _, _ = sized
+    corner = kit.corner("tt")
+    level = corner.vdd / 2
+    plate = design.capacitors["refresh"]
+
+    def gate(name, left, right):
+        lines = []
+        for device, control, bulk in (("sn", "vdd", "0"), ("sp", "0", "vdd")):
+            size = design.sizes[device]
+            lines += [devices.instance(f"{name}{device}{index}", size.device, left, control, right, bulk,
+                                       size.finger, size.l, 1) for index in range(size.fingers)]
+        return lines
+
+    deck = "\n".join([
+        "* refresh capacitor through two transmission gates",
+        kit.header(corner).rstrip(),
+        f"vsupply vdd 0 {corner.vdd}",
+        f"vstep source 0 pwl(0 {level} 10p {level + 0.01})",
+        f"vhold hold 0 {level}",
+        *gate("a", "source", "top"),
+        f"xcs top bottom {kit.MIM} w={plate.w} l={plate.l}",
+        *gate("b", "bottom", "hold"),
+        ".control",
+        "tran 5p 5n 0 5p",
+        "let across = v(top) - v(bottom)",
+        "meas tran reach when across = 6.32e-3 rise = 1",
+        "print reach",
+        ".endc",
+        ".end",
+        "",
+    ])
+    reach = kit.figures(kit.run(deck, tmp_path, "switch"), ["reach"])["reach"]
+    assert devices.within(predictions["tt"].figures["switch_tau_ns"], (reach - 5e-12) * 1e9)

@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:27 UTC, from the tables that `python -m sizing.devices` wrote. The run took 59 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:56 UTC, from the tables that `python -m sizing.devices` wrote. The run took 50 s.
 
 ## Method
 
@@ -142,6 +142,9 @@ Only an input pair of more than twice the area brings the sigma to 1 mV, and its
 | tail node above vdsat of M0 and its cascode | V | 0.252 | 0.118 | 0.394 |
 | flicker part of the noise power at 1 MHz |  | 0.449 | 0.355 | 0.531 |
 | current of both ladders | uA | 6.79 | 5.37 | 8.72 |
+| on-resistance of one cmfb transmission gate at vdd/2 | kohm | 2.47 | 4.35 | 1.42 |
+| time constant of Cs through two gates | ns | 0.309 | 0.627 | 0.153 |
+| settling of Cs in a 48 ns phase, in bits |  | 224 | 110 | 454 |
 | slew rate of each output | V/us | 57.1 | 56.9 | 57.2 |
 
 ## Fault predictions
