@@ -388,6 +388,12 @@ def document(design, predictions, crossed, seconds, tried=(), bench=None):
                   "of one finger of M1, M3 and M6, because the tables hold the locked corners only. The "
                   "crossings are run on the blocks by `make crossings` once the blocks exist, and these figures "
                   "are the sizing's forecast of that run.", "", crossing_table(crossed)]
+    lines += ["", "## Checks of the model", "",
+              "Each kind of predicted figure is compared at tt with a hand figure or a second simulation by a test "
+              "in `sizing/tests/`, tightly enough to catch a factor of 2. The sign-off benches will measure the "
+              "binding figures on the blocks once they exist.", "",
+              "| Figure | Compared with | Test | Tolerance |", "|---|---|---|---|",
+              *[f"| {figure} | {other} | `{test}` | {tolerance} |" for figure, other, test, tolerance in CHECKS]]
     lines += ["", "## Commands", "",
               "| Command | Output |", "|---|---|",
               "| `python -m sizing.devices` | the gm/ID tables in `sizing/tables/` |",
@@ -395,6 +401,36 @@ def document(design, predictions, crossed, seconds, tried=(), bench=None):
               "| `python -m sizing.regulated_cascode` | the regulated-cascode model against ngspice at tt |",
               "| `python -m pytest sizing` | the sizing tests |", ""]
     return "\n".join(lines)
+
+
+# the test that holds each kind of predicted figure to a hand figure or a second simulation
+CHECKS = (
+    ("Rout, DC gain and zero of the regulated cascode", "ngspice AC and operating point of a kit-device bench",
+     "test_regulated_cascode.py::test_*_against_ngspice", "25 %"),
+    ("DC gain", "gm1 times the two boosted output resistances", "test_gain_against_the_hand_formula", "25 %"),
+    ("UGF", "gm1 over the output capacitance", "test_ugf_against_the_hand_formula", "25 %"),
+    ("phase margin", "90 degrees less the folding-node pole's phase at the UGF",
+     "test_phase_margin_against_the_folding_node_pole", "-3 to +10 degrees"),
+    ("settling and beta w5", "one pole at beta gm1 over C, after slewing at half the tail current",
+     "test_settling_against_the_hand_figure", "25 %"),
+    ("slew rate", "half the tail current over the output capacitance", "test_slew_against_the_hand_figure", "25 %"),
+    ("w4, compensation share and w6", "gm over the summed node capacitances",
+     "test_window_against_the_hand_figures", "25 %"),
+    ("swing", "vdd less the four saturation voltages, each side", "test_swing_against_the_saturation_voltages",
+     "75 to 100 %"),
+    ("supply current", "the plan's budget of 1.27 mA", "test_supply_current_against_the_budget_of_the_plan", "25 %"),
+    ("noise of a current source", "ngspice .noise of the device", "test_current_source_noise_against_ngspice",
+     "25 %"),
+    ("noise table", "ngspice .noise of one device", "test_devices.py::test_table_noise_matches_a_direct_run", "25 %"),
+    ("offset", "Pelgrom sigma of the pair alone, and twice it", "test_offset_against_the_hand_formula",
+     "1 to 2 times"),
+    ("M3 to tail ratio", "the finger counts of the mirrors", "test_mirror_ratio_against_the_finger_count", "5 %"),
+    ("cmfb switch time constant", "ngspice transient of Cs through the two gates",
+     "test_switch_time_constant_against_a_transient", "25 %"),
+    ("ladder current", "vdd over the summed sheet resistance of the segments",
+     "test_passives.py::test_ladder_current_against_hand_figure", "15 %"),
+    ("MiM capacitance", "ngspice AC of the kit capacitor", "test_passives.py::test_mim_formula_against_ngspice", "1 %"),
+)
 
 
 # attempts at the offset row, each against the sizes of ota.py

@@ -252,6 +252,67 @@ def test_slew_against_the_hand_figure(sized):
     assert devices.within(predictions["tt"].figures["slew_v_us"], hand, 0.25)
 
 
+def test_phase_margin_against_the_folding_node_pole(sized):
+    # one non-dominant pole at the folding node; the boost only moves it higher, so the model may
+    # sit a few degrees above, and a sign or factor-of-2 slip in the pole moves it by 10 or more
+    figures = sized[1]["tt"].figures
+    hand = 90 - math.degrees(math.atan(figures["ugf_mhz"] / figures["w6_p_mhz"]))
+    assert hand - 3 <= figures["pm_deg"] <= hand + 10, (figures["pm_deg"], hand)
+
+
+def test_settling_against_the_hand_figure(sized):
+    # one pole at beta gm1 / C, slewing at half the tail current until the linear rate falls to it
+    _, predictions, points, _ = sized
+    small = points["tt"].small
+    load = ota.LOAD + ota.SENSE + ota.FEEDBACK * ota.BETA + small["m4"].cdb + small["m5"].cdb
+    tau = load / (ota.BETA * small["m1"].gm)
+    slew = ota.TAIL / 2 / load
+    final = ota.STEP / 2
+    start = min(final, slew * tau)
+    hand = ((final - start) / slew + tau * math.log(start / (final * ota.ACCURACY))) * 1e9
+    figures = predictions["tt"].figures
+    assert devices.within(figures["settle_ns"], hand, 0.25), (figures["settle_ns"], hand)
+    assert devices.within(figures["beta_w5_mhz"], 1 / (2 * math.pi * tau) / 1e6, 0.25)
+
+
+@pytest.mark.parametrize("name, pair, cascode, below", [("p", "p1", "m4", ("m1", "m3")),
+                                                        ("n", "n1", "m5", ("m6",))])
+def test_window_against_the_hand_figures(sized, name, pair, cascode, below):
+    # w4: the aux pair's gm into its output node, times the cascode's follower gain to the sensed node;
+    # w6: gm of the cascode over the capacitance of the node it senses
+    design, predictions, points, _ = sized
+    small = points["tt"].small
+    figures = predictions["tt"].figures
+    fold = {"p": ("p4", "p5"), "n": ("n4", "n5")}[name]
+    follower = small[cascode].gm / (small[cascode].gm + small[cascode].gmb + small[cascode].gds +
+                                    sum(small[device].gds for device in below))
+    node = design.compensation[f"aux_{name}"] + small[cascode].cgg + \
+        sum(small[device].cdb + small[device].cgd for device in fold)
+    w4 = follower * small[pair].gm / (2 * math.pi * node) / 1e6
+    assert devices.within(figures[f"w4_{name}_mhz"], w4, 0.25), (figures[f"w4_{name}_mhz"], w4)
+    assert devices.within(figures[f"share_{name}"], design.compensation[f"aux_{name}"] / node, 0.25)
+    sensed = small[cascode].cgs + small[cascode].csb + small[pair].cgg + \
+        sum(small[device].cdb + small[device].cgd for device in below)
+    w6 = small[cascode].gm / (2 * math.pi * sensed) / 1e6
+    assert devices.within(figures[f"w6_{name}_mhz"], w6, 0.25), (figures[f"w6_{name}_mhz"], w6)
+
+
+def test_swing_against_the_saturation_voltages(sized):
+    # both sides of a differential output, each from vdd less the four saturation voltages of its
+    # stack; the model also keeps the bias headroom of f and s5, so it may only be lower
+    _, predictions, points, _ = sized
+    small = points["tt"].small
+    hand = 2 * (points["tt"].nodes["vdd"] - sum(small[name].vdsat for name in ("m3", "m4", "m5", "m6")))
+    figure = predictions["tt"].figures["vpp_diff_v"]
+    assert 0.75 * hand <= figure <= hand, (figure, hand)
+
+
+def test_supply_current_against_the_budget_of_the_plan(sized):
+    # the plan's budget: 2 x 400 uA of M3, 190 uA aux_p, 130 uA aux_n, 150 uA bias and ladder
+    hand = (2 * 400 + 190 + 130 + 150) * 1e-3
+    assert devices.within(sized[1]["tt"].figures["idd_ma"], hand, 0.25)
+
+
 def test_mirror_ratio_against_the_finger_count(sized):
     design, predictions, _, _ = sized
     hand = (design.sizes["m3"].fingers / design.sizes["bp3"].fingers * 20e-6) / \

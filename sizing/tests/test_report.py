@@ -61,3 +61,16 @@ def test_fault_text_of_a_miss():
     lines = report.faults_text(corners({}, {}))
     assert "expected to be a miss" in lines[0]
     assert "no row is predicted to fail" in lines[1] and "misses" in lines[2]
+
+
+def test_every_check_of_the_model_names_a_test_that_exists():
+    # the table of checks in the sizing document must point at tests that are there
+    import fnmatch
+    import pathlib
+    folder = pathlib.Path(__file__).parent
+    for _, _, test, _ in report.CHECKS:
+        file, _, name = test.rpartition("::")
+        files = [folder / file] if file else sorted(folder.glob("test_*.py"))
+        names = [line.split("(")[0][len("def "):] for path in files
+                 for line in path.read_text().splitlines() if line.startswith("def test_")]
+        assert fnmatch.filter(names, name), f"{test} names no test"

@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-24 23:56 UTC, from the tables that `python -m sizing.devices` wrote. The run took 50 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 00:01 UTC, from the tables that `python -m sizing.devices` wrote. The run took 49 s.
 
 ## Method
 
@@ -189,6 +189,29 @@ The crossings of the specification and the skewed process corners sf and fs at 3
 | fs_30v_hot | fs | 3 | 125 | nom | 107 | 96.9 | 85.2 | 25.8 | 11.2 | 1.3 | 2.62 | 0.081 | 0.47, 0.38 | none |
 | fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 160 | 85.1 | 18.1 | 7.46 | 1.3 | 4.72 | 0.28 | 0.52, 0.35 | none |
 | fs_36v_hot | fs | 3.6 | 125 | nom | 110 | 98.8 | 85.3 | 25.4 | 11.1 | 1.3 | 3.85 | 0.29 | 0.47, 0.37 | none |
+
+## Checks of the model
+
+Each kind of predicted figure is compared at tt with a hand figure or a second simulation by a test in `sizing/tests/`, tightly enough to catch a factor of 2. The sign-off benches will measure the binding figures on the blocks once they exist.
+
+| Figure | Compared with | Test | Tolerance |
+|---|---|---|---|
+| Rout, DC gain and zero of the regulated cascode | ngspice AC and operating point of a kit-device bench | `test_regulated_cascode.py::test_*_against_ngspice` | 25 % |
+| DC gain | gm1 times the two boosted output resistances | `test_gain_against_the_hand_formula` | 25 % |
+| UGF | gm1 over the output capacitance | `test_ugf_against_the_hand_formula` | 25 % |
+| phase margin | 90 degrees less the folding-node pole's phase at the UGF | `test_phase_margin_against_the_folding_node_pole` | -3 to +10 degrees |
+| settling and beta w5 | one pole at beta gm1 over C, after slewing at half the tail current | `test_settling_against_the_hand_figure` | 25 % |
+| slew rate | half the tail current over the output capacitance | `test_slew_against_the_hand_figure` | 25 % |
+| w4, compensation share and w6 | gm over the summed node capacitances | `test_window_against_the_hand_figures` | 25 % |
+| swing | vdd less the four saturation voltages, each side | `test_swing_against_the_saturation_voltages` | 75 to 100 % |
+| supply current | the plan's budget of 1.27 mA | `test_supply_current_against_the_budget_of_the_plan` | 25 % |
+| noise of a current source | ngspice .noise of the device | `test_current_source_noise_against_ngspice` | 25 % |
+| noise table | ngspice .noise of one device | `test_devices.py::test_table_noise_matches_a_direct_run` | 25 % |
+| offset | Pelgrom sigma of the pair alone, and twice it | `test_offset_against_the_hand_formula` | 1 to 2 times |
+| M3 to tail ratio | the finger counts of the mirrors | `test_mirror_ratio_against_the_finger_count` | 5 % |
+| cmfb switch time constant | ngspice transient of Cs through the two gates | `test_switch_time_constant_against_a_transient` | 25 % |
+| ladder current | vdd over the summed sheet resistance of the segments | `test_passives.py::test_ladder_current_against_hand_figure` | 15 % |
+| MiM capacitance | ngspice AC of the kit capacitor | `test_passives.py::test_mim_formula_against_ngspice` | 1 % |
 
 ## Commands
 
