@@ -79,7 +79,7 @@ layout. No block of the amplifier is drawn yet.
        a miss with the gain it reached, and the design is not weakened to
        catch it.
      - M5 is sized at 1 um (sizing test ``test_lengths_of_the_review``).
-       The sizing predicts 110, 106 and 113 dB with L5 halved at tt,
+       The sizing predicts 110, 105 and 112 dB with L5 halved at tt,
        slow_hot and fast_cold (``doc/sizing.md``, Fault predictions), so
        the entry is expected to be a miss.
        ``kagstack:fault:short_nmos_cascode``
@@ -214,7 +214,16 @@ that carries it is built and the rule is met.
      - The cmloop bench also opens the common-mode loops of aux_n and aux_p.
        Goals of the project limit the phase margin of all three common-mode
        loops and the common-mode ringing of the outputs in the step bench.
-       (``kagstack:review:S2``)
+       The sizing now opens all three loops in a common-mode circuit of the
+       whole amplifier. In the first sizing, where p6 was wholly on the
+       gates of the aux_p common-mode loop at 3.5 times its diode, that loop
+       had 45.5 to 51.2 degrees of margin at the three corners, so the case
+       held. p6 and n6 are now split, with only a copy of the diode (p6c) or
+       twice it (n6c) on the loop's gates, and the sizing test
+       ``test_common_mode_loops_at_every_corner_and_crossing`` holds every
+       loop at 60 degrees or more and 20 dB of DC loop gain at every corner
+       and crossing; the least margin is 79 degrees (``doc/sizing.md``,
+       Common-mode loops). (``kagstack:review:S2``)
    * - S3
      - The front-end reset drives the vcm port from the outputs, and the
        CMFB samples the moved vcm, so its error grows over many cycles.

@@ -95,24 +95,26 @@ ROLES = (
     Role("p3", "aux_p", "pfet", 1.0, 9.0, 85e-6, 2, 0.4, "PMOS source at the fold"),
     Role("p4", "aux_p", "pfet", 0.5, 12.0, 35e-6, 2, 0.5, "PMOS cascode"),
     Role("p5", "aux_p", "nfet", 0.5, 12.0, 35e-6, 2, 0.5, "NMOS cascode"),
-    Role("p6", "aux_p", "nfet", 1.0, 9.0, 35e-6, 2, 0.4, "NMOS sink, gate from the common-mode loop"),
+    Role("p6", "aux_p", "nfet", 1.0, 9.0, 25e-6, 2, 0.4, "NMOS sink, gate from the bias of the aux tails"),
+    Role("p6c", "aux_p", "nfet", 1.0, 9.0, 10e-6, 2, 0.4, "NMOS sink beside p6, gate from the common-mode loop"),
     Role("pcm1", "aux_p", "nfet", 0.5, 14.0, 5e-6, 4, 0.6, "common-mode sense pair, two devices a side"),
     Role("pcm0", "aux_p", "nfet", 1.0, 9.0, 20e-6, 1, 0.6, "common-mode sense tail"),
     Role("pcmd", "aux_p", "pfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode PMOS diode"),
     Role("pcmm", "aux_p", "pfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode PMOS mirror"),
-    Role("pcmn", "aux_p", "nfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode NMOS diode, sets the gates of p6"),
+    Role("pcmn", "aux_p", "nfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode NMOS diode, sets the gates of p6c"),
 
     Role("n1", "aux_n", "pfet", 0.5, 14.0, 50e-6, 2, 0.8, "PMOS input pair, one side"),
     Role("n0", "aux_n", "pfet", 1.0, 9.0, 100e-6, 1, 1.0, "tail"),
     Role("n3", "aux_n", "nfet", 1.0, 9.0, 70e-6, 2, 0.4, "NMOS sink at the fold"),
     Role("n4", "aux_n", "nfet", 0.5, 12.0, 20e-6, 2, 0.5, "NMOS cascode"),
     Role("n5", "aux_n", "pfet", 0.5, 12.0, 20e-6, 2, 0.5, "PMOS cascode"),
-    Role("n6", "aux_n", "pfet", 1.0, 9.0, 20e-6, 2, 0.4, "PMOS source, gate from the common-mode loop"),
+    Role("n6", "aux_n", "pfet", 1.0, 9.0, 10e-6, 2, 0.4, "PMOS source, gate from the bias of the aux tails"),
+    Role("n6c", "aux_n", "pfet", 1.0, 9.0, 10e-6, 2, 0.4, "PMOS source beside n6, gate from the common-mode loop"),
     Role("ncm1", "aux_n", "pfet", 0.5, 14.0, 2.5e-6, 4, 0.8, "common-mode sense pair, two devices a side"),
     Role("ncm0", "aux_n", "pfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode sense tail"),
     Role("ncmd", "aux_n", "nfet", 1.0, 9.0, 5e-6, 1, 1.0, "common-mode NMOS diode"),
     Role("ncmm", "aux_n", "nfet", 1.0, 9.0, 5e-6, 1, 1.0, "common-mode NMOS mirror"),
-    Role("ncmp", "aux_n", "pfet", 1.0, 9.0, 5e-6, 1, 1.0, "common-mode PMOS diode, sets the gates of n6"),
+    Role("ncmp", "aux_n", "pfet", 1.0, 9.0, 5e-6, 1, 1.0, "common-mode PMOS diode, sets the gates of n6c"),
 
     Role("sn", "cmfb", "nfet", 0.5, 0.0, 0.0, 8, 0.0, "NMOS half of a transmission gate"),
     Role("sp", "cmfb", "pfet", 0.5, 0.0, 0.0, 8, 0.0, "PMOS half of a transmission gate"),
@@ -206,8 +208,14 @@ def fold(width, l, device, multiple=1):
     return Size(device, finger, l, fingers)
 
 
-# bias devices that copy a device of a block: the copy's name, the copied role and the copy's current
+# devices drawn as a copy of another device at its density: the copy's name, the copied role and the
+# copy's current. Bias devices copy the block device that they bias; in aux_p and aux_n the fixed
+# sinks copy the tail, and the diode of the common-mode loop is a copy of the device it drives.
 MIRRORS = {
+    "p6": ("p0", 25e-6),
+    "n6": ("n0", 10e-6),
+    "pcmn": ("p6c", 10e-6),
+    "ncmp": ("n6c", 5e-6),
     "bref": ("m0", 10e-6),
     "bn3": ("m0", 20e-6),
     "brefc": ("m0c", 10e-6),
@@ -350,11 +358,13 @@ def operating(design, corner, mirrors=None, l5=None, folder=None):
             "p4": _bias(local, "p4", currents["p4"], nodes["pf"] - nodes["g4"], vdd - nodes["pf"]),
             "p5": _bias(local, "p5", currents["p5"], nodes["g4"] - nodes["ps"], nodes["ps"]),
             "p6": _bias(local, "p6", currents["p6"], nodes["ps"]),
+            "p6c": _bias(local, "p6c", currents["p6c"], nodes["ps"]),
             "n1": _bias(local, "n1", currents["n1"], nodes["nt"] - nodes["nf"], vdd - nodes["nt"]),
             "n3": _bias(local, "n3", currents["n3"], nodes["nf"]),
             "n4": _bias(local, "n4", currents["n4"], nodes["g5"] - nodes["nf"], nodes["nf"]),
             "n5": _bias(local, "n5", currents["n5"], nodes["ns"] - nodes["g5"], vdd - nodes["ns"]),
             "n6": _bias(local, "n6", currents["n6"], vdd - nodes["ns"]),
+            "n6c": _bias(local, "n6c", currents["n6c"], vdd - nodes["ns"]),
         }
         small = small_signals(local, corner, biases, folder)
         guess = {name: (small[name].vdsat, small[name].vgs) for name in small}
@@ -384,6 +394,7 @@ def half_circuit(design, point, gate="in", aux_p_compensation=True, aux_n_compen
     network.mos("g4", "0", "pf", "0", small["p4"])
     network.mos("g4", "0", "ps", "0", small["p5"])
     network.mos("ps", "0", "0", "0", small["p6"])
+    network.mos("ps", "0", "0", "0", small["p6c"])
 
     # aux_n senses s5 and drives g5 through its fold nf and source node ns
     network.mos("nf", "s5", "0", "0", small["n1"])
@@ -391,6 +402,7 @@ def half_circuit(design, point, gate="in", aux_p_compensation=True, aux_n_compen
     network.mos("g5", "0", "nf", "0", small["n4"])
     network.mos("g5", "0", "ns", "0", small["n5"])
     network.mos("ns", "0", "0", "0", small["n6"])
+    network.mos("ns", "0", "0", "0", small["n6c"])
 
     if aux_p_compensation:
         network.capacitance("g4", "0", design.compensation["aux_p"])
@@ -521,21 +533,22 @@ def nearest(values, target):
 
 # the auxiliary amplifier alone: sensed node, its devices, and the cascode gate it drives
 AUXILIARY = {
-    "p": {"devices": ("p1", "p3", "p4", "p5", "p6"), "cascode": "m4", "below": ("m1", "m3")},
-    "n": {"devices": ("n1", "n3", "n4", "n5", "n6"), "cascode": "m5", "below": ("m6",)},
+    "p": {"devices": ("p1", "p3", "p4", "p5", "p6", "p6c"), "cascode": "m4", "below": ("m1", "m3")},
+    "n": {"devices": ("n1", "n3", "n4", "n5", "n6", "n6c"), "cascode": "m5", "below": ("m6",)},
 }
 
 
 def boost(design, point, name):
     """B0 and the -3 dB frequency in rad/s of one auxiliary amplifier, loaded by its cascode gate."""
     small = point.small
-    first, source, cascode, upper, sink = AUXILIARY[name]["devices"]
+    first, source, cascode, upper, sink, controlled = AUXILIARY[name]["devices"]
     network = Network()
     network.mos("fold", "in", "0", "0", small[first])
     network.mos("fold", "0", "0", "0", small[source])
     network.mos("gate", "0", "fold", "0", small[cascode])
     network.mos("gate", "0", "bottom", "0", small[upper])
     network.mos("bottom", "0", "0", "0", small[sink])
+    network.mos("bottom", "0", "0", "0", small[controlled])
     main = small[AUXILIARY[name]["cascode"]]
     network.capacitance("gate", "0", design.compensation[f"aux_{name}"] + main.cgs + main.cgd)
     response = -network.solve(FREQUENCIES, "in", "gate")
@@ -583,6 +596,150 @@ def _break_at(network, gate, probe):
     # the probe node needs a path to be solvable, it is forced anyway
     broken.capacitance(probe, "0", 1e-18)
     return broken
+
+
+# the common-mode loops: aux_p and aux_n each sense their input common mode against a reference and
+# set their output common mode through the gates of p6c or n6c, and cmfb senses the outputs through Cc
+
+CM_ROLES = ("m0", "m0c", "p0", "pcm1", "pcm0", "pcmd", "pcmm", "pcmn",
+            "n0", "ncm1", "ncm0", "ncmd", "ncmm", "ncmp")
+
+
+def cm_operating(design, point, folder=None):
+    """Small-signal values of the tails and the common-mode sense stages, at the half circuit's nodes."""
+    nodes = point.nodes
+    vdd = point.corner.vdd
+    currents = point.currents
+    vgs = {name: 1.0 for name in CM_ROLES}
+    vdsat = {name: 0.15 for name in CM_ROLES}
+    small = {}
+    for _ in range(2):
+        # the cascode of the tail holds M0 at its saturation voltage plus half of the tail's margin
+        m0 = vdsat["m0"] + (nodes["tail"] - vdsat["m0"] - vdsat["m0c"]) / 2
+        pcs = nodes["f"] - vgs["pcm1"]
+        pcd = vdd - vgs["pcmd"]
+        pcn = vgs["pcmn"]
+        ncs = nodes["s5"] + vgs["ncm1"]
+        ncd = vgs["ncmd"]
+        ncn = vdd - vgs["ncmp"]
+        biases = {
+            "m0": _bias(design, "m0", currents["m0"], m0),
+            "m0c": _bias(design, "m0c", currents["m0c"], nodes["tail"] - m0, m0),
+            "p0": _bias(design, "p0", currents["p0"], nodes["pt"]),
+            "pcm1": _bias(design, "pcm1", currents["pcm1"], pcd - pcs, pcs),
+            "pcm0": _bias(design, "pcm0", currents["pcm0"], pcs),
+            "pcmd": _bias(design, "pcmd", currents["pcmd"], vgs["pcmd"]),
+            "pcmm": _bias(design, "pcmm", currents["pcmm"], vdd - pcn),
+            "pcmn": _bias(design, "pcmn", currents["pcmn"], pcn),
+            "n0": _bias(design, "n0", currents["n0"], vdd - nodes["nt"]),
+            "ncm1": _bias(design, "ncm1", currents["ncm1"], ncs - ncd, vdd - ncs),
+            "ncm0": _bias(design, "ncm0", currents["ncm0"], vdd - ncs),
+            "ncmd": _bias(design, "ncmd", currents["ncmd"], vgs["ncmd"]),
+            "ncmm": _bias(design, "ncmm", currents["ncmm"], ncn),
+            "ncmp": _bias(design, "ncmp", currents["ncmp"], vgs["ncmp"]),
+        }
+        small = small_signals(design, point.corner, biases, folder)
+        vgs = {name: small[name].vgs for name in small}
+        vdsat = {name: small[name].vdsat for name in small}
+    for name, bias in biases.items():
+        if bias.vds < small[name].vdsat:
+            raise SizingError(f"{name} is out of saturation at {point.corner.name}: vds {bias.vds:.3f} V "
+                              f"under vdsat {small[name].vdsat:.3f} V")
+    return small
+
+
+def cm_circuit(design, point, cm, refresh=False):
+    """Common-mode circuit of the whole amplifier inside the step bench's feedback, both sides merged.
+
+    The M6 gates sit on the cmfb node, which Cc ties to the outputs, and Cs as well in phi2
+    (refresh). The pcm and ncm sense stages drive the gates of p6c (pcn) and n6c (ncn)."""
+    small = {name: scaled(value, 2) for name, value in point.small.items()}
+    network = Network()
+    network.mos("f", "x", "tail", "0", small["m1"])
+    network.mos("tail", "0", "t0", "0", cm["m0c"])
+    network.mos("t0", "0", "0", "0", cm["m0"])
+    network.mos("f", "0", "0", "0", small["m3"])
+    network.mos("out", "g4", "f", "0", small["m4"])
+    network.mos("out", "g5", "s5", "0", small["m5"])
+    network.mos("s5", "cmfb", "0", "0", small["m6"])
+    network.capacitance("out", "0", 2 * LOAD)
+    sense = 2 * (SENSE + (REFRESH if refresh else 0.0))
+    network.capacitance("out", "cmfb", sense)
+    network.conductance("cmfb", "0", 1e-13)
+    sampling = FEEDBACK * (1 - BETA) / BETA - point.small["m1"].cgg
+    network.capacitance("x", "0", 2 * sampling)
+    network.capacitance("x", "out", 2 * FEEDBACK)
+    network.conductance("x", "0", 1e-13)
+
+    # aux_p: its pair on f with its tail, the fold, and the common-mode stage onto the gates of p6c
+    network.mos("pf", "f", "pt", "0", small["p1"])
+    network.mos("pt", "0", "0", "0", cm["p0"])
+    network.mos("pf", "0", "0", "0", small["p3"])
+    network.mos("g4", "0", "pf", "0", small["p4"])
+    network.mos("g4", "0", "ps", "0", small["p5"])
+    network.mos("ps", "0", "0", "0", small["p6"])
+    network.mos("ps", "pcn", "0", "0", small["p6c"])
+    network.capacitance("g4", "0", 2 * design.compensation["aux_p"])
+    network.mos("pcd", "f", "pcs", "0", scaled(cm["pcm1"], 2))
+    network.mos("0", "0", "pcs", "0", scaled(cm["pcm1"], 2))
+    network.mos("pcs", "0", "0", "0", cm["pcm0"])
+    network.mos("pcd", "pcd", "0", "0", cm["pcmd"])
+    network.mos("pcn", "pcd", "0", "0", cm["pcmm"])
+    network.mos("pcn", "pcn", "0", "0", cm["pcmn"])
+
+    # aux_n: its pair on s5, the fold, and the common-mode stage onto the gates of n6c
+    network.mos("nf", "s5", "nt", "0", small["n1"])
+    network.mos("nt", "0", "0", "0", cm["n0"])
+    network.mos("nf", "0", "0", "0", small["n3"])
+    network.mos("g5", "0", "nf", "0", small["n4"])
+    network.mos("g5", "0", "ns", "0", small["n5"])
+    network.mos("ns", "0", "0", "0", small["n6"])
+    network.mos("ns", "ncn", "0", "0", small["n6c"])
+    network.capacitance("g5", "0", 2 * design.compensation["aux_n"])
+    network.mos("ncd", "s5", "ncs", "0", scaled(cm["ncm1"], 2))
+    network.mos("0", "0", "ncs", "0", scaled(cm["ncm1"], 2))
+    network.mos("ncs", "0", "0", "0", cm["ncm0"])
+    network.mos("ncd", "ncd", "0", "0", cm["ncmd"])
+    network.mos("ncn", "ncd", "0", "0", cm["ncmm"])
+    network.mos("ncn", "ncn", "0", "0", cm["ncmp"])
+    return network
+
+
+def weakest(crossings):
+    """The crossing (ugf, phase margin, ...) of the lowest phase margin."""
+    if not crossings or not all(isinstance(crossing[1], (int, float)) and math.isfinite(crossing[1])
+                                for crossing in crossings):
+        raise SizingError(f"cannot pick the weakest of {crossings}")
+    return min(crossings, key=lambda crossing: crossing[1])
+
+
+# common-mode loops: each project target is the specification's phase-margin row, and a DC loop gain
+# of 20 dB so that each loop holds its node within a tenth of its open-loop error
+CM_MARGIN = LIMITS["pm_deg"][1]
+CM_GAIN = 20.0
+
+# each common-mode loop is broken at the gate node of the devices it controls
+CM_LOOPS = {"main": "cmfb", "p": "pcn", "n": "ncn"}
+
+
+def cm_figures(design, point, folder=None):
+    """Unity-gain frequency and phase margin of the three common-mode loops, the lower of the two
+    phases of cmfb, with every other loop closed; and the fastest growing common-mode mode."""
+    cm = cm_operating(design, point, folder)
+    figures = {}
+    for name, gate in CM_LOOPS.items():
+        crossings = []
+        for refresh in (False, True):
+            broken = _break_at(cm_circuit(design, point, cm, refresh), gate, "probe")
+            loop = -broken.solve(FREQUENCIES, "probe", gate)
+            crossings.append(unity_crossing(FREQUENCIES, loop) + (abs(loop[0]),))
+        ugf, margin, gain = weakest(crossings)
+        figures[f"cm_{name}_ugf_mhz"] = ugf / 1e6
+        figures[f"cm_{name}_pm_deg"] = margin
+        figures[f"cm_{name}_gain_db"] = 20 * math.log10(gain)
+    figures["cm_growth_per_us"] = max(fastest_growth(cm_circuit(design, point, cm, refresh))
+                                      for refresh in (False, True)) / 1e6
+    return figures
 
 
 def position(w4, beta_w5, w6):
@@ -744,7 +901,7 @@ def switch_figures(design, corner, folder=None):
 
 def supply_current(design, corner, point, ladder_current):
     aux = sum(point.currents[name] for name in ("p0", "pcm0", "pcmm", "n0", "ncm0", "ncmm"))
-    aux += 2 * (point.currents["p6"] + point.currents["n6"])
+    aux += 2 * sum(point.currents[name] for name in ("p6", "p6c", "n6", "n6c"))
     bias = sum(BIAS_BRANCHES.values())
     core = 2 * point.currents["m3"]
     return core + aux + bias + LADDERS * ladder_current
@@ -760,6 +917,7 @@ def predict(design, corner, folder=None):
     figures.update(settling_figures(design, point))
     figures.update(window_figures(design, point))
     figures.update(doublet_figures(design, point))
+    figures.update(cm_figures(design, point, folder))
     figures.update(switch_figures(design, corner, folder))
     for name in ("p", "n"):
         figures[f"w4_{name}_position"] = position(figures[f"w4_{name}_mhz"], figures["beta_w5_mhz"],

@@ -178,6 +178,39 @@ def window_table(predictions):
     return "\n".join(lines)
 
 
+CM_ROWS = (
+    ("cm_main_ugf_mhz", "unity-gain frequency of the cmfb loop", "MHz", ""),
+    ("cm_main_pm_deg", "phase margin of the cmfb loop, the lower of the two phases", "deg", f">= {ota.CM_MARGIN:g}"),
+    ("cm_main_gain_db", "DC loop gain of the cmfb loop", "dB", f">= {ota.CM_GAIN:g}"),
+    ("cm_p_ugf_mhz", "unity-gain frequency of the aux_p common-mode loop", "MHz", ""),
+    ("cm_p_pm_deg", "phase margin of the aux_p common-mode loop", "deg", f">= {ota.CM_MARGIN:g}"),
+    ("cm_p_gain_db", "DC loop gain of the aux_p common-mode loop", "dB", f">= {ota.CM_GAIN:g}"),
+    ("cm_n_ugf_mhz", "unity-gain frequency of the aux_n common-mode loop", "MHz", ""),
+    ("cm_n_pm_deg", "phase margin of the aux_n common-mode loop", "deg", f">= {ota.CM_MARGIN:g}"),
+    ("cm_n_gain_db", "DC loop gain of the aux_n common-mode loop", "dB", f">= {ota.CM_GAIN:g}"),
+    ("cm_growth_per_us", "fastest growing common-mode mode, 0 when every mode decays", "1/us", "0"),
+)
+
+
+def cm_table(predictions):
+    names = [prediction.corner for prediction in predictions]
+    lines = ["| Figure | Unit | Target | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
+    for key, about, unit, target in CM_ROWS:
+        values = " | ".join(number(prediction.figures[key]) for prediction in predictions)
+        lines.append(f"| {about} | {unit} | {target} | {values} |")
+    return "\n".join(lines)
+
+
+def cm_fails(prediction):
+    """Names of the common-mode loops that miss a project target in one prediction."""
+    figures = prediction.figures
+    failed = [name for name in ota.CM_LOOPS
+              if figures[f"cm_{name}_pm_deg"] < ota.CM_MARGIN or figures[f"cm_{name}_gain_db"] < ota.CM_GAIN]
+    if figures["cm_growth_per_us"] != 0:
+        failed.append("growing common mode")
+    return failed
+
+
 def fault_table(predictions):
     names = [prediction.corner for prediction in predictions]
     rows = (
@@ -375,6 +408,28 @@ def document(design, predictions, crossed, seconds, tried=(), bench=None):
         "",
         window_table(predictions),
         "",
+        "## Common-mode loops",
+        "",
+        "aux_p and aux_n each sense the mean of their two input nodes (f, s5) with two devices of a four-device "
+        "pair whose other two gates sit on the reference, and feed that current through a mirror into a diode "
+        "whose copies p6c or n6c carry part of the sink or source current of the amplifier's fold; the loop "
+        "closes through the aux output and the main cascode. cmfb senses the outputs through Cc onto the M6 "
+        "gates, and through Cs as well in phi2. Each loop is broken at the gates that it drives, in a "
+        "common-mode circuit of the whole amplifier inside the step bench's feedback with every other loop "
+        "closed (`cm_figures` in `sizing/ota.py`). The targets are the project's own: the specification's "
+        "phase-margin row for every loop, and 20 dB of DC loop gain so that each loop holds its node within a "
+        "tenth of its open-loop error.",
+        "",
+        "In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror ratios of 3.5 and 4 "
+        "from the diodes. An earlier form of `cm_figures`, which held M0 at 0.3 V, run on the sizes of "
+        "commit 6a8dcd2, gave the aux_p loop 48.0, 51.2 and 45.5 degrees at tt, slow_hot and fast_cold, at a "
+        "unity-gain frequency of 56 to 95 MHz, and the aux_n loop 59.6 degrees at fast_cold; by hand, the pole "
+        "of the diode's node sat near 140 MHz, under the aux_p crossing. Now only p6c "
+        "(10 of the 35 uA) and n6c (10 of the 20 uA) are on those gates, each a copy of its diode or twice it, "
+        "and p6 and n6 copy the aux tails.",
+        "",
+        cm_table(predictions),
+        "",
         "## Fault predictions",
         "",
         fault_table(predictions),
@@ -416,6 +471,11 @@ CHECKS = (
     ("slew rate", "half the tail current over the output capacitance", "test_slew_against_the_hand_figure", "25 %"),
     ("w4, compensation share and w6", "gm over the summed node capacitances",
      "test_window_against_the_hand_figures", "25 %"),
+    ("unity-gain frequency of the aux common-mode loops", "the sense gm through the mirror and diode into the aux "
+     "output node, times the follower gain of the main cascode",
+     "test_auxiliary_common_mode_loop_against_the_hand_figure", "25 %"),
+    ("unity-gain frequency of the cmfb loop", "gm of M6 times the Cc divider over the output load",
+     "test_main_common_mode_loop_against_the_hand_figure", "25 %"),
     ("swing", "vdd less the four saturation voltages, each side", "test_swing_against_the_saturation_voltages",
      "75 to 100 %"),
     ("supply current", "the plan's budget of 1.27 mA", "test_supply_current_against_the_budget_of_the_plan", "25 %"),
@@ -481,8 +541,8 @@ CROSSING_ROWS = ("gain_db", "ugf_mhz", "pm_deg", "settle_ns", "noise_nv", "idd_m
 
 def crossing_table(crossed):
     lines = ["| Crossing | Process | VDD (V) | T (C) | R and C | " +
-             " | ".join(key for key in CROSSING_ROWS) + " | tail margin (V) | w4_position p, n | Rows failed |",
-             "|---|---|---|---|---|" + "---|" * len(CROSSING_ROWS) + "---|---|---|"]
+             " | ".join(key for key in CROSSING_ROWS) + " | tail margin (V) | w4_position p, n | common-mode pm main, p, n (deg) | Rows failed |",
+             "|---|---|---|---|---|" + "---|" * len(CROSSING_ROWS) + "---|---|---|---|"]
     for prediction in crossed:
         corner = next(entry for entry in ota.CROSSINGS if entry.name == prediction.corner)
         figures = prediction.figures
@@ -491,10 +551,12 @@ def crossing_table(crossed):
             failed.append("tail margin")
         if not all(0 < figures[key] < 1 for key in ("w4_p_position", "w4_n_position")):
             failed.append("window")
+        failed += cm_fails(prediction)
         values = " | ".join(number(figures[key]) for key in CROSSING_ROWS)
         lines.append(f"| {corner.name} | {corner.process} | {corner.vdd:g} | {corner.temp:g} | {corner.res} | "
                      f"{values} | {number(figures['tail_margin_v'], 2)} | "
                      f"{number(figures['w4_p_position'], 2)}, {number(figures['w4_n_position'], 2)} | "
+                     f"{', '.join(number(figures[f'cm_{name}_pm_deg']) for name in ota.CM_LOOPS)} | "
                      f"{', '.join(failed) if failed else 'none'} |")
     return "\n".join(lines)
 

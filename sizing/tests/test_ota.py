@@ -155,6 +155,25 @@ def test_no_growing_mode_at_unity_feedback(sized):
         assert prediction.figures["growth_per_us"] == 0, prediction.corner
 
 
+def test_common_mode_loops_at_every_corner_and_crossing(sized):
+    # the three common-mode loops of the second review's case S2, each with every other loop closed
+    _, predictions, _, crossed = sized
+    for prediction in list(predictions.values()) + crossed:
+        figures = prediction.figures
+        for name in ota.CM_LOOPS:
+            assert figures[f"cm_{name}_pm_deg"] >= ota.CM_MARGIN, (prediction.corner, name)
+            assert figures[f"cm_{name}_gain_db"] >= ota.CM_GAIN, (prediction.corner, name)
+        assert figures["cm_growth_per_us"] == 0, prediction.corner
+
+
+def test_weakest_crossing_in_both_orders():
+    low, high = (30e6, 48.0, 100.0), (20e6, 70.0, 120.0)
+    assert ota.weakest([low, high]) == ota.weakest([high, low]) == low
+    for bad in ([], [low, (20e6, float("nan"), 1.0)], [(20e6, None, 1.0)]):
+        with pytest.raises(ota.SizingError):
+            ota.weakest(bad)
+
+
 def test_both_ladders_inside_10_ua(sized):
     _, predictions, _, crossed = sized
     for prediction in list(predictions.values()) + crossed:
@@ -228,9 +247,9 @@ def test_gain_against_the_hand_formula(sized):
 
     # each auxiliary amplifier is a folded cascode, B0 = gm of its pair times its output resistance
     aux_p = small["p1"].gm * parallel(cascode("p4", 1 / (small["p1"].gds + small["p3"].gds)),
-                                      cascode("p5", 1 / small["p6"].gds))
+                                      cascode("p5", 1 / (small["p6"].gds + small["p6c"].gds)))
     aux_n = small["n1"].gm * parallel(cascode("n4", 1 / (small["n1"].gds + small["n3"].gds)),
-                                      cascode("n5", 1 / small["n6"].gds))
+                                      cascode("n5", 1 / (small["n6"].gds + small["n6c"].gds)))
     upper = (small["m4"].gm * (1 + aux_p) + small["m4"].gmb) / small["m4"].gds / (small["m1"].gds + small["m3"].gds)
     lower = (small["m5"].gm * (1 + aux_n) + small["m5"].gmb) / small["m5"].gds / small["m6"].gds
     hand = small["m1"].gm * parallel(upper, lower)
@@ -295,6 +314,42 @@ def test_window_against_the_hand_figures(sized, name, pair, cascode, below):
         sum(small[device].cdb + small[device].cgd for device in below)
     w6 = small[cascode].gm / (2 * math.pi * sensed) / 1e6
     assert devices.within(figures[f"w6_{name}_mhz"], w6, 0.25), (figures[f"w6_{name}_mhz"], w6)
+
+
+@pytest.mark.parametrize("name, sense, diode, mirror, controlled, cascode, below",
+                         [("p", "pcm1", "pcmd", "pcmm", "p6c", "m4", ("m1", "m3")),
+                          ("n", "ncm1", "ncmd", "ncmm", "n6c", "m5", ("m6",))])
+def test_auxiliary_common_mode_loop_against_the_hand_figure(sized, name, sense, diode, mirror, controlled,
+                                                           cascode, below, tmp_path):
+    # two sense devices on the sensed nodes give gm of one device per volt of common mode, the
+    # mirror copies it into the diode of the controlled devices, whose current charges the
+    # aux output node, and the main cascode follows it back to the sensed node
+    design, predictions, points, _ = sized
+    small = points["tt"].small
+    cm = ota.cm_operating(design, points["tt"], tmp_path)
+    diode_of = {"p": "pcmn", "n": "ncmp"}[name]
+    fold = {"p": ("p4", "p5"), "n": ("n4", "n5")}[name]
+    follower = small[cascode].gm / (small[cascode].gm + small[cascode].gmb + small[cascode].gds +
+                                    sum(small[device].gds for device in below))
+    node = design.compensation[f"aux_{name}"] + small[cascode].cgg + \
+        sum(small[device].cdb + small[device].cgd for device in fold)
+    transconductance = cm[sense].gm * cm[mirror].gm / cm[diode].gm * small[controlled].gm / cm[diode_of].gm
+    hand = transconductance * follower / (2 * math.pi * node) / 1e6
+    figure = predictions["tt"].figures[f"cm_{name}_ugf_mhz"]
+    assert devices.within(figure, hand, 0.25), (figure, hand)
+
+
+def test_main_common_mode_loop_against_the_hand_figure(sized):
+    # Cc divides the output common mode onto the M6 gates, and M6 drives the outputs' load, the
+    # feedback network and the part of Cc that the divider leaves
+    _, predictions, points, _ = sized
+    small = points["tt"].small
+    divider = ota.SENSE / (ota.SENSE + small["m6"].cgg)
+    sampling = ota.FEEDBACK * (1 - ota.BETA) / ota.BETA
+    load = ota.LOAD + ota.FEEDBACK * sampling / (ota.FEEDBACK + sampling) + ota.SENSE * (1 - divider)
+    hand = small["m6"].gm * divider / (2 * math.pi * load) / 1e6
+    figure = predictions["tt"].figures["cm_main_ugf_mhz"]
+    assert devices.within(figure, hand, 0.25), (figure, hand)
 
 
 def test_swing_against_the_saturation_voltages(sized):

@@ -74,3 +74,18 @@ def test_every_check_of_the_model_names_a_test_that_exists():
         names = [line.split("(")[0][len("def "):] for path in files
                  for line in path.read_text().splitlines() if line.startswith("def test_")]
         assert fnmatch.filter(names, name), f"{test} names no test"
+
+
+def test_common_mode_loop_just_past_each_target_fails():
+    sound = {f"cm_{name}_{key}": value for name in ota.CM_LOOPS
+             for key, value in (("pm_deg", ota.CM_MARGIN + 0.01), ("gain_db", ota.CM_GAIN + 0.01))}
+    sound["cm_growth_per_us"] = 0.0
+    assert report.cm_fails(ota.Prediction("tt", sound)) == []
+    assert report.cm_fails(ota.Prediction("tt", {**sound, "cm_p_pm_deg": ota.CM_MARGIN - 0.01})) == ["p"]
+    assert report.cm_fails(ota.Prediction("tt", {**sound, "cm_main_gain_db": ota.CM_GAIN - 0.01})) == ["main"]
+    assert report.cm_fails(ota.Prediction("tt", {**sound, "cm_growth_per_us": 3.0})) == ["growing common mode"]
+
+
+def test_common_mode_table_needs_every_figure():
+    with pytest.raises(KeyError):
+        report.cm_table([ota.Prediction("tt", {"cm_main_pm_deg": 80.0})])

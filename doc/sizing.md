@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 00:01 UTC, from the tables that `python -m sizing.devices` wrote. The run took 49 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 00:08 UTC, from the tables that `python -m sizing.devices` wrote. The run took 65 s.
 
 ## Method
 
@@ -38,27 +38,29 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 | ota_core | m5 | Nfet5v | 1.92 | 1 | 27 | 2 | 270 | NMOS cascode, gate from aux_n |
 | ota_core | m6 | Nfet5v | 3.085 | 2 | 27 | 2 | 270 | NMOS current sink, gate from cmfb |
 | aux_p | p1 | Nfet5v | 3.265 | 0.5 | 8 | 2 | 50 | NMOS input pair, one side |
-| aux_p | p0 | Nfet5v | 4.445 | 1 | 10 | 1 | 100 | tail |
+| aux_p | p0 | Nfet5v | 2.225 | 1 | 20 | 1 | 100 | tail |
 | aux_p | p3 | Pfet5v | 6.065 | 1 | 15 | 2 | 85 | PMOS source at the fold |
 | aux_p | p4 | Pfet5v | 5.515 | 0.5 | 7 | 2 | 35 | PMOS cascode |
 | aux_p | p5 | Nfet5v | 5.66 | 0.5 | 2 | 2 | 35 | NMOS cascode |
-| aux_p | p6 | Nfet5v | 5.265 | 1 | 3 | 2 | 35 | NMOS sink, gate from the common-mode loop |
+| aux_p | p6 | Nfet5v | 2.225 | 1 | 5 | 2 | 25 | NMOS sink, gate from the bias of the aux tails |
+| aux_p | p6c | Nfet5v | 4.515 | 1 | 1 | 2 | 10 | NMOS sink beside p6, gate from the common-mode loop |
 | aux_p | pcm1 | Nfet5v | 1.305 | 0.5 | 2 | 4 | 5 | common-mode sense pair, two devices a side |
 | aux_p | pcm0 | Nfet5v | 4.445 | 1 | 2 | 1 | 20 | common-mode sense tail |
 | aux_p | pcmd | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | common-mode PMOS diode |
 | aux_p | pcmm | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | common-mode PMOS mirror |
-| aux_p | pcmn | Nfet5v | 4.315 | 1 | 1 | 1 | 10 | common-mode NMOS diode, sets the gates of p6 |
+| aux_p | pcmn | Nfet5v | 4.515 | 1 | 1 | 1 | 10 | common-mode NMOS diode, sets the gates of p6c |
 | aux_n | n1 | Pfet5v | 5.56 | 0.5 | 16 | 2 | 50 | PMOS input pair, one side |
 | aux_n | n0 | Pfet5v | 4.81 | 1 | 20 | 1 | 100 | tail |
 | aux_n | n3 | Nfet5v | 5.265 | 1 | 6 | 2 | 70 | NMOS sink at the fold |
 | aux_n | n4 | Nfet5v | 3.235 | 0.5 | 2 | 2 | 20 | NMOS cascode |
 | aux_n | n5 | Pfet5v | 5.515 | 0.5 | 4 | 2 | 20 | PMOS cascode |
-| aux_n | n6 | Pfet5v | 5.35 | 1 | 4 | 2 | 20 | PMOS source, gate from the common-mode loop |
+| aux_n | n6 | Pfet5v | 4.81 | 1 | 2 | 2 | 10 | PMOS source, gate from the bias of the aux tails |
+| aux_n | n6c | Pfet5v | 5.35 | 1 | 2 | 2 | 10 | PMOS source beside n6, gate from the common-mode loop |
 | aux_n | ncm1 | Pfet5v | 2.225 | 0.5 | 2 | 4 | 2.5 | common-mode sense pair, two devices a side |
 | aux_n | ncm0 | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | common-mode sense tail |
 | aux_n | ncmd | Nfet5v | 2.16 | 1 | 1 | 1 | 5 | common-mode NMOS diode |
 | aux_n | ncmm | Nfet5v | 2.16 | 1 | 1 | 1 | 5 | common-mode NMOS mirror |
-| aux_n | ncmp | Pfet5v | 4.81 | 1 | 1 | 1 | 5 | common-mode PMOS diode, sets the gates of n6 |
+| aux_n | ncmp | Pfet5v | 5.35 | 1 | 1 | 1 | 5 | common-mode PMOS diode, sets the gates of n6c |
 | cmfb | sn | Nfet5v | 2 | 0.5 | 1 | 8 |  | NMOS half of a transmission gate |
 | cmfb | sp | Pfet5v | 4 | 0.5 | 1 | 8 |  | PMOS half of a transmission gate |
 | cmfb | in | Nfet5v | 1 | 0.5 | 1 | 2 |  | NMOS of a phase inverter |
@@ -75,7 +77,7 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 | bias | br5 | Nfet5v | 1.92 | 1 | 1 | 1 | 10 | M5 replica above it |
 | bias | bn6 | Nfet5v | 3.085 | 2 | 1 | 1 | 10 | M6 replica of the aux_n common-mode reference |
 | bias | bp6 | Pfet5v | 4.065 | 2 | 2 | 1 | 10 | M3 replica of the aux_p common-mode reference |
-| bias | bauxn | Nfet5v | 4.445 | 1 | 1 | 1 | 10 | diode of the aux NMOS tails |
+| bias | bauxn | Nfet5v | 2.225 | 1 | 2 | 1 | 10 | diode of the aux NMOS tails |
 | bias | bauxp | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | diode of the aux PMOS tails |
 | aux_p | cc | MimM3 | 11.8 | 11.795 | 1 | 2 | | compensation capacitor on each output, 285.5 fF |
 | aux_n | cc | MimM3 | 12.75 | 12.75 | 1 | 2 | | compensation capacitor on each output, 332.8 fF |
@@ -90,7 +92,7 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 
 | Row | Figure | Limit | tt | slow_hot | fast_cold | Least margin |
 |---|---|---|---|---|---|---|
-| gain (binding) | DC gain at unity feedback | >= 85 dB | 114 | 108 | 117 | 23.3 dB at slow_hot |
+| gain (binding) | DC gain at unity feedback | >= 85 dB | 113 | 108 | 117 | 22.8 dB at slow_hot |
 | ugf (binding) | unity-gain frequency at unity feedback | >= 50 MHz | 128 | 97.3 | 162 | 47.3 MHz at slow_hot |
 | phase_margin (binding) | phase margin at unity feedback | >= 60 deg | 85 | 84.7 | 85.2 | 24.7 deg at slow_hot |
 | settling (binding) | settling to 0.1 % of a 1 V step, beta = 0.5 | <= 40 ns | 21 | 25.8 | 17.9 | 14.2 ns at slow_hot |
@@ -98,7 +100,7 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 | supply_current (binding) | supply current | <= 1.5 mA | 1.3 | 1.3 | 1.3 | 0.196 mA at fast_cold |
 | swing (stretch) | differential swing, every output device at vdsat | >= 2.4 V | 3.7 | 2.51 | 4.73 | 0.114 V at slow_hot |
 | offset_sigma (stretch) | sigma of the input offset from threshold mismatch | <= 1 mV | 1.25 | 1.3 | 1.23 | -0.295 mV at slow_hot, fails |
-| gain_stretch (stretch) | DC gain | >= 90 dB | 114 | 108 | 117 | 18.3 dB at slow_hot |
+| gain_stretch (stretch) | DC gain | >= 90 dB | 113 | 108 | 117 | 17.8 dB at slow_hot |
 
 Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/pending` until a measured figure meets it.
 
@@ -125,8 +127,8 @@ Only an input pair of more than twice the area brings the sigma to 1 mV, and its
 | folding-node pole (M4) | MHz | 729 | 582 | 905 |
 | pole at the M5 source | MHz | 970 | 784 | 1.16e+03 |
 | w6, the lower of the two | MHz | 729 | 582 | 905 |
-| DC gain B0 of aux_p | dB | 55.2 | 53.8 | 56.1 |
-| DC gain B0 of aux_n | dB | 56.7 | 56.2 | 56.8 |
+| DC gain B0 of aux_p | dB | 54.8 | 53.2 | 55.7 |
+| DC gain B0 of aux_n | dB | 56.7 | 56.2 | 56.9 |
 | zero of the aux_p doublet | MHz | 237 | 160 | 342 |
 | pole of the aux_p doublet | MHz | 232 | 156 | 335 |
 | zero of the aux_n doublet | MHz | 174 | 131 | 225 |
@@ -147,18 +149,37 @@ Only an input pair of more than twice the area brings the sigma to 1 mV, and its
 | settling of Cs in a 48 ns phase, in bits |  | 224 | 110 | 454 |
 | slew rate of each output | V/us | 57.1 | 56.9 | 57.2 |
 
+## Common-mode loops
+
+aux_p and aux_n each sense the mean of their two input nodes (f, s5) with two devices of a four-device pair whose other two gates sit on the reference, and feed that current through a mirror into a diode whose copies p6c or n6c carry part of the sink or source current of the amplifier's fold; the loop closes through the aux output and the main cascode. cmfb senses the outputs through Cc onto the M6 gates, and through Cs as well in phi2. Each loop is broken at the gates that it drives, in a common-mode circuit of the whole amplifier inside the step bench's feedback with every other loop closed (`cm_figures` in `sizing/ota.py`). The targets are the project's own: the specification's phase-margin row for every loop, and 20 dB of DC loop gain so that each loop holds its node within a tenth of its open-loop error.
+
+In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror ratios of 3.5 and 4 from the diodes. An earlier form of `cm_figures`, which held M0 at 0.3 V, run on the sizes of commit 6a8dcd2, gave the aux_p loop 48.0, 51.2 and 45.5 degrees at tt, slow_hot and fast_cold, at a unity-gain frequency of 56 to 95 MHz, and the aux_n loop 59.6 degrees at fast_cold; by hand, the pole of the diode's node sat near 140 MHz, under the aux_p crossing. Now only p6c (10 of the 35 uA) and n6c (10 of the 20 uA) are on those gates, each a copy of its diode or twice it, and p6 and n6 copy the aux tails.
+
+| Figure | Unit | Target | tt | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| unity-gain frequency of the cmfb loop | MHz |  | 34.7 | 27.4 | 42.7 |
+| phase margin of the cmfb loop, the lower of the two phases | deg | >= 60 | 91.9 | 91.6 | 92.4 |
+| DC loop gain of the cmfb loop | dB | >= 20 | 59.7 | 45 | 71.2 |
+| unity-gain frequency of the aux_p common-mode loop | MHz |  | 24.3 | 16.2 | 35.1 |
+| phase margin of the aux_p common-mode loop | deg | >= 60 | 83.5 | 86.4 | 81.1 |
+| DC loop gain of the aux_p common-mode loop | dB | >= 20 | 27.1 | 23.9 | 29.5 |
+| unity-gain frequency of the aux_n common-mode loop | MHz |  | 18.4 | 14 | 24 |
+| phase margin of the aux_n common-mode loop | deg | >= 60 | 81 | 82.9 | 79 |
+| DC loop gain of the aux_n common-mode loop | dB | >= 20 | 25.2 | 23.4 | 26.5 |
+| fastest growing common-mode mode, 0 when every mode decays | 1/us | 0 | 0 | 0 | 0 |
+
 ## Fault predictions
 
 | Figure | Unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gain, sound design | dB | 114 | 108 | 117 |
-| gain with L of M5 halved | dB | 110 | 106 | 113 |
+| gain, sound design | dB | 113 | 108 | 117 |
+| gain with L of M5 halved | dB | 110 | 105 | 112 |
 | w4 of aux_p, sound design | MHz | 223 | 152 | 317 |
 | w4 of aux_p without its compensation | MHz | 788 | 601 | 1.01e+03 |
 | w4_position of aux_p without its compensation |  | 1.03 | 1.01 | 1.05 |
-| phase margin of the aux_p loop without its compensation | deg | 3.03 | 5.31 | 1.37 |
-| main phase margin without the aux_p compensation | deg | -25 | 87.1 | -68 |
-| fastest growing mode at unity feedback without the aux_p compensation | 1/us | 45.1 | 0 | 138 |
+| phase margin of the aux_p loop without its compensation | deg | 3.03 | 5.32 | 1.37 |
+| main phase margin without the aux_p compensation | deg | -24.9 | 87.1 | -67.9 |
+| fastest growing mode at unity feedback without the aux_p compensation | 1/us | 44.8 | 0 | 138 |
 | settling without the aux_p compensation | ns | 30.9 | 27.8 | 46.9 |
 | w4 of aux_n without its compensation | MHz | 640 | 513 | 770 |
 | w4_position of aux_n without its compensation |  | 0.945 | 0.948 | 0.931 |
@@ -167,7 +188,7 @@ Only an input pair of more than twice the area brings the sigma to 1 mV, and its
 | fastest growing mode at unity feedback without the aux_n compensation | 1/us | 0 | 0 | 0 |
 | settling without the aux_n compensation | ns | 21 | 25.8 | 17.9 |
 
-Halving L of M5 is predicted to leave the gain above 85 dB at every corner (110 dB at tt, 106 dB at slow_hot, 113 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
+Halving L of M5 is predicted to leave the gain above 85 dB at every corner (110 dB at tt, 105 dB at slow_hot, 112 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
 Without the compensation of aux_p, the rows predicted to fail are settling at fast_cold; phase_margin at tt, fast_cold; the window goal at tt, slow_hot, fast_cold.
 Without the compensation of aux_n, no row is predicted to fail: settling stays inside 40 ns, the phase margin above 60 degrees and w4_position below 1 at every corner, so both entries are expected to be misses.
 
@@ -175,20 +196,20 @@ Without the compensation of aux_n, no row is predicted to fail: settling stays i
 
 The crossings of the specification and the skewed process corners sf and fs at 3.0 and 3.6 V, each at -40 and 125 C, are predicted with the same model. Their noise comes from ngspice .noise of one finger of M1, M3 and M6, because the tables hold the locked corners only. The crossings are run on the blocks by `make crossings` once the blocks exist, and these figures are the sizing's forecast of that run.
 
-| Crossing | Process | VDD (V) | T (C) | R and C | gain_db | ugf_mhz | pm_deg | settle_ns | noise_nv | idd_ma | vpp_diff_v | tail margin (V) | w4_position p, n | Rows failed |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | ss | 3 | -40 | high | 118 | 157 | 84.4 | 18.5 | 7.52 | 1.3 | 3.43 | 0.1 | 0.49, 0.32 | none |
-| fast_hot_low | ff | 3 | 125 | low | 106 | 99.1 | 85.4 | 25.2 | 11.1 | 1.3 | 2.64 | 0.2 | 0.5, 0.4 | none |
-| passives_high | ff | 3.3 | 27 | high | 112 | 129 | 84.7 | 20.8 | 8.87 | 1.3 | 3.75 | 0.29 | 0.45, 0.32 | none |
-| passives_low | ss | 3.3 | 27 | low | 115 | 126 | 85.3 | 21.3 | 8.93 | 1.3 | 3.65 | 0.21 | 0.55, 0.42 | none |
-| sf_30v_cold | sf | 3 | -40 | nom | 117 | 160 | 84.6 | 18.2 | 7.46 | 1.3 | 3.45 | 0.21 | 0.52, 0.35 | none |
-| sf_30v_hot | sf | 3 | 125 | nom | 107 | 99.4 | 84.9 | 25.4 | 11.1 | 1.3 | 2.54 | 0.24 | 0.48, 0.38 | none |
-| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 163 | 84.7 | 18 | 7.41 | 1.3 | 4.66 | 0.43 | 0.53, 0.35 | none |
-| sf_36v_hot | sf | 3.6 | 125 | nom | 110 | 101 | 85.1 | 25.1 | 11 | 1.3 | 3.77 | 0.45 | 0.48, 0.38 | none |
-| fs_30v_cold | fs | 3 | -40 | nom | 117 | 156 | 85 | 18.5 | 7.54 | 1.3 | 3.5 | 0.062 | 0.52, 0.35 | none |
-| fs_30v_hot | fs | 3 | 125 | nom | 107 | 96.9 | 85.2 | 25.8 | 11.2 | 1.3 | 2.62 | 0.081 | 0.47, 0.38 | none |
-| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 160 | 85.1 | 18.1 | 7.46 | 1.3 | 4.72 | 0.28 | 0.52, 0.35 | none |
-| fs_36v_hot | fs | 3.6 | 125 | nom | 110 | 98.8 | 85.3 | 25.4 | 11.1 | 1.3 | 3.85 | 0.29 | 0.47, 0.37 | none |
+| Crossing | Process | VDD (V) | T (C) | R and C | gain_db | ugf_mhz | pm_deg | settle_ns | noise_nv | idd_ma | vpp_diff_v | tail margin (V) | w4_position p, n | common-mode pm main, p, n (deg) | Rows failed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | ss | 3 | -40 | high | 117 | 157 | 84.4 | 18.5 | 7.52 | 1.3 | 3.43 | 0.1 | 0.49, 0.32 | 93.1, 84, 82.2 | none |
+| fast_hot_low | ff | 3 | 125 | low | 105 | 99.1 | 85.4 | 25.2 | 11.1 | 1.3 | 2.64 | 0.2 | 0.5, 0.4 | 91.2, 84.4, 80.6 | none |
+| passives_high | ff | 3.3 | 27 | high | 112 | 129 | 84.7 | 20.8 | 8.87 | 1.3 | 3.75 | 0.29 | 0.45, 0.32 | 92.1, 84.5, 82.2 | none |
+| passives_low | ss | 3.3 | 27 | low | 115 | 126 | 85.3 | 21.3 | 8.93 | 1.3 | 3.65 | 0.21 | 0.55, 0.42 | 91.6, 82.5, 79.7 | none |
+| sf_30v_cold | sf | 3 | -40 | nom | 116 | 160 | 84.6 | 18.2 | 7.46 | 1.3 | 3.45 | 0.21 | 0.52, 0.35 | 92.7, 83.9, 81.4 | none |
+| sf_30v_hot | sf | 3 | 125 | nom | 107 | 99.4 | 84.9 | 25.4 | 11.1 | 1.3 | 2.54 | 0.24 | 0.48, 0.38 | 91.2, 85.5, 82.1 | none |
+| sf_36v_cold | sf | 3.6 | -40 | nom | 118 | 163 | 84.7 | 18 | 7.41 | 1.3 | 4.66 | 0.43 | 0.53, 0.35 | 92.5, 82.5, 80.4 | none |
+| sf_36v_hot | sf | 3.6 | 125 | nom | 109 | 101 | 85.1 | 25.1 | 11 | 1.3 | 3.77 | 0.45 | 0.48, 0.38 | 91.1, 84.4, 80.9 | none |
+| fs_30v_cold | fs | 3 | -40 | nom | 116 | 156 | 85 | 18.5 | 7.54 | 1.3 | 3.5 | 0.062 | 0.52, 0.35 | 93.5, 83.1, 81 | none |
+| fs_30v_hot | fs | 3 | 125 | nom | 107 | 96.9 | 85.2 | 25.8 | 11.2 | 1.3 | 2.62 | 0.081 | 0.47, 0.38 | 91.7, 85.7, 81.6 | none |
+| fs_36v_cold | fs | 3.6 | -40 | nom | 118 | 160 | 85.1 | 18.1 | 7.46 | 1.3 | 4.72 | 0.28 | 0.52, 0.35 | 92.5, 82.2, 80.1 | none |
+| fs_36v_hot | fs | 3.6 | 125 | nom | 109 | 98.8 | 85.3 | 25.4 | 11.1 | 1.3 | 3.85 | 0.29 | 0.47, 0.37 | 91.1, 84.5, 80.6 | none |
 
 ## Checks of the model
 
@@ -203,6 +224,8 @@ Each kind of predicted figure is compared at tt with a hand figure or a second s
 | settling and beta w5 | one pole at beta gm1 over C, after slewing at half the tail current | `test_settling_against_the_hand_figure` | 25 % |
 | slew rate | half the tail current over the output capacitance | `test_slew_against_the_hand_figure` | 25 % |
 | w4, compensation share and w6 | gm over the summed node capacitances | `test_window_against_the_hand_figures` | 25 % |
+| unity-gain frequency of the aux common-mode loops | the sense gm through the mirror and diode into the aux output node, times the follower gain of the main cascode | `test_auxiliary_common_mode_loop_against_the_hand_figure` | 25 % |
+| unity-gain frequency of the cmfb loop | gm of M6 times the Cc divider over the output load | `test_main_common_mode_loop_against_the_hand_figure` | 25 % |
 | swing | vdd less the four saturation voltages, each side | `test_swing_against_the_saturation_voltages` | 75 to 100 % |
 | supply current | the plan's budget of 1.27 mA | `test_supply_current_against_the_budget_of_the_plan` | 25 % |
 | noise of a current source | ngspice .noise of the device | `test_current_source_noise_against_ngspice` | 25 % |
