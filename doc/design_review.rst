@@ -79,7 +79,7 @@ layout. No block of the amplifier is drawn yet.
        a miss with the gain it reached, and the design is not weakened to
        catch it.
      - M5 is sized at 1 um (sizing test ``test_lengths_of_the_review``).
-       The sizing predicts 110, 105 and 112 dB with L5 halved at tt,
+       The sizing predicts 111, 107 and 113 dB with L5 halved at tt,
        slow_hot and fast_cold (``doc/sizing.md``, Fault predictions), so
        the entry is expected to be a miss.
        ``kagstack:fault:short_nmos_cascode``
@@ -96,11 +96,17 @@ layout. No block of the amplifier is drawn yet.
        figure.
      - The sizing predicts w4 and the figures of the faulted amplifier at
        each corner (``doc/sizing.md``, Fault predictions). Without the
-       compensation of aux_p, w4_position rises above 1 at every corner, the
-       amplifier at unity feedback has a growing mode at tt and fast_cold,
-       and settling passes 40 ns at fast_cold. Without that of aux_n no row
-       is predicted to fail. The fault therefore drops the capacitors of
-       aux_p. ``kagstack:fault:aux_compensation_removed``,
+       compensation of aux_p, the first sizing (M4 at gm/ID 6) put
+       w4_position above 1 at every corner, with a growing mode at unity
+       feedback at tt and fast_cold. Since M4 went to gm/ID 8 for the swing
+       row, its own gate capacitance keeps w4 of aux_p inside the window
+       (w4_position 0.92 to 0.96) without the capacitors, and settling stays
+       within 0.2 ns of the sound design, so both entries are predicted to be
+       misses; the aux_p loop's own phase margin falls from 56 to 64 degrees
+       to 6 to 14 degrees, which no row or goal of the plan limits. Without
+       the compensation of aux_n no row is predicted to fail either. The
+       fault drops the capacitors of aux_p, whose loss is the larger.
+       ``kagstack:fault:aux_compensation_removed``,
        ``kagstack:goal:w4_position``, ``kagstack:bench:window``
    * - R6
      - An inductor in the cmfb restorer (1 GH with 0.4 pF of Cc and 0.3 pF
@@ -132,8 +138,8 @@ layout. No block of the amplifier is drawn yet.
      - Each compensation capacitor is at least twice the other capacitance
        of its node, which needs a gm near 0.53 mS. The budget gives aux_p
        190 uA and aux_n 130 uA, about 1.27 mA in all.
-     - Sizing test ``test_compensation_share_at_every_corner``: 0.74 to
-       0.79 at the aux_p output and 0.69 to 0.75 at the aux_n output. The
+     - Sizing test ``test_compensation_share_at_every_corner``: 0.69 to
+       0.74 at the aux_p output and 0.69 to 0.75 at the aux_n output. The
        sizing gives aux_p 200 uA and aux_n 155 uA, 1.30 mA in all.
        ``kagstack:bench:window`` (compensation share of each auxiliary
        output node at tt)
@@ -147,8 +153,8 @@ layout. No block of the amplifier is drawn yet.
      - The sizing adds flicker noise from ngspice operating points. M1, M3
        and M6 are drawn at L = 1 um or longer, and the slow_hot total is held
        at or below 13 nV/rtHz in the sizing.
-     - Sizing test ``test_noise_with_flicker_at_slow_hot``: 11.3 nV/rtHz at
-       slow_hot with M3 and M6 at 2 um. Sizing tests
+     - Sizing test ``test_noise_with_flicker_at_slow_hot``: 11.6 nV/rtHz at
+       slow_hot with M3 and M6 at 2 um and gm/ID 6. Sizing tests
        ``test_current_source_noise_against_ngspice`` (M6 and M3 of the sizing
        at their operating points) and ``test_table_noise_matches_a_direct_run``
        hold the table noise to ngspice .noise within 25 %.
@@ -222,7 +228,7 @@ that carries it is built and the rule is met.
        twice it (n6c) on the loop's gates, and the sizing test
        ``test_common_mode_loops_at_every_corner_and_crossing`` holds every
        loop at 60 degrees or more and 20 dB of DC loop gain at every corner
-       and crossing; the least margin is 79 degrees (``doc/sizing.md``,
+       and crossing; the least margin is 81.7 degrees (``doc/sizing.md``,
        Common-mode loops). (``kagstack:review:S2``)
    * - S3
      - The front-end reset drives the vcm port from the outputs, and the
@@ -273,5 +279,5 @@ that carries it is built and the rule is met.
        and 125 C, with the benches and limits of S4. aux_n is sized as a
        folded stage, so its input pair does not set the M5 gate level, and
        the sizing's forecast at the eight sf and fs conditions meets every
-       binding row, with the gain at 107 dB or more.
+       binding row, with the gain at 108 dB or more.
        (``kagstack:review:S5``)

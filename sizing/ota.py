@@ -85,10 +85,10 @@ ROLES = (
     Role("m1", "ota_core", "nfet", 1.0, 13.0, TAIL / 2, 2, 1.0, "input pair, one side"),
     Role("m0", "ota_core", "nfet", 1.0, 9.0, TAIL, 1, 0.4, "tail current source"),
     Role("m0c", "ota_core", "nfet", 1.0, 12.0, TAIL, 1, 0.4, "tail cascode"),
-    Role("m3", "ota_core", "pfet", 2.0, 5.0, SOURCE, 2, 0.45, "PMOS current source at the folding node"),
-    Role("m4", "ota_core", "pfet", 0.5, 6.0, BRANCH, 2, 1.0, "PMOS cascode, gate from aux_p"),
-    Role("m5", "ota_core", "nfet", 1.0, 6.0, BRANCH, 2, 1.0, "NMOS cascode, gate from aux_n"),
-    Role("m6", "ota_core", "nfet", 2.0, 5.0, BRANCH, 2, 0.45, "NMOS current sink, gate from cmfb"),
+    Role("m3", "ota_core", "pfet", 2.0, 6.0, SOURCE, 2, 0.45, "PMOS current source at the folding node"),
+    Role("m4", "ota_core", "pfet", 0.5, 8.0, BRANCH, 2, 1.0, "PMOS cascode, gate from aux_p"),
+    Role("m5", "ota_core", "nfet", 1.0, 7.0, BRANCH, 2, 1.0, "NMOS cascode, gate from aux_n"),
+    Role("m6", "ota_core", "nfet", 2.0, 6.0, BRANCH, 2, 0.45, "NMOS current sink, gate from cmfb"),
 
     Role("p1", "aux_p", "nfet", 0.5, 14.0, 50e-6, 2, 0.6, "NMOS input pair, one side"),
     Role("p0", "aux_p", "nfet", 1.0, 9.0, 100e-6, 1, 0.6, "tail"),
@@ -790,6 +790,104 @@ def offset_figure(design, point):
     return math.sqrt(total) * 1e3
 
 
+# the swing of the specification: the differential output range over which the gain at unity
+# feedback stays within 6 dB of its value at zero differential output, scanned in steps of each
+# side's output, down to the drain-source voltage where a device counts as collapsed
+SWING_STEP = 0.05
+CHUNK = 30
+COLLAPSED = 0.05
+
+
+def _side_nodes(point, shift, vgs4=None, vgs5=None):
+    """Drain-source and source-bulk voltages of the output stack with one output moved by shift."""
+    nodes = point.nodes
+    out = nodes["out"] + shift
+    voltages = {"m4": (nodes["f"] - out, nodes["vdd"] - nodes["f"]), "m5": (out - nodes["s5"], nodes["s5"])}
+    if vgs4 is not None:
+        g4 = nodes["f"] - vgs4
+        g5 = nodes["s5"] + vgs5
+        voltages.update({"p4": (nodes["pf"] - g4, nodes["vdd"] - nodes["pf"]), "p5": (g4 - nodes["ps"], nodes["ps"]),
+                         "n4": (g5 - nodes["nf"], nodes["nf"]), "n5": (nodes["ns"] - g5, nodes["vdd"] - nodes["ns"])})
+    return voltages
+
+
+def side_gains(design, point, shifts, folder=None):
+    """DC gain of the half circuit with its output moved by each shift, 0 where a device of the output
+    stack or of the aux outputs has collapsed."""
+    gains = [0.0] * len(shifts)
+    first = {}
+    for index, shift in enumerate(shifts):
+        voltages = _side_nodes(point, shift)
+        if min(vds for vds, _ in voltages.values()) >= COLLAPSED:
+            first[index] = voltages
+    if not first:
+        return gains
+    biases = {f"{name}@{index}": _bias(design, name, point.currents[name], vds, vsb)
+              for index, voltages in first.items() for name, (vds, vsb) in voltages.items()}
+    outputs = _named_small(design, point, biases, folder)
+    second = {}
+    for index in first:
+        voltages = _side_nodes(point, shifts[index], outputs[f"m4@{index}"].vgs, outputs[f"m5@{index}"].vgs)
+        if min(vds for vds, _ in voltages.values()) >= COLLAPSED:
+            second[index] = voltages
+    if not second:
+        return gains
+    biases = {f"{name}@{index}": _bias(design, name, point.currents[name], vds, vsb)
+              for index, voltages in second.items() for name, (vds, vsb) in voltages.items()}
+    moved = _named_small(design, point, biases, folder)
+    for index in second:
+        small = dict(point.small)
+        small.update({name: moved[f"{name}@{index}"] for name in ("m4", "m5", "p4", "p5", "n4", "n5")})
+        network = half_circuit(design, replace(point, small=small))
+        gains[index] = float(abs(network.solve(FREQUENCIES[:1], "in", "out")[0]))
+    return gains
+
+
+def _named_small(design, point, biases, folder):
+    # an ngspice run slows more than linearly with its count of servoed devices, so runs of at most
+    # CHUNK devices
+    names = list(biases)
+    values = []
+    for start in range(0, len(names), CHUNK):
+        values += devices.small_signals(point.corner, [biases[name] for name in names[start:start + CHUNK]],
+                                        folder=folder)
+    return {name: scaled(value, design.sizes[name.split("@")[0]].fingers * design.sizes[name.split("@")[0]].multiplier)
+            for name, value in zip(names, values)}
+
+
+def six_db_swing(shifts, upper, lower):
+    """Peak-to-peak differential swing where the mean of the two sides' gains first falls 6 dB below
+    its value at zero, interpolated in dB between the steps. upper and lower are the gains of the
+    side moved up and of the side moved down by each shift, and shifts start at zero."""
+    if not (len(shifts) == len(upper) == len(lower) >= 2) or shifts[0] != 0:
+        raise SizingError("the swing scan needs two or more steps from zero")
+    if not all(isinstance(value, float) and math.isfinite(value) and value >= 0 for value in list(upper) + list(lower)):
+        raise SizingError(f"garbled gains in the swing scan: {upper}, {lower}")
+    values = [(a + b) / 2 for a, b in zip(upper, lower)]
+    if values[0] <= 0:
+        raise SizingError("no gain at zero output in the swing scan")
+    target = values[0] / 2
+    for index in range(1, len(values)):
+        if values[index] < target:
+            before, after = values[index - 1], values[index]
+            if after <= 0:
+                fraction = 0.0
+            else:
+                fraction = math.log(before / target) / math.log(before / after)
+            shift = shifts[index - 1] + fraction * (shifts[index] - shifts[index - 1])
+            return 4 * shift
+    raise SizingError("the gain stays within 6 dB over the whole scan")
+
+
+def swing_6db_figure(design, point, folder=None):
+    nodes = point.nodes
+    reach = max(nodes["f"] - nodes["out"], nodes["out"] - nodes["s5"])
+    shifts = [step * SWING_STEP for step in range(int(reach / SWING_STEP) + 2)]
+    upper = side_gains(design, point, shifts, folder)
+    lower = side_gains(design, point, [-shift for shift in shifts], folder)
+    return six_db_swing(shifts, upper, lower)
+
+
 def swing_figure(point):
     """Differential peak-to-peak swing with every output device at its saturation voltage."""
     small = point.small
@@ -929,7 +1027,8 @@ def predict(design, corner, folder=None):
     ladder = passives.ladder_current(design.ladder, corner, folder)
     figures["ladder_ua"] = ladder * 1e6 * LADDERS
     figures["idd_ma"] = supply_current(design, corner, point, ladder) * 1e3
-    figures["vpp_diff_v"] = swing_figure(point)
+    figures["vpp_diff_v"] = swing_6db_figure(design, point, folder)
+    figures["vpp_vdsat_v"] = swing_figure(point)
     figures["offset_mv"] = offset_figure(design, point)
     figures["m3_to_tail"] = mirrors["source"] / mirrors["tail"]
     tail = small_signals(design, corner, {"m0": _bias(design, "m0", mirrors["tail"], 0.3),

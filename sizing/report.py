@@ -109,7 +109,7 @@ ROWS = (
     ("settle_ns", "settling", "settling to 0.1 % of a 1 V step, beta = 0.5", "ns"),
     ("noise_nv", "noise", "input-referred noise at 1 MHz, flicker included", "nV/rtHz"),
     ("idd_ma", "supply_current", "supply current", "mA"),
-    ("vpp_diff_v", "swing", "differential swing, every output device at vdsat", "V"),
+    ("vpp_diff_v", "swing", "differential swing within 6 dB of the gain at zero output", "V"),
     ("offset_mv", "offset_sigma", "sigma of the input offset from threshold mismatch", "mV"),
 )
 
@@ -169,6 +169,7 @@ def window_table(predictions):
         ("switch_kohm", "on-resistance of one cmfb transmission gate at vdd/2", "kohm"),
         ("switch_tau_ns", "time constant of Cs through two gates", "ns"),
         ("switch_settled_bits", "settling of Cs in a 48 ns phase, in bits", ""),
+        ("vpp_vdsat_v", "differential swing with every output device at its saturation voltage", "V"),
         ("slew_v_us", "slew rate of each output", "V/us"),
     )
     lines = ["| Figure | Unit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
@@ -301,7 +302,7 @@ def cascode_table(bench):
     return "\n".join(lines)
 
 
-def document(design, predictions, crossed, seconds, tried=(), bench=None):
+def document(design, predictions, crossed, seconds, tried=(), bench=None, swung=()):
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     fails = [(key, row) for key, row, _, _ in ROWS if any(ota.fails(p, key) for p in predictions)]
     lines = [
@@ -403,6 +404,24 @@ def document(design, predictions, crossed, seconds, tried=(), bench=None):
             attempt_table(tried),
             "",
         ]
+    if swung:
+        lines += [
+            "## Swing",
+            "",
+            "The swing is the specification's: the differential output range over which the gain at unity "
+            "feedback stays within 6 dB of its value at zero differential output. The sizing moves one side's "
+            "output up and the other's down in steps of 50 mV, finds the operating points of M4, M5 and the "
+            "aux output cascodes at each step (the aux loops hold f and s5), and takes the mean of the two "
+            "sides' half-circuit gains (`swing_6db_figure` in `sizing/ota.py`). A side counts as collapsed once "
+            "one of those devices has less than 50 mV across it. The gain of a boosted side falls long before "
+            "its cascode reaches its saturation voltage, because gm ro of the cascode falls with its "
+            "drain-source voltage, so this swing is below the one with every device at its saturation voltage, "
+            "which the window table also gives. The attempts below were made at slow_hot by the same run, "
+            "against the 2.4 V stretch row.",
+            "",
+            swing_table(swung),
+            "",
+        ]
     lines += [
         "## Window, mirrors and margins",
         "",
@@ -476,8 +495,10 @@ CHECKS = (
      "test_auxiliary_common_mode_loop_against_the_hand_figure", "25 %"),
     ("unity-gain frequency of the cmfb loop", "gm of M6 times the Cc divider over the output load",
      "test_main_common_mode_loop_against_the_hand_figure", "25 %"),
-    ("swing", "vdd less the four saturation voltages, each side", "test_swing_against_the_saturation_voltages",
-     "75 to 100 %"),
+    ("swing at the saturation voltages", "vdd less the four saturation voltages, each side",
+     "test_swing_against_the_saturation_voltages", "75 to 100 %"),
+    ("swing within 6 dB of the gain", "the swing at the saturation voltages",
+     "test_swing_against_the_saturation_voltages", "70 to 110 %"),
     ("supply current", "the plan's budget of 1.27 mA", "test_supply_current_against_the_budget_of_the_plan", "25 %"),
     ("noise of a current source", "ngspice .noise of the device", "test_current_source_noise_against_ngspice",
      "25 %"),
@@ -495,20 +516,30 @@ CHECKS = (
 
 # attempts at the offset row, each against the sizes of ota.py
 ATTEMPTS = (
-    ("M3 and M6 at the plan's 1 um, gm/ID 6", {"m3": {"l": 1.0, "gm_id": 6.0}, "m6": {"l": 1.0, "gm_id": 6.0}}),
-    ("M3 and M6 at 2 um, gm/ID 5 (the sizes above)", {}),
+    ("M3 and M6 at the plan's 1 um, gm/ID 6", {"m3": {"l": 1.0}, "m6": {"l": 1.0}}),
+    ("M3 and M6 at 2 um, gm/ID 6 (the sizes above)", {}),
     ("as above, M1 at 1.5 um", {"m1": {"l": 1.5}}),
     ("as above, M1 at 1 um and gm/ID 16", {"m1": {"gm_id": 16.0}}),
 )
 
 
-def attempts(folder):
-    corner = kit.corner(ota.SIZING_CORNER)
+# attempts at the swing row at slow_hot, where it is least, each against the sizes of ota.py
+SWING_ATTEMPTS = (
+    ("M3, M6 at gm/ID 5 and M4, M5 at 6 (the first sizing)",
+     {"m3": {"gm_id": 5.0}, "m4": {"gm_id": 6.0}, "m5": {"gm_id": 6.0}, "m6": {"gm_id": 5.0}}),
+    ("as the first, M4 and M5 at gm/ID 8", {"m3": {"gm_id": 5.0}, "m5": {"gm_id": 8.0}, "m6": {"gm_id": 5.0}}),
+    ("M3, M6 at 6 and M4, M5 at 8", {"m5": {"gm_id": 8.0}}),
+    ("M3, M6 at 6, M4 at 8 and M5 at 7 (the sizes above)", {}),
+)
+
+
+def attempts(folder, entries=ATTEMPTS, corner_name=ota.SIZING_CORNER, label="attempt"):
+    corner = kit.corner(corner_name)
     found = []
-    for index, (about, changes) in enumerate(ATTEMPTS):
+    for index, (about, changes) in enumerate(entries):
         with ota.roles_changed(changes):
-            design = ota.design_all(folder=folder / f"attempt{index}")
-            prediction, point = ota.at_corner(design, corner, folder / f"attempt{index}")
+            design = ota.design_all(folder=folder / f"{label}{index}")
+            prediction, point = ota.at_corner(design, corner, folder / f"{label}{index}")
         found.append((about, design, prediction, point))
     return found
 
@@ -522,6 +553,18 @@ def attempt_table(found):
         lines.append(f"| {about} | {size.w:.0f} x {size.l:g} | {point.small['m1'].cgg * 1e12:.2f} | "
                      f"{number(figures['offset_mv'])} | {number(figures['noise_nv'])} | "
                      f"{number(figures['settle_ns'])} | {number(figures['ugf_mhz'])} |")
+    return "\n".join(lines)
+
+
+def swing_table(found):
+    lines = ["| Attempt | swing (V) | swing at vdsat (V) | noise (nV/rtHz) | settling (ns) | w4_position p, n | "
+             "gain (dB) |", "|---|---|---|---|---|---|---|"]
+    for about, design, prediction, point in found:
+        figures = prediction.figures
+        lines.append(f"| {about} | {number(figures['vpp_diff_v'])} | {number(figures['vpp_vdsat_v'])} | "
+                     f"{number(figures['noise_nv'])} | {number(figures['settle_ns'])} | "
+                     f"{number(figures['w4_p_position'], 2)}, {number(figures['w4_n_position'], 2)} | "
+                     f"{number(figures['gain_db'])} |")
     return "\n".join(lines)
 
 
@@ -571,10 +614,11 @@ def main(argv=None):
     start = time.perf_counter()
     design, predictions, crossed = run(arguments.folder, workers=arguments.workers)
     tried = attempts(arguments.folder)
+    swung = attempts(arguments.folder, SWING_ATTEMPTS, "slow_hot", "swing")
     bench = regulated_cascode.run_bench(arguments.folder / "regulated_cascode")
     seconds = time.perf_counter() - start
     SIZES.write_text(sizes_toml(design))
-    DOC.write_text(document(design, predictions, crossed, seconds, tried, bench))
+    DOC.write_text(document(design, predictions, crossed, seconds, tried, bench, swung))
     print(figure_table(predictions))
     print()
     print(crossing_table(crossed))

@@ -354,12 +354,14 @@ def test_main_common_mode_loop_against_the_hand_figure(sized):
 
 def test_swing_against_the_saturation_voltages(sized):
     # both sides of a differential output, each from vdd less the four saturation voltages of its
-    # stack; the model also keeps the bias headroom of f and s5, so it may only be lower
+    # stack; the model also keeps the bias headroom of f and s5, so it may only be lower. The swing of
+    # the specification, within 6 dB of the gain, comes earlier but not by a factor of 2
     _, predictions, points, _ = sized
     small = points["tt"].small
     hand = 2 * (points["tt"].nodes["vdd"] - sum(small[name].vdsat for name in ("m3", "m4", "m5", "m6")))
-    figure = predictions["tt"].figures["vpp_diff_v"]
-    assert 0.75 * hand <= figure <= hand, (figure, hand)
+    figures = predictions["tt"].figures
+    assert 0.75 * hand <= figures["vpp_vdsat_v"] <= hand, (figures["vpp_vdsat_v"], hand)
+    assert 0.7 * figures["vpp_vdsat_v"] <= figures["vpp_diff_v"] <= 1.1 * figures["vpp_vdsat_v"], figures
 
 
 def test_supply_current_against_the_budget_of_the_plan(sized):
@@ -427,6 +429,48 @@ def test_compensation_takes_the_larger_of_window_and_share():
     assert ota.compensation_for(500e-15, 100e-15) == pytest.approx(500e-15)
     with pytest.raises(ota.SizingError):
         ota.compensation_for(float("nan"), 100e-15)
+
+
+SHIFTS = [0.0, 0.1, 0.2, 0.3, 0.4]
+
+
+def test_six_db_swing_interpolates_in_db():
+    # the mean gain falls by a factor of sqrt(2) per step, so it reaches one half exactly at the third step
+    gains = [1000.0 * 0.5 ** (index / 2) for index in range(5)]
+    assert ota.six_db_swing(SHIFTS, gains, gains) == pytest.approx(4 * 0.2)
+
+
+def test_six_db_swing_just_inside_and_just_past():
+    inside = [100.0, 90.0, 50.001, 40.0, 30.0]
+    past = [100.0, 90.0, 49.999, 40.0, 30.0]
+    assert 4 * 0.2 < ota.six_db_swing(SHIFTS, inside, inside) < 4 * 0.3
+    assert 4 * 0.1 < ota.six_db_swing(SHIFTS, past, past) <= 4 * 0.2
+
+
+def test_six_db_swing_takes_the_mean_of_the_sides_in_both_orders():
+    # one side collapsed alone halves the mean; the other side's loss decides
+    collapsed = [100.0, 100.0, 0.0, 0.0, 0.0]
+    kept = [100.0, 100.0, 100.0, 90.0, 80.0]
+    assert ota.six_db_swing(SHIFTS, collapsed, kept) == ota.six_db_swing(SHIFTS, kept, collapsed)
+    assert ota.six_db_swing(SHIFTS, collapsed, kept) == pytest.approx(4 * 0.2)
+
+
+def test_six_db_swing_takes_the_first_fall():
+    dip = [100.0, 40.0, 80.0, 30.0, 20.0]
+    assert ota.six_db_swing(SHIFTS, dip, dip) < 4 * 0.1
+
+
+@pytest.mark.parametrize("shifts, upper, lower", [
+    (SHIFTS, [100.0, 90.0, 80.0, 70.0, 60.0], [100.0, 90.0, 80.0, 70.0, 60.0]),
+    (SHIFTS, [100.0, float("nan"), 10.0, 1.0, 0.0], [100.0] * 5),
+    (SHIFTS, [100.0, -1.0, 10.0, 1.0, 0.0], [100.0] * 5),
+    (SHIFTS, [0.0] * 5, [0.0] * 5),
+    (SHIFTS[:4], [100.0] * 5, [100.0] * 5),
+    ([0.1, 0.2], [100.0, 10.0], [100.0, 10.0]),
+])
+def test_six_db_swing_refuses_an_undecided_or_garbled_scan(shifts, upper, lower):
+    with pytest.raises(ota.SizingError):
+        ota.six_db_swing(shifts, upper, lower)
 
 
 # the upper side binds in the first case, the lower side in the second

@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 00:08 UTC, from the tables that `python -m sizing.devices` wrote. The run took 65 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 00:20 UTC, from the tables that `python -m sizing.devices` wrote. The run took 161 s.
 
 ## Method
 
@@ -33,10 +33,10 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 | ota_core | m1 | Nfet5v | 5.9 | 1 | 28 | 2 | 150 | input pair, one side |
 | ota_core | m0 | Nfet5v | 4.515 | 1 | 30 | 1 | 300 | tail current source |
 | ota_core | m0c | Nfet5v | 4.525 | 1 | 60 | 1 | 300 | tail cascode |
-| ota_core | m3 | Pfet5v | 4.065 | 2 | 84 | 2 | 420 | PMOS current source at the folding node |
-| ota_core | m4 | Pfet5v | 5.735 | 0.5 | 10 | 2 | 270 | PMOS cascode, gate from aux_p |
-| ota_core | m5 | Nfet5v | 1.92 | 1 | 27 | 2 | 270 | NMOS cascode, gate from aux_n |
-| ota_core | m6 | Nfet5v | 3.085 | 2 | 27 | 2 | 270 | NMOS current sink, gate from cmfb |
+| ota_core | m3 | Pfet5v | 5.645 | 2 | 84 | 2 | 420 | PMOS current source at the folding node |
+| ota_core | m4 | Pfet5v | 6.135 | 0.5 | 16 | 2 | 270 | PMOS cascode, gate from aux_p |
+| ota_core | m5 | Nfet5v | 2.58 | 1 | 27 | 2 | 270 | NMOS cascode, gate from aux_n |
+| ota_core | m6 | Nfet5v | 4.3 | 2 | 27 | 2 | 270 | NMOS current sink, gate from cmfb |
 | aux_p | p1 | Nfet5v | 3.265 | 0.5 | 8 | 2 | 50 | NMOS input pair, one side |
 | aux_p | p0 | Nfet5v | 2.225 | 1 | 20 | 1 | 100 | tail |
 | aux_p | p3 | Pfet5v | 6.065 | 1 | 15 | 2 | 85 | PMOS source at the fold |
@@ -69,18 +69,18 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 | bias | brefc | Nfet5v | 4.525 | 1 | 2 | 1 | 10 | cascode of the reference, M0c density |
 | bias | bn3 | Nfet5v | 4.515 | 1 | 2 | 1 | 20 | copy of the reference feeding the M3 reference |
 | bias | bn3c | Nfet5v | 4.525 | 1 | 4 | 1 | 20 | cascode of that copy |
-| bias | bp3 | Pfet5v | 4.065 | 2 | 4 | 1 | 20 | M3 reference at the M3 drain voltage |
+| bias | bp3 | Pfet5v | 5.645 | 2 | 4 | 1 | 20 | M3 reference at the M3 drain voltage |
 | bias | bp3c | Pfet5v | 5.1 | 0.5 | 3 | 1 | 20 | cascode of the M3 reference |
 | bias | bcas | Nfet5v | 0.925 | 1 | 1 | 1 | 10 | diode of the cascode gate voltages |
 | bias | bcasp | Pfet5v | 2.365 | 1 | 1 | 1 | 10 | diode of the PMOS cascode gate voltages |
-| bias | br6 | Nfet5v | 3.085 | 2 | 1 | 1 | 10 | M6 replica, gate bias of the cmfb refresh |
-| bias | br5 | Nfet5v | 1.92 | 1 | 1 | 1 | 10 | M5 replica above it |
-| bias | bn6 | Nfet5v | 3.085 | 2 | 1 | 1 | 10 | M6 replica of the aux_n common-mode reference |
-| bias | bp6 | Pfet5v | 4.065 | 2 | 2 | 1 | 10 | M3 replica of the aux_p common-mode reference |
+| bias | br6 | Nfet5v | 4.3 | 2 | 1 | 1 | 10 | M6 replica, gate bias of the cmfb refresh |
+| bias | br5 | Nfet5v | 2.58 | 1 | 1 | 1 | 10 | M5 replica above it |
+| bias | bn6 | Nfet5v | 4.3 | 2 | 1 | 1 | 10 | M6 replica of the aux_n common-mode reference |
+| bias | bp6 | Pfet5v | 5.645 | 2 | 2 | 1 | 10 | M3 replica of the aux_p common-mode reference |
 | bias | bauxn | Nfet5v | 2.225 | 1 | 2 | 1 | 10 | diode of the aux NMOS tails |
 | bias | bauxp | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | diode of the aux PMOS tails |
-| aux_p | cc | MimM3 | 11.8 | 11.795 | 1 | 2 | | compensation capacitor on each output, 285.5 fF |
-| aux_n | cc | MimM3 | 12.75 | 12.75 | 1 | 2 | | compensation capacitor on each output, 332.8 fF |
+| aux_p | cc | MimM3 | 12.555 | 12.555 | 1 | 2 | | compensation capacitor on each output, 322.8 fF |
+| aux_n | cc | MimM3 | 14.555 | 14.555 | 1 | 2 | | compensation capacitor on each output, 432.5 fF |
 | cmfb | cc | MimM3 | 11.035 | 11.03 | 1 | 2 | | sense capacitor from each output to the cmfb node, 250.1 fF |
 | cmfb | cs | MimM3 | 5.445 | 5.44 | 1 | 2 | | refresh capacitor, vcm and the M6 replica in phi1, across Cc in phi2, 62.55 fF |
 | bias | vcm_decoupling | MimM3 | 44.575 | 44.57 | 1 | 1 | | decoupling of the vcm port, 4000 fF |
@@ -92,15 +92,15 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 
 | Row | Figure | Limit | tt | slow_hot | fast_cold | Least margin |
 |---|---|---|---|---|---|---|
-| gain (binding) | DC gain at unity feedback | >= 85 dB | 113 | 108 | 117 | 22.8 dB at slow_hot |
-| ugf (binding) | unity-gain frequency at unity feedback | >= 50 MHz | 128 | 97.3 | 162 | 47.3 MHz at slow_hot |
-| phase_margin (binding) | phase margin at unity feedback | >= 60 deg | 85 | 84.7 | 85.2 | 24.7 deg at slow_hot |
-| settling (binding) | settling to 0.1 % of a 1 V step, beta = 0.5 | <= 40 ns | 21 | 25.8 | 17.9 | 14.2 ns at slow_hot |
-| noise (binding) | input-referred noise at 1 MHz, flicker included | <= 15 nV/rtHz | 8.92 | 11.3 | 7.46 | 3.72 nV/rtHz at slow_hot |
-| supply_current (binding) | supply current | <= 1.5 mA | 1.3 | 1.3 | 1.3 | 0.196 mA at fast_cold |
-| swing (stretch) | differential swing, every output device at vdsat | >= 2.4 V | 3.7 | 2.51 | 4.73 | 0.114 V at slow_hot |
-| offset_sigma (stretch) | sigma of the input offset from threshold mismatch | <= 1 mV | 1.25 | 1.3 | 1.23 | -0.295 mV at slow_hot, fails |
-| gain_stretch (stretch) | DC gain | >= 90 dB | 113 | 108 | 117 | 17.8 dB at slow_hot |
+| gain (binding) | DC gain at unity feedback | >= 85 dB | 115 | 110 | 118 | 24.7 dB at slow_hot |
+| ugf (binding) | unity-gain frequency at unity feedback | >= 50 MHz | 126 | 96 | 161 | 46 MHz at slow_hot |
+| phase_margin (binding) | phase margin at unity feedback | >= 60 deg | 84.4 | 84.3 | 84.6 | 24.3 deg at slow_hot |
+| settling (binding) | settling to 0.1 % of a 1 V step, beta = 0.5 | <= 40 ns | 21.2 | 26 | 18 | 14 ns at slow_hot |
+| noise (binding) | input-referred noise at 1 MHz, flicker included | <= 15 nV/rtHz | 9.17 | 11.6 | 7.63 | 3.42 nV/rtHz at slow_hot |
+| supply_current (binding) | supply current | <= 1.5 mA | 1.3 | 1.3 | 1.3 | 0.197 mA at fast_cold |
+| swing (stretch) | differential swing within 6 dB of the gain at zero output | >= 2.4 V | 3.53 | 2.63 | 4.37 | 0.225 V at slow_hot |
+| offset_sigma (stretch) | sigma of the input offset from threshold mismatch | <= 1 mV | 1.26 | 1.31 | 1.23 | -0.313 mV at slow_hot, fails |
+| gain_stretch (stretch) | DC gain | >= 90 dB | 115 | 110 | 118 | 19.7 dB at slow_hot |
 
 Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/pending` until a measured figure meets it.
 
@@ -112,41 +112,53 @@ Only an input pair of more than twice the area brings the sigma to 1 mV, and its
 
 | Attempt | M1 W x L (um) | M1 gate capacitance (pF) | offset sigma (mV) | noise (nV/rtHz) | settling (ns) | UGF (MHz) |
 |---|---|---|---|---|---|---|
-| M3 and M6 at the plan's 1 um, gm/ID 6 | 165 x 1 | 0.41 | 2.03 | 11.5 | 20.9 | 125 |
-| M3 and M6 at 2 um, gm/ID 5 (the sizes above) | 165 x 1 | 0.41 | 1.25 | 8.92 | 21 | 128 |
-| as above, M1 at 1.5 um | 266 x 1.5 | 0.96 | 1.06 | 8.05 | 19.7 | 104 |
-| as above, M1 at 1 um and gm/ID 16 | 376 x 1 | 0.94 | 0.924 | 6.93 | 16.7 | 136 |
+| M3 and M6 at the plan's 1 um, gm/ID 6 | 165 x 1 | 0.41 | 2.03 | 11.5 | 21 | 123 |
+| M3 and M6 at 2 um, gm/ID 6 (the sizes above) | 165 x 1 | 0.41 | 1.26 | 9.17 | 21.2 | 126 |
+| as above, M1 at 1.5 um | 266 x 1.5 | 0.96 | 1.07 | 8.33 | 19.8 | 103 |
+| as above, M1 at 1 um and gm/ID 16 | 376 x 1 | 0.94 | 0.933 | 7.14 | 16.8 | 135 |
+
+## Swing
+
+The swing is the specification's: the differential output range over which the gain at unity feedback stays within 6 dB of its value at zero differential output. The sizing moves one side's output up and the other's down in steps of 50 mV, finds the operating points of M4, M5 and the aux output cascodes at each step (the aux loops hold f and s5), and takes the mean of the two sides' half-circuit gains (`swing_6db_figure` in `sizing/ota.py`). A side counts as collapsed once one of those devices has less than 50 mV across it. The gain of a boosted side falls long before its cascode reaches its saturation voltage, because gm ro of the cascode falls with its drain-source voltage, so this swing is below the one with every device at its saturation voltage, which the window table also gives. The attempts below were made at slow_hot by the same run, against the 2.4 V stretch row.
+
+| Attempt | swing (V) | swing at vdsat (V) | noise (nV/rtHz) | settling (ns) | w4_position p, n | gain (dB) |
+|---|---|---|---|---|---|---|
+| M3, M6 at gm/ID 5 and M4, M5 at 6 (the first sizing) | 2.23 | 2.51 | 11.3 | 25.8 | 0.45, 0.35 | 108 |
+| as the first, M4 and M5 at gm/ID 8 | 2.46 | 2.81 | 11.3 | 26.1 | 0.36, 0.15 | 110 |
+| M3, M6 at 6 and M4, M5 at 8 | 2.69 | 3.06 | 11.6 | 26.1 | 0.38, 0.16 | 110 |
+| M3, M6 at 6, M4 at 8 and M5 at 7 (the sizes above) | 2.63 | 3.06 | 11.6 | 26 | 0.38, 0.25 | 110 |
 
 ## Window, mirrors and margins
 
 | Figure | Unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| beta w5, closed-loop bandwidth at beta = 0.5 | MHz | 68.2 | 51.9 | 86.8 |
-| w4 of aux_p | MHz | 223 | 152 | 317 |
-| w4 of aux_n | MHz | 162 | 121 | 210 |
-| folding-node pole (M4) | MHz | 729 | 582 | 905 |
-| pole at the M5 source | MHz | 970 | 784 | 1.16e+03 |
-| w6, the lower of the two | MHz | 729 | 582 | 905 |
-| DC gain B0 of aux_p | dB | 54.8 | 53.2 | 55.7 |
-| DC gain B0 of aux_n | dB | 56.7 | 56.2 | 56.9 |
-| zero of the aux_p doublet | MHz | 237 | 160 | 342 |
-| pole of the aux_p doublet | MHz | 232 | 156 | 335 |
-| zero of the aux_n doublet | MHz | 174 | 131 | 225 |
-| pole of the aux_n doublet | MHz | 170 | 127 | 220 |
-| w4_position of aux_p |  | 0.5 | 0.445 | 0.553 |
-| w4_position of aux_n |  | 0.365 | 0.35 | 0.378 |
-| phase margin of the aux_p loop | deg | 58 | 62.3 | 53.6 |
-| phase margin of the aux_n loop | deg | 62.4 | 64.2 | 60.4 |
-| compensation share at the aux_p output |  | 0.767 | 0.788 | 0.742 |
+| beta w5, closed-loop bandwidth at beta = 0.5 | MHz | 67.8 | 51.4 | 86.4 |
+| w4 of aux_p | MHz | 192 | 132 | 271 |
+| w4 of aux_n | MHz | 126 | 94.7 | 164 |
+| folding-node pole (M4) | MHz | 749 | 607 | 916 |
+| pole at the M5 source | MHz | 887 | 720 | 1.06e+03 |
+| w6, the lower of the two | MHz | 749 | 607 | 916 |
+| DC gain B0 of aux_p | dB | 54.6 | 53.1 | 55.5 |
+| DC gain B0 of aux_n | dB | 56.5 | 55.9 | 56.7 |
+| zero of the aux_p doublet | MHz | 197 | 135 | 282 |
+| pole of the aux_p doublet | MHz | 194 | 132 | 277 |
+| zero of the aux_n doublet | MHz | 134 | 101 | 172 |
+| pole of the aux_n doublet | MHz | 131 | 98.4 | 169 |
+| w4_position of aux_p |  | 0.433 | 0.382 | 0.484 |
+| w4_position of aux_n |  | 0.26 | 0.247 | 0.272 |
+| phase margin of the aux_p loop | deg | 60 | 63.8 | 56 |
+| phase margin of the aux_n loop | deg | 65.7 | 67.5 | 63.9 |
+| compensation share at the aux_p output |  | 0.72 | 0.744 | 0.692 |
 | compensation share at the aux_n output |  | 0.72 | 0.745 | 0.692 |
 | fastest growing mode at unity feedback, 0 when every mode decays | 1/us | 0 | 0 | 0 |
 | M3 current over the tail current |  | 1.4 | 1.41 | 1.4 |
 | tail node above vdsat of M0 and its cascode | V | 0.252 | 0.118 | 0.394 |
-| flicker part of the noise power at 1 MHz |  | 0.449 | 0.355 | 0.531 |
+| flicker part of the noise power at 1 MHz |  | 0.424 | 0.333 | 0.508 |
 | current of both ladders | uA | 6.79 | 5.37 | 8.72 |
 | on-resistance of one cmfb transmission gate at vdd/2 | kohm | 2.47 | 4.35 | 1.42 |
 | time constant of Cs through two gates | ns | 0.309 | 0.627 | 0.153 |
 | settling of Cs in a 48 ns phase, in bits |  | 224 | 110 | 454 |
+| differential swing with every output device at its saturation voltage | V | 4.13 | 3.06 | 5.08 |
 | slew rate of each output | V/us | 57.1 | 56.9 | 57.2 |
 
 ## Common-mode loops
@@ -157,39 +169,39 @@ In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror 
 
 | Figure | Unit | Target | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| unity-gain frequency of the cmfb loop | MHz |  | 34.7 | 27.4 | 42.7 |
-| phase margin of the cmfb loop, the lower of the two phases | deg | >= 60 | 91.9 | 91.6 | 92.4 |
+| unity-gain frequency of the cmfb loop | MHz |  | 34 | 27 | 41.7 |
+| phase margin of the cmfb loop, the lower of the two phases | deg | >= 60 | 93.4 | 92.9 | 94.1 |
 | DC loop gain of the cmfb loop | dB | >= 20 | 59.7 | 45 | 71.2 |
-| unity-gain frequency of the aux_p common-mode loop | MHz |  | 24.3 | 16.2 | 35.1 |
-| phase margin of the aux_p common-mode loop | deg | >= 60 | 83.5 | 86.4 | 81.1 |
-| DC loop gain of the aux_p common-mode loop | dB | >= 20 | 27.1 | 23.9 | 29.5 |
-| unity-gain frequency of the aux_n common-mode loop | MHz |  | 18.4 | 14 | 24 |
-| phase margin of the aux_n common-mode loop | deg | >= 60 | 81 | 82.9 | 79 |
-| DC loop gain of the aux_n common-mode loop | dB | >= 20 | 25.2 | 23.4 | 26.5 |
+| unity-gain frequency of the aux_p common-mode loop | MHz |  | 21.1 | 14.2 | 30.2 |
+| phase margin of the aux_p common-mode loop | deg | >= 60 | 84.7 | 87.1 | 82.6 |
+| DC loop gain of the aux_p common-mode loop | dB | >= 20 | 27.2 | 24.2 | 29.5 |
+| unity-gain frequency of the aux_n common-mode loop | MHz |  | 14.2 | 10.9 | 18.5 |
+| phase margin of the aux_n common-mode loop | deg | >= 60 | 83.3 | 84.9 | 81.7 |
+| DC loop gain of the aux_n common-mode loop | dB | >= 20 | 25.3 | 23.6 | 26.6 |
 | fastest growing common-mode mode, 0 when every mode decays | 1/us | 0 | 0 | 0 | 0 |
 
 ## Fault predictions
 
 | Figure | Unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gain, sound design | dB | 113 | 108 | 117 |
-| gain with L of M5 halved | dB | 110 | 105 | 112 |
-| w4 of aux_p, sound design | MHz | 223 | 152 | 317 |
-| w4 of aux_p without its compensation | MHz | 788 | 601 | 1.01e+03 |
-| w4_position of aux_p without its compensation |  | 1.03 | 1.01 | 1.05 |
-| phase margin of the aux_p loop without its compensation | deg | 3.03 | 5.32 | 1.37 |
-| main phase margin without the aux_p compensation | deg | -24.9 | 87.1 | -67.9 |
-| fastest growing mode at unity feedback without the aux_p compensation | 1/us | 44.8 | 0 | 138 |
-| settling without the aux_p compensation | ns | 30.9 | 27.8 | 46.9 |
-| w4 of aux_n without its compensation | MHz | 640 | 513 | 770 |
-| w4_position of aux_n without its compensation |  | 0.945 | 0.948 | 0.931 |
-| phase margin of the aux_n loop without its compensation | deg | 12.6 | 13.6 | 12.2 |
-| main phase margin without the aux_n compensation | deg | 85 | 84.7 | 85.2 |
+| gain, sound design | dB | 115 | 110 | 118 |
+| gain with L of M5 halved | dB | 111 | 107 | 113 |
+| w4 of aux_p, sound design | MHz | 192 | 132 | 271 |
+| w4 of aux_p without its compensation | MHz | 653 | 500 | 832 |
+| w4_position of aux_p without its compensation |  | 0.943 | 0.922 | 0.959 |
+| phase margin of the aux_p loop without its compensation | deg | 9.51 | 11.4 | 8.14 |
+| main phase margin without the aux_p compensation | deg | 86.5 | 86.7 | 86.3 |
+| fastest growing mode at unity feedback without the aux_p compensation | 1/us | 0 | 0 | 0 |
+| settling without the aux_p compensation | ns | 21.4 | 25.9 | 18 |
+| w4 of aux_n without its compensation | MHz | 530 | 428 | 633 |
+| w4_position of aux_n without its compensation |  | 0.856 | 0.858 | 0.844 |
+| phase margin of the aux_n loop without its compensation | deg | 16.9 | 17.6 | 16.7 |
+| main phase margin without the aux_n compensation | deg | 84.3 | 84.2 | 84.5 |
 | fastest growing mode at unity feedback without the aux_n compensation | 1/us | 0 | 0 | 0 |
-| settling without the aux_n compensation | ns | 21 | 25.8 | 17.9 |
+| settling without the aux_n compensation | ns | 21.2 | 26 | 18 |
 
-Halving L of M5 is predicted to leave the gain above 85 dB at every corner (110 dB at tt, 105 dB at slow_hot, 112 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
-Without the compensation of aux_p, the rows predicted to fail are settling at fast_cold; phase_margin at tt, fast_cold; the window goal at tt, slow_hot, fast_cold.
+Halving L of M5 is predicted to leave the gain above 85 dB at every corner (111 dB at tt, 107 dB at slow_hot, 113 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
+Without the compensation of aux_p, no row is predicted to fail: settling stays inside 40 ns, the phase margin above 60 degrees and w4_position below 1 at every corner, so both entries are expected to be misses.
 Without the compensation of aux_n, no row is predicted to fail: settling stays inside 40 ns, the phase margin above 60 degrees and w4_position below 1 at every corner, so both entries are expected to be misses.
 
 ## Crossings
@@ -198,18 +210,18 @@ The crossings of the specification and the skewed process corners sf and fs at 3
 
 | Crossing | Process | VDD (V) | T (C) | R and C | gain_db | ugf_mhz | pm_deg | settle_ns | noise_nv | idd_ma | vpp_diff_v | tail margin (V) | w4_position p, n | common-mode pm main, p, n (deg) | Rows failed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | ss | 3 | -40 | high | 117 | 157 | 84.4 | 18.5 | 7.52 | 1.3 | 3.43 | 0.1 | 0.49, 0.32 | 93.1, 84, 82.2 | none |
-| fast_hot_low | ff | 3 | 125 | low | 105 | 99.1 | 85.4 | 25.2 | 11.1 | 1.3 | 2.64 | 0.2 | 0.5, 0.4 | 91.2, 84.4, 80.6 | none |
-| passives_high | ff | 3.3 | 27 | high | 112 | 129 | 84.7 | 20.8 | 8.87 | 1.3 | 3.75 | 0.29 | 0.45, 0.32 | 92.1, 84.5, 82.2 | none |
-| passives_low | ss | 3.3 | 27 | low | 115 | 126 | 85.3 | 21.3 | 8.93 | 1.3 | 3.65 | 0.21 | 0.55, 0.42 | 91.6, 82.5, 79.7 | none |
-| sf_30v_cold | sf | 3 | -40 | nom | 116 | 160 | 84.6 | 18.2 | 7.46 | 1.3 | 3.45 | 0.21 | 0.52, 0.35 | 92.7, 83.9, 81.4 | none |
-| sf_30v_hot | sf | 3 | 125 | nom | 107 | 99.4 | 84.9 | 25.4 | 11.1 | 1.3 | 2.54 | 0.24 | 0.48, 0.38 | 91.2, 85.5, 82.1 | none |
-| sf_36v_cold | sf | 3.6 | -40 | nom | 118 | 163 | 84.7 | 18 | 7.41 | 1.3 | 4.66 | 0.43 | 0.53, 0.35 | 92.5, 82.5, 80.4 | none |
-| sf_36v_hot | sf | 3.6 | 125 | nom | 109 | 101 | 85.1 | 25.1 | 11 | 1.3 | 3.77 | 0.45 | 0.48, 0.38 | 91.1, 84.4, 80.9 | none |
-| fs_30v_cold | fs | 3 | -40 | nom | 116 | 156 | 85 | 18.5 | 7.54 | 1.3 | 3.5 | 0.062 | 0.52, 0.35 | 93.5, 83.1, 81 | none |
-| fs_30v_hot | fs | 3 | 125 | nom | 107 | 96.9 | 85.2 | 25.8 | 11.2 | 1.3 | 2.62 | 0.081 | 0.47, 0.38 | 91.7, 85.7, 81.6 | none |
-| fs_36v_cold | fs | 3.6 | -40 | nom | 118 | 160 | 85.1 | 18.1 | 7.46 | 1.3 | 4.72 | 0.28 | 0.52, 0.35 | 92.5, 82.2, 80.1 | none |
-| fs_36v_hot | fs | 3.6 | 125 | nom | 109 | 98.8 | 85.3 | 25.4 | 11.1 | 1.3 | 3.85 | 0.29 | 0.47, 0.37 | 91.1, 84.5, 80.6 | none |
+| slow_cold | ss | 3 | -40 | high | 119 | 155 | 83.8 | 18.6 | 7.71 | 1.3 | 3.22 | 0.1 | 0.42, 0.21 | 94.6, 85.1, 84.4 | none |
+| fast_hot_low | ff | 3 | 125 | low | 107 | 98 | 84.9 | 25.4 | 11.4 | 1.3 | 2.72 | 0.2 | 0.44, 0.3 | 92.7, 85.5, 83.1 | none |
+| passives_high | ff | 3.3 | 27 | high | 113 | 128 | 84.1 | 20.9 | 9.1 | 1.3 | 3.59 | 0.29 | 0.39, 0.21 | 93.6, 85.5, 84.3 | none |
+| passives_low | ss | 3.3 | 27 | low | 116 | 125 | 84.7 | 21.4 | 9.17 | 1.3 | 3.48 | 0.21 | 0.48, 0.31 | 93.2, 83.8, 82.3 | none |
+| sf_30v_cold | sf | 3 | -40 | nom | 117 | 158 | 83.9 | 18.3 | 7.64 | 1.3 | 3.25 | 0.21 | 0.45, 0.24 | 94.3, 85.8, 83.7 | none |
+| sf_30v_hot | sf | 3 | 125 | nom | 108 | 98.2 | 84.4 | 25.6 | 11.4 | 1.3 | 2.66 | 0.24 | 0.41, 0.27 | 92.7, 86.5, 84.3 | none |
+| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 161 | 84 | 18.1 | 7.58 | 1.3 | 4.31 | 0.43 | 0.46, 0.24 | 94.1, 83.8, 82.8 | none |
+| sf_36v_hot | sf | 3.6 | 125 | nom | 110 | 99.8 | 84.5 | 25.3 | 11.3 | 1.3 | 3.73 | 0.45 | 0.41, 0.27 | 92.5, 85.5, 83.3 | none |
+| fs_30v_cold | fs | 3 | -40 | nom | 117 | 154 | 84.4 | 18.5 | 7.72 | 1.3 | 3.25 | 0.062 | 0.45, 0.25 | 95.1, 84.3, 83.4 | none |
+| fs_30v_hot | fs | 3 | 125 | nom | 108 | 95.7 | 84.8 | 25.9 | 11.5 | 1.3 | 2.67 | 0.081 | 0.41, 0.28 | 93.2, 86.6, 83.9 | none |
+| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 158 | 84.4 | 18.2 | 7.64 | 1.3 | 4.32 | 0.28 | 0.45, 0.24 | 94.1, 83.5, 82.5 | none |
+| fs_36v_hot | fs | 3.6 | 125 | nom | 110 | 97.6 | 84.9 | 25.6 | 11.4 | 1.3 | 3.74 | 0.29 | 0.41, 0.27 | 92.5, 85.6, 83 | none |
 
 ## Checks of the model
 
@@ -226,7 +238,8 @@ Each kind of predicted figure is compared at tt with a hand figure or a second s
 | w4, compensation share and w6 | gm over the summed node capacitances | `test_window_against_the_hand_figures` | 25 % |
 | unity-gain frequency of the aux common-mode loops | the sense gm through the mirror and diode into the aux output node, times the follower gain of the main cascode | `test_auxiliary_common_mode_loop_against_the_hand_figure` | 25 % |
 | unity-gain frequency of the cmfb loop | gm of M6 times the Cc divider over the output load | `test_main_common_mode_loop_against_the_hand_figure` | 25 % |
-| swing | vdd less the four saturation voltages, each side | `test_swing_against_the_saturation_voltages` | 75 to 100 % |
+| swing at the saturation voltages | vdd less the four saturation voltages, each side | `test_swing_against_the_saturation_voltages` | 75 to 100 % |
+| swing within 6 dB of the gain | the swing at the saturation voltages | `test_swing_against_the_saturation_voltages` | 70 to 110 % |
 | supply current | the plan's budget of 1.27 mA | `test_supply_current_against_the_budget_of_the_plan` | 25 % |
 | noise of a current source | ngspice .noise of the device | `test_current_source_noise_against_ngspice` | 25 % |
 | noise table | ngspice .noise of one device | `test_devices.py::test_table_noise_matches_a_direct_run` | 25 % |
