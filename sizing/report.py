@@ -323,7 +323,8 @@ def document(design, predictions, crossed, seconds, tried=(), bench=None, swung=
         "## Method",
         "",
         "Each device is sized at tt from a gm/ID target at its length, with fingers of at most "
-        f"{ota.FINGER:g} um. A bias device that copies a device of a block has the same finger width, and "
+        f"{ota.FINGER:g} um. A device that copies another (a bias device, the fixed sinks p6 and n6 of the "
+        "auxiliary amplifiers, and the diodes of their common-mode loops) has the same finger width, and "
         "the copied device has a whole multiple of its fingers, so that a mirror ratio is a count of equal "
         "fingers. The kit's model moves by several percent with nf, so ngspice simulates one finger at its "
         "share of the current and the result is scaled by the finger count, which is how an extracted "

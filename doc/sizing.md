@@ -4,11 +4,11 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 00:20 UTC, from the tables that `python -m sizing.devices` wrote. The run took 161 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 00:25 UTC, from the tables that `python -m sizing.devices` wrote. The run took 168 s.
 
 ## Method
 
-Each device is sized at tt from a gm/ID target at its length, with fingers of at most 6.25 um. A bias device that copies a device of a block has the same finger width, and the copied device has a whole multiple of its fingers, so that a mirror ratio is a count of equal fingers. The kit's model moves by several percent with nf, so ngspice simulates one finger at its share of the current and the result is scaled by the finger count, which is how an extracted netlist writes the device.
+Each device is sized at tt from a gm/ID target at its length, with fingers of at most 6.25 um. A device that copies another (a bias device, the fixed sinks p6 and n6 of the auxiliary amplifiers, and the diodes of their common-mode loops) has the same finger width, and the copied device has a whole multiple of its fingers, so that a mirror ratio is a count of equal fingers. The kit's model moves by several percent with nf, so ngspice simulates one finger at its share of the current and the result is scaled by the finger count, which is how an extracted netlist writes the device.
 
 At each corner the node voltages are found in two passes of ngspice operating points: M3 and M6 sit 150 mV above their saturation voltage, as the auxiliary common-mode loops hold them, the output sits at vdd/2, and every other node follows from the gate-source voltages. The tail and M3 currents come from a deck of the cascoded mirrors of the 10 uA reference with the drains held where the input pair and the aux_p loop hold them. The half circuit contains M1, M3, M4, M5, M6 and every signal device of both auxiliary amplifiers, with the 2 pF load and the sense capacitor of cmfb on the output.
 
