@@ -111,6 +111,8 @@ def unity_crossing(frequencies, loop):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if not (np.all(np.isfinite(magnitude)) and np.all(np.isfinite(phase))):
         raise NetworkError("loop gain is not finite")
+    if not loop[0].real > 0:
+        raise NetworkError(f"loop gain {loop[0]:.4g} at the first point is not negative feedback")
     falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if len(falling) == 0:
         raise NetworkError("loop gain never falls through 1 inside the sweep")

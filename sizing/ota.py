@@ -732,8 +732,9 @@ def cm_figures(design, point, folder=None):
         for refresh in (False, True):
             broken = _break_at(cm_circuit(design, point, cm, refresh), gate, "probe")
             loop = -broken.solve(FREQUENCIES, "probe", gate)
-            crossings.append(unity_crossing(FREQUENCIES, loop) + (abs(loop[0]),))
-        ugf, margin, gain = weakest(crossings)
+            crossings.append(unity_crossing(FREQUENCIES, loop) + (float(abs(loop[0])),))
+        ugf, margin, _ = weakest(crossings)
+        gain = lowest(*(crossing[2] for crossing in crossings))
         figures[f"cm_{name}_ugf_mhz"] = ugf / 1e6
         figures[f"cm_{name}_pm_deg"] = margin
         figures[f"cm_{name}_gain_db"] = 20 * math.log10(gain)
@@ -856,14 +857,17 @@ def _named_small(design, point, biases, folder):
 
 
 def six_db_swing(shifts, upper, lower):
-    """Peak-to-peak differential swing where the mean of the two sides' gains first falls 6 dB below
-    its value at zero, interpolated in dB between the steps. upper and lower are the gains of the
-    side moved up and of the side moved down by each shift, and shifts start at zero."""
+    """Peak-to-peak differential swing where the differential gain first falls 6 dB below its value
+    at zero, interpolated in dB between the steps. upper and lower are the gains of the side moved
+    up and of the side moved down by each shift, and shifts start at zero.
+
+    cmfb holds the output common mode, so a differential current sees both sides' resistances in
+    the harmonic mean, and one side that has collapsed takes the whole gain with it."""
     if not (len(shifts) == len(upper) == len(lower) >= 2) or shifts[0] != 0:
         raise SizingError("the swing scan needs two or more steps from zero")
     if not all(isinstance(value, float) and math.isfinite(value) and value >= 0 for value in list(upper) + list(lower)):
         raise SizingError(f"garbled gains in the swing scan: {upper}, {lower}")
-    values = [(a + b) / 2 for a, b in zip(upper, lower)]
+    values = [2 * a * b / (a + b) if a > 0 and b > 0 else 0.0 for a, b in zip(upper, lower)]
     if values[0] <= 0:
         raise SizingError("no gain at zero output in the swing scan")
     target = values[0] / 2

@@ -116,6 +116,13 @@ def test_loop_that_rises_again_fails():
         unity_crossing(frequencies, loop)
 
 
+def test_loop_of_positive_feedback_fails():
+    frequencies = log_grid(1.0, 1e9, 10)
+    loop = -100.0 / (1 + 1j * frequencies / 1e3)
+    with pytest.raises(NetworkError):
+        unity_crossing(frequencies, loop)
+
+
 @pytest.mark.parametrize("low", [1e3, 1e7])
 def test_band_pass_loop_gives_the_falling_crossing(low):
     gain, high = 10.0, 100 * low
@@ -129,7 +136,8 @@ def test_band_pass_loop_gives_the_falling_crossing(low):
     assert abs(margin - (270 - math.degrees(math.atan(x) + math.atan(ratio * x)))) < 0.5
 
 
-@pytest.mark.parametrize("start, end", [(-10.0, -170.0), (-170.0, -10.0)])
+# a loop of negative feedback starts inside +-90 degrees, so the phase that falls back starts at -80
+@pytest.mark.parametrize("start, end", [(-10.0, -170.0), (-80.0, -10.0)])
 def test_last_of_two_falling_crossings_is_taken(start, end):
     frequencies = log_grid(1.0, 1e8, 10)
     decades = [0, 1, 2, 3, 4, 5, 6, 8]

@@ -447,12 +447,17 @@ def test_six_db_swing_just_inside_and_just_past():
     assert 4 * 0.1 < ota.six_db_swing(SHIFTS, past, past) <= 4 * 0.2
 
 
-def test_six_db_swing_takes_the_mean_of_the_sides_in_both_orders():
-    # one side collapsed alone halves the mean; the other side's loss decides
+def test_six_db_swing_takes_the_harmonic_mean_of_the_sides_in_both_orders():
+    # a side at under a third of its gain beside a whole one falls past 6 dB, although the plain
+    # average (59.5 of 90) would not; a collapsed side takes the whole gain
+    third = [90.0, 90.0, 29.0, 29.0, 29.0]
+    kept = [90.0] * 5
+    assert ota.six_db_swing(SHIFTS, third, kept) == ota.six_db_swing(SHIFTS, kept, third)
+    assert 4 * 0.1 < ota.six_db_swing(SHIFTS, third, kept) < 4 * 0.2
     collapsed = [100.0, 100.0, 0.0, 0.0, 0.0]
-    kept = [100.0, 100.0, 100.0, 90.0, 80.0]
-    assert ota.six_db_swing(SHIFTS, collapsed, kept) == ota.six_db_swing(SHIFTS, kept, collapsed)
-    assert ota.six_db_swing(SHIFTS, collapsed, kept) == pytest.approx(4 * 0.2)
+    whole = [100.0] * 5
+    assert ota.six_db_swing(SHIFTS, collapsed, whole) == ota.six_db_swing(SHIFTS, whole, collapsed)
+    assert ota.six_db_swing(SHIFTS, collapsed, whole) == pytest.approx(4 * 0.1)
 
 
 def test_six_db_swing_takes_the_first_fall():

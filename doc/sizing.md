@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 00:25 UTC, from the tables that `python -m sizing.devices` wrote. The run took 168 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 00:36 UTC, from the tables that `python -m sizing.devices` wrote. The run took 139 s.
 
 ## Method
 
@@ -98,7 +98,7 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 | settling (binding) | settling to 0.1 % of a 1 V step, beta = 0.5 | <= 40 ns | 21.2 | 26 | 18 | 14 ns at slow_hot |
 | noise (binding) | input-referred noise at 1 MHz, flicker included | <= 15 nV/rtHz | 9.17 | 11.6 | 7.63 | 3.42 nV/rtHz at slow_hot |
 | supply_current (binding) | supply current | <= 1.5 mA | 1.3 | 1.3 | 1.3 | 0.197 mA at fast_cold |
-| swing (stretch) | differential swing within 6 dB of the gain at zero output | >= 2.4 V | 3.53 | 2.63 | 4.37 | 0.225 V at slow_hot |
+| swing (stretch) | differential swing within 6 dB of the gain at zero output | >= 2.4 V | 3.5 | 2.62 | 4.31 | 0.216 V at slow_hot |
 | offset_sigma (stretch) | sigma of the input offset from threshold mismatch | <= 1 mV | 1.26 | 1.31 | 1.23 | -0.313 mV at slow_hot, fails |
 | gain_stretch (stretch) | DC gain | >= 90 dB | 115 | 110 | 118 | 19.7 dB at slow_hot |
 
@@ -119,14 +119,14 @@ Only an input pair of more than twice the area brings the sigma to 1 mV, and its
 
 ## Swing
 
-The swing is the specification's: the differential output range over which the gain at unity feedback stays within 6 dB of its value at zero differential output. The sizing moves one side's output up and the other's down in steps of 50 mV, finds the operating points of M4, M5 and the aux output cascodes at each step (the aux loops hold f and s5), and takes the mean of the two sides' half-circuit gains (`swing_6db_figure` in `sizing/ota.py`). A side counts as collapsed once one of those devices has less than 50 mV across it. The gain of a boosted side falls long before its cascode reaches its saturation voltage, because gm ro of the cascode falls with its drain-source voltage, so this swing is below the one with every device at its saturation voltage, which the window table also gives. The attempts below were made at slow_hot by the same run, against the 2.4 V stretch row.
+The swing is the specification's: the differential output range over which the gain at unity feedback stays within 6 dB of its value at zero differential output. The sizing moves one side's output up and the other's down in steps of 50 mV, finds the operating points of M4, M5 and the aux output cascodes at each step (the aux loops hold f and s5), and takes the harmonic mean of the two sides' half-circuit gains, because cmfb holds the output common mode and a differential current then sees both sides' output resistances in series (`swing_6db_figure` in `sizing/ota.py`). A side counts as collapsed once one of those devices has less than 50 mV across it. The gain of a boosted side falls long before its cascode reaches its saturation voltage, because gm ro of the cascode falls with its drain-source voltage, so this swing is below the one with every device at its saturation voltage, which the window table also gives. The attempts below were made at slow_hot by the same run, against the 2.4 V stretch row.
 
 | Attempt | swing (V) | swing at vdsat (V) | noise (nV/rtHz) | settling (ns) | w4_position p, n | gain (dB) |
 |---|---|---|---|---|---|---|
-| M3, M6 at gm/ID 5 and M4, M5 at 6 (the first sizing) | 2.23 | 2.51 | 11.3 | 25.8 | 0.45, 0.35 | 108 |
-| as the first, M4 and M5 at gm/ID 8 | 2.46 | 2.81 | 11.3 | 26.1 | 0.36, 0.15 | 110 |
-| M3, M6 at 6 and M4, M5 at 8 | 2.69 | 3.06 | 11.6 | 26.1 | 0.38, 0.16 | 110 |
-| M3, M6 at 6, M4 at 8 and M5 at 7 (the sizes above) | 2.63 | 3.06 | 11.6 | 26 | 0.38, 0.25 | 110 |
+| M3, M6 at gm/ID 5 and M4, M5 at 6 (the first sizing) | 2.2 | 2.51 | 11.3 | 25.8 | 0.45, 0.35 | 108 |
+| as the first, M4 and M5 at gm/ID 8 | 2.43 | 2.81 | 11.3 | 26.1 | 0.36, 0.15 | 110 |
+| M3, M6 at 6 and M4, M5 at 8 | 2.65 | 3.06 | 11.6 | 26.1 | 0.38, 0.16 | 110 |
+| M3, M6 at 6, M4 at 8 and M5 at 7 (the sizes above) | 2.62 | 3.06 | 11.6 | 26 | 0.38, 0.25 | 110 |
 
 ## Window, mirrors and margins
 
@@ -171,7 +171,7 @@ In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror 
 |---|---|---|---|---|---|
 | unity-gain frequency of the cmfb loop | MHz |  | 34 | 27 | 41.7 |
 | phase margin of the cmfb loop, the lower of the two phases | deg | >= 60 | 93.4 | 92.9 | 94.1 |
-| DC loop gain of the cmfb loop | dB | >= 20 | 59.7 | 45 | 71.2 |
+| DC loop gain of the cmfb loop | dB | >= 20 | 58.4 | 43.7 | 69.9 |
 | unity-gain frequency of the aux_p common-mode loop | MHz |  | 21.1 | 14.2 | 30.2 |
 | phase margin of the aux_p common-mode loop | deg | >= 60 | 84.7 | 87.1 | 82.6 |
 | DC loop gain of the aux_p common-mode loop | dB | >= 20 | 27.2 | 24.2 | 29.5 |
@@ -210,18 +210,18 @@ The crossings of the specification and the skewed process corners sf and fs at 3
 
 | Crossing | Process | VDD (V) | T (C) | R and C | gain_db | ugf_mhz | pm_deg | settle_ns | noise_nv | idd_ma | vpp_diff_v | tail margin (V) | w4_position p, n | common-mode pm main, p, n (deg) | Rows failed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | ss | 3 | -40 | high | 119 | 155 | 83.8 | 18.6 | 7.71 | 1.3 | 3.22 | 0.1 | 0.42, 0.21 | 94.6, 85.1, 84.4 | none |
-| fast_hot_low | ff | 3 | 125 | low | 107 | 98 | 84.9 | 25.4 | 11.4 | 1.3 | 2.72 | 0.2 | 0.44, 0.3 | 92.7, 85.5, 83.1 | none |
-| passives_high | ff | 3.3 | 27 | high | 113 | 128 | 84.1 | 20.9 | 9.1 | 1.3 | 3.59 | 0.29 | 0.39, 0.21 | 93.6, 85.5, 84.3 | none |
-| passives_low | ss | 3.3 | 27 | low | 116 | 125 | 84.7 | 21.4 | 9.17 | 1.3 | 3.48 | 0.21 | 0.48, 0.31 | 93.2, 83.8, 82.3 | none |
-| sf_30v_cold | sf | 3 | -40 | nom | 117 | 158 | 83.9 | 18.3 | 7.64 | 1.3 | 3.25 | 0.21 | 0.45, 0.24 | 94.3, 85.8, 83.7 | none |
-| sf_30v_hot | sf | 3 | 125 | nom | 108 | 98.2 | 84.4 | 25.6 | 11.4 | 1.3 | 2.66 | 0.24 | 0.41, 0.27 | 92.7, 86.5, 84.3 | none |
-| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 161 | 84 | 18.1 | 7.58 | 1.3 | 4.31 | 0.43 | 0.46, 0.24 | 94.1, 83.8, 82.8 | none |
-| sf_36v_hot | sf | 3.6 | 125 | nom | 110 | 99.8 | 84.5 | 25.3 | 11.3 | 1.3 | 3.73 | 0.45 | 0.41, 0.27 | 92.5, 85.5, 83.3 | none |
-| fs_30v_cold | fs | 3 | -40 | nom | 117 | 154 | 84.4 | 18.5 | 7.72 | 1.3 | 3.25 | 0.062 | 0.45, 0.25 | 95.1, 84.3, 83.4 | none |
-| fs_30v_hot | fs | 3 | 125 | nom | 108 | 95.7 | 84.8 | 25.9 | 11.5 | 1.3 | 2.67 | 0.081 | 0.41, 0.28 | 93.2, 86.6, 83.9 | none |
-| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 158 | 84.4 | 18.2 | 7.64 | 1.3 | 4.32 | 0.28 | 0.45, 0.24 | 94.1, 83.5, 82.5 | none |
-| fs_36v_hot | fs | 3.6 | 125 | nom | 110 | 97.6 | 84.9 | 25.6 | 11.4 | 1.3 | 3.74 | 0.29 | 0.41, 0.27 | 92.5, 85.6, 83 | none |
+| slow_cold | ss | 3 | -40 | high | 119 | 155 | 83.8 | 18.6 | 7.71 | 1.3 | 3.17 | 0.1 | 0.42, 0.21 | 94.6, 85.1, 84.4 | none |
+| fast_hot_low | ff | 3 | 125 | low | 107 | 98 | 84.9 | 25.4 | 11.4 | 1.3 | 2.71 | 0.2 | 0.44, 0.3 | 92.7, 85.5, 83.1 | none |
+| passives_high | ff | 3.3 | 27 | high | 113 | 128 | 84.1 | 20.9 | 9.1 | 1.3 | 3.56 | 0.29 | 0.39, 0.21 | 93.6, 85.5, 84.3 | none |
+| passives_low | ss | 3.3 | 27 | low | 116 | 125 | 84.7 | 21.4 | 9.17 | 1.3 | 3.45 | 0.21 | 0.48, 0.31 | 93.2, 83.8, 82.3 | none |
+| sf_30v_cold | sf | 3 | -40 | nom | 117 | 158 | 83.9 | 18.3 | 7.64 | 1.3 | 3.2 | 0.21 | 0.45, 0.24 | 94.3, 85.8, 83.7 | none |
+| sf_30v_hot | sf | 3 | 125 | nom | 108 | 98.2 | 84.4 | 25.6 | 11.4 | 1.3 | 2.65 | 0.24 | 0.41, 0.27 | 92.7, 86.5, 84.3 | none |
+| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 161 | 84 | 18.1 | 7.58 | 1.3 | 4.25 | 0.43 | 0.46, 0.24 | 94.1, 83.8, 82.8 | none |
+| sf_36v_hot | sf | 3.6 | 125 | nom | 110 | 99.8 | 84.5 | 25.3 | 11.3 | 1.3 | 3.71 | 0.45 | 0.41, 0.27 | 92.5, 85.5, 83.3 | none |
+| fs_30v_cold | fs | 3 | -40 | nom | 117 | 154 | 84.4 | 18.5 | 7.72 | 1.3 | 3.22 | 0.062 | 0.45, 0.25 | 95.1, 84.3, 83.4 | none |
+| fs_30v_hot | fs | 3 | 125 | nom | 108 | 95.7 | 84.8 | 25.9 | 11.5 | 1.3 | 2.66 | 0.081 | 0.41, 0.28 | 93.2, 86.6, 83.9 | none |
+| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 158 | 84.4 | 18.2 | 7.64 | 1.3 | 4.27 | 0.28 | 0.45, 0.24 | 94.1, 83.5, 82.5 | none |
+| fs_36v_hot | fs | 3.6 | 125 | nom | 110 | 97.6 | 84.9 | 25.6 | 11.4 | 1.3 | 3.72 | 0.29 | 0.41, 0.27 | 92.5, 85.6, 83 | none |
 
 ## Checks of the model
 
