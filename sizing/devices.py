@@ -436,16 +436,7 @@ def table_noise(device, corner_name, w, l, id, vds, folder=None):
 
 def within(sizing, measured, limit=0.25):
     """True when the sizing figure is within limit of the measured one, as a ratio."""
-    checked = []
-    for name, value in (("sizing", sizing), ("measured", measured)):
-        try:
-            value = float(value)
-        except (TypeError, ValueError) as error:
-            raise DeviceError(f"{name} value {value!r} is missing or not a number") from error
-        if not math.isfinite(value) or value <= 0:
-            raise DeviceError(f"{name} value {value} is not a positive number")
-        checked.append(value)
-    return abs(checked[0] / checked[1] - 1) <= limit
+    return abs(kit.positive_ratio(sizing, measured, ("sizing", "measured"), DeviceError) - 1) <= limit
 
 
 # operating points by simulation

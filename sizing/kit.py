@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -167,3 +168,17 @@ def figures(output, names):
         if value != value or value in (float("inf"), float("-inf")):
             raise SimError(f"{name} is not a number")
     return found
+
+
+def positive_ratio(first, second, names, error):
+    """first / second, refused with error unless both are positive finite numbers."""
+    checked = []
+    for name, value in zip(names, (first, second)):
+        try:
+            number = float(value)
+        except (TypeError, ValueError) as cause:
+            raise error(f"{name} value {value!r} is missing or not a number") from cause
+        if not math.isfinite(number) or number <= 0:
+            raise error(f"{name} value {value!r} is not a positive number")
+        checked.append(number)
+    return checked[0] / checked[1]

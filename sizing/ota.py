@@ -307,11 +307,21 @@ def scaled(small, count):
                    cgd=small.cgd * count, cdb=small.cdb * count, csb=small.csb * count)
 
 
+CHUNK = 30
+
+
 def small_signals(design, corner, biases, folder=None):
+    """Small signals of whole devices, keyed as biases is. A key may carry a suffix after @ to
+    hold several biases of one role."""
+    # an ngspice run slows more than linearly with its count of servoed devices, so runs of at most
+    # CHUNK devices
     names = list(biases)
-    values = devices.small_signals(corner, [biases[name] for name in names], folder=folder)
-    return {name: scaled(value, design.sizes[name].fingers * design.sizes[name].multiplier)
-            for name, value in zip(names, values)}
+    values = []
+    for start in range(0, len(names), CHUNK):
+        values += devices.small_signals(corner, [biases[name] for name in names[start:start + CHUNK]],
+                                        folder=folder)
+    sizes = {name: design.sizes[name.partition("@")[0]] for name in names}
+    return {name: scaled(value, sizes[name].fingers * sizes[name].multiplier) for name, value in zip(names, values)}
 
 
 def operating(design, corner, mirrors=None, l5=None, folder=None):
@@ -388,21 +398,8 @@ def half_circuit(design, point, gate="in", aux_p_compensation=True, aux_n_compen
     network.mos("s5", "0", "0", "0", small["m6"])
     network.capacitance("out", "0", LOAD + SENSE)
 
-    # aux_p senses f and drives g4 through its fold pf and sink node ps
-    network.mos("pf", "f", "0", "0", small["p1"])
-    network.mos("pf", "0", "0", "0", small["p3"])
-    network.mos("g4", "0", "pf", "0", small["p4"])
-    network.mos("g4", "0", "ps", "0", small["p5"])
-    network.mos("ps", "0", "0", "0", small["p6"])
-    network.mos("ps", "0", "0", "0", small["p6c"])
-
-    # aux_n senses s5 and drives g5 through its fold nf and source node ns
-    network.mos("nf", "s5", "0", "0", small["n1"])
-    network.mos("nf", "0", "0", "0", small["n3"])
-    network.mos("g5", "0", "nf", "0", small["n4"])
-    network.mos("g5", "0", "ns", "0", small["n5"])
-    network.mos("ns", "0", "0", "0", small["n6"])
-    network.mos("ns", "0", "0", "0", small["n6c"])
+    aux_stage(network, small, "p", "f", "g4")
+    aux_stage(network, small, "n", "s5", "g5")
 
     if aux_p_compensation:
         network.capacitance("g4", "0", design.compensation["aux_p"])
@@ -538,17 +535,24 @@ AUXILIARY = {
 }
 
 
+def aux_stage(network, small, name, sensed, output, tail="0", control="0"):
+    """One side of auxiliary amplifier name: its pair on sensed, the fold node {name}f, and the
+    cascodes into output over the sink node {name}s, whose controlled device has its gate on control."""
+    first, source, cascode, upper, sink, controlled = AUXILIARY[name]["devices"]
+    fold, bottom = f"{name}f", f"{name}s"
+    network.mos(fold, sensed, tail, "0", small[first])
+    network.mos(fold, "0", "0", "0", small[source])
+    network.mos(output, "0", fold, "0", small[cascode])
+    network.mos(output, "0", bottom, "0", small[upper])
+    network.mos(bottom, "0", "0", "0", small[sink])
+    network.mos(bottom, control, "0", "0", small[controlled])
+
+
 def boost(design, point, name):
     """B0 and the -3 dB frequency in rad/s of one auxiliary amplifier, loaded by its cascode gate."""
     small = point.small
-    first, source, cascode, upper, sink, controlled = AUXILIARY[name]["devices"]
     network = Network()
-    network.mos("fold", "in", "0", "0", small[first])
-    network.mos("fold", "0", "0", "0", small[source])
-    network.mos("gate", "0", "fold", "0", small[cascode])
-    network.mos("gate", "0", "bottom", "0", small[upper])
-    network.mos("bottom", "0", "0", "0", small[sink])
-    network.mos("bottom", "0", "0", "0", small[controlled])
+    aux_stage(network, small, name, "in", "gate")
     main = small[AUXILIARY[name]["cascode"]]
     network.capacitance("gate", "0", design.compensation[f"aux_{name}"] + main.cgs + main.cgd)
     response = -network.solve(FREQUENCIES, "in", "gate")
@@ -672,13 +676,8 @@ def cm_circuit(design, point, cm, refresh=False):
     network.conductance("x", "0", 1e-13)
 
     # aux_p: its pair on f with its tail, the fold, and the common-mode stage onto the gates of p6c
-    network.mos("pf", "f", "pt", "0", small["p1"])
+    aux_stage(network, small, "p", "f", "g4", tail="pt", control="pcn")
     network.mos("pt", "0", "0", "0", cm["p0"])
-    network.mos("pf", "0", "0", "0", small["p3"])
-    network.mos("g4", "0", "pf", "0", small["p4"])
-    network.mos("g4", "0", "ps", "0", small["p5"])
-    network.mos("ps", "0", "0", "0", small["p6"])
-    network.mos("ps", "pcn", "0", "0", small["p6c"])
     network.capacitance("g4", "0", 2 * design.compensation["aux_p"])
     network.mos("pcd", "f", "pcs", "0", scaled(cm["pcm1"], 2))
     network.mos("0", "0", "pcs", "0", scaled(cm["pcm1"], 2))
@@ -688,13 +687,8 @@ def cm_circuit(design, point, cm, refresh=False):
     network.mos("pcn", "pcn", "0", "0", cm["pcmn"])
 
     # aux_n: its pair on s5, the fold, and the common-mode stage onto the gates of n6c
-    network.mos("nf", "s5", "nt", "0", small["n1"])
+    aux_stage(network, small, "n", "s5", "g5", tail="nt", control="ncn")
     network.mos("nt", "0", "0", "0", cm["n0"])
-    network.mos("nf", "0", "0", "0", small["n3"])
-    network.mos("g5", "0", "nf", "0", small["n4"])
-    network.mos("g5", "0", "ns", "0", small["n5"])
-    network.mos("ns", "0", "0", "0", small["n6"])
-    network.mos("ns", "ncn", "0", "0", small["n6c"])
     network.capacitance("g5", "0", 2 * design.compensation["aux_n"])
     network.mos("ncd", "s5", "ncs", "0", scaled(cm["ncm1"], 2))
     network.mos("0", "0", "ncs", "0", scaled(cm["ncm1"], 2))
@@ -795,7 +789,6 @@ def offset_figure(design, point):
 # feedback stays within 6 dB of its value at zero differential output, scanned in steps of each
 # side's output, down to the drain-source voltage where a device counts as collapsed
 SWING_STEP = 0.05
-CHUNK = 30
 COLLAPSED = 0.05
 
 
@@ -825,7 +818,7 @@ def side_gains(design, point, shifts, folder=None):
         return gains
     biases = {f"{name}@{index}": _bias(design, name, point.currents[name], vds, vsb)
               for index, voltages in first.items() for name, (vds, vsb) in voltages.items()}
-    outputs = _named_small(design, point, biases, folder)
+    outputs = small_signals(design, point.corner, biases, folder)
     second = {}
     for index in first:
         voltages = _side_nodes(point, shifts[index], outputs[f"m4@{index}"].vgs, outputs[f"m5@{index}"].vgs)
@@ -835,25 +828,13 @@ def side_gains(design, point, shifts, folder=None):
         return gains
     biases = {f"{name}@{index}": _bias(design, name, point.currents[name], vds, vsb)
               for index, voltages in second.items() for name, (vds, vsb) in voltages.items()}
-    moved = _named_small(design, point, biases, folder)
+    moved = small_signals(design, point.corner, biases, folder)
     for index in second:
         small = dict(point.small)
         small.update({name: moved[f"{name}@{index}"] for name in ("m4", "m5", "p4", "p5", "n4", "n5")})
         network = half_circuit(design, replace(point, small=small))
         gains[index] = float(abs(network.solve(FREQUENCIES[:1], "in", "out")[0]))
     return gains
-
-
-def _named_small(design, point, biases, folder):
-    # an ngspice run slows more than linearly with its count of servoed devices, so runs of at most
-    # CHUNK devices
-    names = list(biases)
-    values = []
-    for start in range(0, len(names), CHUNK):
-        values += devices.small_signals(point.corner, [biases[name] for name in names[start:start + CHUNK]],
-                                        folder=folder)
-    return {name: scaled(value, design.sizes[name.split("@")[0]].fingers * design.sizes[name.split("@")[0]].multiplier)
-            for name, value in zip(names, values)}
 
 
 def six_db_swing(shifts, upper, lower):

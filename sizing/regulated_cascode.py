@@ -183,14 +183,7 @@ class Cascode:
 
 def compare(model, measured, limit=LIMIT):
     """Ratio model / measured, refused when it is off by more than limit or cannot be formed."""
-    for label, value in (("model", model), ("measured", measured)):
-        try:
-            number = float(value)
-        except (TypeError, ValueError) as error:
-            raise CompareError(f"{label} value {value!r} is not a number") from error
-        if not math.isfinite(number) or number <= 0:
-            raise CompareError(f"{label} value {value!r} is not a positive number")
-    ratio = float(model) / float(measured)
+    ratio = kit.positive_ratio(model, measured, ("model", "measured"), CompareError)
     if abs(ratio - 1) > limit:
         raise CompareError(f"model {model:.4g} against measured {measured:.4g}: ratio {ratio:.4f}")
     return ratio

@@ -140,8 +140,17 @@ def figure_table(predictions):
     return "\n".join(lines)
 
 
-def window_table(predictions):
+def corner_table(predictions, header, rows):
+    """One row per figure, its text columns first and then its value at each corner."""
     names = [prediction.corner for prediction in predictions]
+    lines = ["| " + " | ".join([*header, *names]) + " |", "|" + "---|" * (len(header) + len(names))]
+    for key, *text in rows:
+        values = " | ".join(number(prediction.figures[key]) for prediction in predictions)
+        lines.append("| " + " | ".join(text) + f" | {values} |")
+    return "\n".join(lines)
+
+
+def window_table(predictions):
     rows = (
         ("beta_w5_mhz", "beta w5, closed-loop bandwidth at beta = 0.5", "MHz"),
         ("w4_p_mhz", "w4 of aux_p", "MHz"),
@@ -172,11 +181,7 @@ def window_table(predictions):
         ("vpp_vdsat_v", "differential swing with every output device at its saturation voltage", "V"),
         ("slew_v_us", "slew rate of each output", "V/us"),
     )
-    lines = ["| Figure | Unit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
-    for key, about, unit in rows:
-        values = " | ".join(number(prediction.figures[key]) for prediction in predictions)
-        lines.append(f"| {about} | {unit} | {values} |")
-    return "\n".join(lines)
+    return corner_table(predictions, ("Figure", "Unit"), rows)
 
 
 CM_ROWS = (
@@ -194,12 +199,7 @@ CM_ROWS = (
 
 
 def cm_table(predictions):
-    names = [prediction.corner for prediction in predictions]
-    lines = ["| Figure | Unit | Target | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
-    for key, about, unit, target in CM_ROWS:
-        values = " | ".join(number(prediction.figures[key]) for prediction in predictions)
-        lines.append(f"| {about} | {unit} | {target} | {values} |")
-    return "\n".join(lines)
+    return corner_table(predictions, ("Figure", "Unit", "Target"), CM_ROWS)
 
 
 def cm_fails(prediction):
@@ -213,7 +213,6 @@ def cm_fails(prediction):
 
 
 def fault_table(predictions):
-    names = [prediction.corner for prediction in predictions]
     rows = (
         ("gain_db", "gain, sound design", "dB"),
         ("fault_l5_gain_db", "gain with L of M5 halved", "dB"),
@@ -231,11 +230,7 @@ def fault_table(predictions):
         ("fault_n_growth_per_us", "fastest growing mode at unity feedback without the aux_n compensation", "1/us"),
         ("fault_n_settle_ns", "settling without the aux_n compensation", "ns"),
     )
-    lines = ["| Figure | Unit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
-    for key, about, unit in rows:
-        values = " | ".join(number(prediction.figures[key]) for prediction in predictions)
-        lines.append(f"| {about} | {unit} | {values} |")
-    return "\n".join(lines)
+    return corner_table(predictions, ("Figure", "Unit"), rows)
 
 
 def size_table(design):
