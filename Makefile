@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 LOCKED := $(if $(wildcard Cargo.lock),--locked)
 KAGSTACK := target/release/kagstack
 SWEEP := tests/cases/sweep.toml
+RANDOM := tests/cases/random_points.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 RUNS := primitives ota
@@ -26,8 +27,8 @@ release:
 	@$(call timed,cargo-build,$(CARGO) build --release $(LOCKED))
 
 sweep: release
-	@echo "$(KAGSTACK) sweep $(SWEEP) --out build"
-	@$(call timed,sweep,$(KAGSTACK) sweep $(SWEEP) --out build)
+	@echo "$(KAGSTACK) sweep $(SWEEP) --out build, and the same for $(RANDOM)"
+	@$(call timed,sweep,$(KAGSTACK) sweep $(SWEEP) --out build && $(KAGSTACK) sweep $(RANDOM) --out build)
 
 # the sizing's own packages, pinned in its requirements
 $(PYTHON): sizing/requirements.txt

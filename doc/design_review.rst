@@ -171,6 +171,67 @@ layout. No block of the amplifier is drawn yet.
        over every sweep point. The amplifier cells are
        ``kagstack:test:ota_view_size``.
 
+Findings after the first cells
+------------------------------
+
+Twenty-four parameter points drawn at random inside the crate's stated limits
+(seed 20261225) were built and run through signoff's drc, lvs, pex and lef.
+The points that showed a fault are kept in ``tests/cases/random_points.toml``
+and run in ``signoff/primitives.toml``, and the points that must be refused in
+``tests/cases/refused_points.toml``. Findings P5 to P8 concern the amplifier's
+bias and sizing and are taken up with its transistor-level netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ``mos_n_w19735_l1885_f37_m1_d3_double`` was refused with an mcon gap
+       of 370 nm on its ring's right side. The real gap is 285 nm, and the
+       measure counted up to a corner contact that starts past the end of
+       the side.
+     - medium
+     - A gap is counted only up to the end of its span.
+     - Unit tests ``cut_past_the_end_of_the_span`` and
+       ``cut_before_the_start_of_the_span`` in ``src/check.rs``, with the
+       contacts in both orders; the point is in the sign-off sweep.
+   * - P2
+     - Rows wider than about 27 um, and two-row arrays wider than about
+       13 um, left diffusion more than 15 um from every tap (LU.2, LU.3 of
+       Magic's deck).
+     - high
+     - A tap strip between the rows of every two-row array, and rows cut
+       into runs with a strip in each break where the fingers are too wide.
+       A point that runs of one finger cannot bring into reach is refused,
+       naming ``w`` and the rule.
+     - ``latchup`` in ``src/check.rs`` with its unit tests at the edge of
+       reach, the strip tests in ``tests/invariants.rs``, the refused points,
+       and signoff's drc on the three points and on the strip points of the
+       sweep.
+   * - P3
+     - Five accepted pairs wrote GDS views of 50 to 120 KB, about 0.5 KB a
+       finger, and one LEF reached 50,039 B, with no error.
+     - high
+     - The metal of each finger is a unit cell placed by array reference,
+       the LEF holds one obstruction per metal layer, and a cell whose view
+       would reach 50,000 B is refused by name.
+     - ``written_views_stay_under_50_kb``, ``a_finger_costs_a_few_bytes``,
+       ``largest_finger_count_that_fits`` and
+       ``a_cell_over_the_limit_is_refused_by_name`` in ``tests/views.rs``.
+   * - P4
+     - ``ring_ntap_840x840`` and ``ring_ntap_2655x5000`` were accepted and
+       failed nwell.2a and nwell.8, because the well past the tap left too
+       small a hole.
+     - low
+     - An n-tap ring's interior is refused under 2.66 um, naming nwell.8.
+     - ``ring_interiors`` in ``tests/params.rs`` and the refused points;
+       ``ring_ntap_2660x5000`` in the sign-off sweep.
+
 Cases of the second review
 --------------------------
 

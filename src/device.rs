@@ -1,8 +1,10 @@
-//! The thick-oxide MOSFET row: fingers on one shared diffusion, with gate
-//! contacts above it and source/drain straps below it, each brought to a
-//! horizontal met2 track of its own net.
+//! The thick-oxide MOSFET row: fingers on runs of shared diffusion, with gate
+//! contacts above them and source/drain straps below them, each brought to a
+//! horizontal met2 track of its own net. The metal of a finger is drawn once
+//! and placed along the row by reference.
 
-use crate::geom::{fit, snap_down, Cell, Cut, CutArray, Finger, Layer, Rect, DUMMY};
+use crate::geom::{bbox, fit, runs, snap_down, snap_up, Cell, Cut, CutArray, Finger, Layer, Placement, Rect, Shape, Unit, DUMMY};
+use std::sync::Arc;
 use crate::tech::{Rules, MV};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -44,11 +46,18 @@ const LICON_PITCH: i64 = R.licon_size.value + R.licon_space.value;
 /// Extension of a source/drain li strip past the diffusion, which keeps li.5 at the end contacts.
 const LI_PAST_DIFF: i64 = R.li_licon_enclosure_one.value - R.diff_licon_enclosure_one.value;
 
-/// One finger of a row: its device and the nets of its gate and of the region to its right.
+/// One finger of a row: its device and the net of its gate.
 #[derive(Clone, Debug)]
 pub struct RowFinger {
     pub device: String,
     pub gate: String,
+}
+
+/// A run of fingers on one diffusion, with the nets of its source/drain regions, one more than the fingers.
+#[derive(Clone, Debug, Default)]
+pub struct Segment {
+    pub fingers: Vec<RowFinger>,
+    pub regions: Vec<String>,
 }
 
 #[derive(Clone, Debug)]
@@ -56,9 +65,8 @@ pub struct RowSpec {
     pub polarity: Polarity,
     pub w: i64,
     pub l: i64,
-    pub fingers: Vec<RowFinger>,
-    /// nets of the source/drain regions, one more than the fingers
-    pub regions: Vec<String>,
+    /// runs of diffusion from left to right, with a tap strip in the break between two
+    pub segments: Vec<Segment>,
     /// met2 tracks below the row, nearest first
     pub sd_tracks: Vec<String>,
     /// met2 tracks above the row, nearest first
@@ -75,9 +83,22 @@ pub struct Track {
 /// A drawn row in its own coordinates: diffusion from y = 0 to y = w, from x = 0.
 pub struct Row {
     pub cell: Cell,
-    pub diff: Rect,
+    pub diffs: Vec<Rect>,
+    /// x spans between segments, each kept for one tap strip
+    pub breaks: Vec<(i64, i64)>,
     pub tracks: Vec<Track>,
 }
+
+impl Row {
+    pub fn diff(&self) -> Rect {
+        bbox(self.diffs.iter()).expect("row with no diffusion")
+    }
+}
+
+/// Space from a segment's diffusion to a tap strip: the hvntm edge plus the margin that a ring keeps.
+pub const STRIP_GAP: i64 = R.hvntm_enclosure.value + crate::prim::RING_MARGIN;
+/// Width of the break between two segments.
+pub const BREAK: i64 = 2 * STRIP_GAP + crate::prim::guard_ring::WIDTH;
 
 pub fn pitch(l: i64) -> i64 {
     l + SD
@@ -100,11 +121,7 @@ pub fn gate_contact_y0(w: i64) -> i64 {
     let sd_met1_top = w + LI_PAST_DIFF + R.met1_mcon_enclosure_adjacent.value;
     let by_met1 = sd_met1_top + R.met1_space.value + (LANDING - R.mcon_size.value) / 2;
     let by_diff = w + R.poly_licon_pdiff_space.value.max(R.poly_licon_ndiff_space.value);
-    snap_up_grid(by_met1.max(by_diff))
-}
-
-fn snap_up_grid(v: i64) -> i64 {
-    crate::geom::snap_up(v)
+    snap_up(by_met1.max(by_diff))
 }
 
 /// Lower edge of gate track `k`.
@@ -112,87 +129,137 @@ pub fn gate_track_y0(w: i64, k: usize) -> i64 {
     gate_contact_y0(w) - (LANDING - R.mcon_size.value) / 2 + TRACK_PITCH * k as i64
 }
 
-pub fn via(cell: &mut Cell, cx: i64, cy: i64) {
+fn via_cut(cx: i64, cy: i64) -> CutArray {
     let half = R.via_size.value / 2;
     let x0 = snap_down(cx - half);
     let y0 = snap_down(cy - half);
-    cell.cut(CutArray { cut: Cut::Via, size: R.via_size.value, x0, y0, cols: 1, rows: 1, pitch_x: 0, pitch_y: 0 });
+    CutArray { cut: Cut::Via, size: R.via_size.value, x0, y0, cols: 1, rows: 1, pitch_x: 0, pitch_y: 0 }
+}
+
+pub fn via(cell: &mut Cell, cx: i64, cy: i64) {
+    cell.cut(via_cut(cx, cy));
+}
+
+fn shape(layer: Layer, rect: Rect) -> Shape {
+    Shape { layer, rect }
+}
+
+/// Top of the mcon column of a source/drain region.
+fn mcon_top(w: i64) -> i64 {
+    let (mcon_y, mcon_rows) = fit((-LI_PAST_DIFF, w + LI_PAST_DIFF), R.mcon_size.value, MCON_PITCH, 0).expect("li strip shorter than one mcon");
+    mcon_y + MCON_PITCH * (mcon_rows as i64 - 1) + R.mcon_size.value
+}
+
+/// One gate finger from x = 0: poly, the li pad of its contact, and met1 and via up to gate track `k`.
+pub fn gate_unit(l: i64, w: i64, k: usize) -> Unit {
+    let licon = R.licon_size.value;
+    let contact_y = gate_contact_y0(w);
+    let poly_top = contact_y + licon + R.poly_licon_enclosure_one.value;
+    let cut_x = snap_down((l - licon) / 2);
+    let pad_x = (LI_PAD - licon) / 2;
+    let centre = cut_x + licon / 2;
+    let margin = (LANDING - licon) / 2;
+    let track_y = gate_track_y0(w, k);
+    let enclosure = R.li_licon_enclosure_one.value;
+    Unit {
+        name: format!("kagstack_gate_l{l}_w{w}_t{k}"),
+        shapes: vec![
+            shape(Layer::Poly, Rect::new(0, -R.poly_endcap.value, l, poly_top)),
+            shape(Layer::Li, Rect::new(cut_x - pad_x, contact_y - enclosure, cut_x + licon + pad_x, contact_y + licon + enclosure)),
+            shape(Layer::Met1, Rect::new(centre - LANDING / 2, contact_y - margin, centre + LANDING / 2, track_y + LANDING)),
+        ],
+        cuts: vec![via_cut(centre, track_y + LANDING / 2)],
+    }
+}
+
+/// One source/drain region from x = 0: its li strip, and met1 and via down to track `k`.
+pub fn region_unit(w: i64, k: usize) -> Unit {
+    let cut_x = R.licon_gate_space.value;
+    let centre = SD / 2;
+    let y0 = sd_track_y0(k);
+    Unit {
+        name: format!("kagstack_sd_w{w}_t{k}"),
+        shapes: vec![
+            shape(Layer::Li, Rect::new(cut_x, -LI_PAST_DIFF, cut_x + R.licon_size.value, w + LI_PAST_DIFF)),
+            shape(Layer::Met1, Rect::new(centre - LANDING / 2, y0, centre + LANDING / 2, mcon_top(w) + R.met1_mcon_enclosure_adjacent.value)),
+        ],
+        cuts: vec![via_cut(centre, y0 + LANDING / 2)],
+    }
+}
+
+fn track_of(tracks: &[String], net: &str) -> usize {
+    tracks.iter().position(|t| t == net).unwrap_or_else(|| panic!("net {net} without a track"))
 }
 
 pub fn draw_row(spec: &RowSpec) -> Row {
-    let n = spec.fingers.len() as i64;
-    assert_eq!(spec.regions.len(), spec.fingers.len() + 1);
     let p = pitch(spec.l);
     let w = spec.w;
+    let licon = R.licon_size.value;
     let mut cell = Cell::new("row");
-    let diff = Rect::new(0, 0, n * p + SD, w);
-    cell.rect(Layer::Diff, diff);
-
-    // implants
     let implant = match spec.polarity {
         Polarity::N => Layer::Nsdm,
         Polarity::P => Layer::Psdm,
     };
-    cell.rect(implant, diff.grow(R.implant_enclosure.value));
-    if spec.polarity == Polarity::N {
-        cell.rect(Layer::Hvntm, diff.grow(R.hvntm_enclosure.value));
-    }
-
-    // source and drain columns
-    let licon = R.licon_size.value;
-    let mut sd_vias: Vec<Vec<i64>> = vec![Vec::new(); spec.sd_tracks.len()];
-    let (licon_y, licon_rows) = fit((0, w), licon, LICON_PITCH, R.diff_licon_enclosure_one.value)
-        .expect("finger narrower than one contact");
-    let li_span = (-LI_PAST_DIFF, w + LI_PAST_DIFF);
-    let (mcon_y, mcon_rows) = fit(li_span, R.mcon_size.value, MCON_PITCH, 0).expect("li strip shorter than one mcon");
-    let mcon_top = mcon_y + MCON_PITCH * (mcon_rows as i64 - 1) + R.mcon_size.value;
-    // one array each for the contacts of every source/drain region
-    let regions = spec.regions.len() as u32;
-    let cut_x0 = R.licon_gate_space.value;
-    cell.cut(CutArray { cut: Cut::Licon, size: licon, x0: cut_x0, y0: licon_y, cols: regions, rows: licon_rows, pitch_x: p, pitch_y: LICON_PITCH });
-    cell.cut(CutArray { cut: Cut::Mcon, size: R.mcon_size.value, x0: cut_x0, y0: mcon_y, cols: regions, rows: mcon_rows, pitch_x: p, pitch_y: MCON_PITCH });
-    for (j, net) in spec.regions.iter().enumerate() {
-        let x0 = j as i64 * p;
-        let cut_x = x0 + R.licon_gate_space.value;
-        cell.rect(Layer::Li, Rect::new(cut_x, li_span.0, cut_x + licon, li_span.1));
-        let k = spec.sd_tracks.iter().position(|t| t == net).expect("region net without a track");
-        let centre = x0 + SD / 2;
-        let y0 = sd_track_y0(k);
-        cell.rect(Layer::Met1, Rect::new(centre - LANDING / 2, y0, centre + LANDING / 2, mcon_top + R.met1_mcon_enclosure_adjacent.value));
-        via(&mut cell, centre, y0 + LANDING / 2);
-        sd_vias[k].push(centre);
-    }
-
-    // gates
+    let (licon_y, licon_rows) = fit((0, w), licon, LICON_PITCH, R.diff_licon_enclosure_one.value).expect("finger narrower than one contact");
+    let (mcon_y, mcon_rows) = fit((-LI_PAST_DIFF, w + LI_PAST_DIFF), R.mcon_size.value, MCON_PITCH, 0).expect("li strip shorter than one mcon");
     let contact_y = gate_contact_y0(w);
-    let poly_top = contact_y + licon + R.poly_licon_enclosure_one.value;
+    let gate_cut = snap_down((spec.l - licon) / 2);
+    let gate_units: Vec<Arc<Unit>> = (0..spec.gate_tracks.len()).map(|k| Arc::new(gate_unit(spec.l, w, k))).collect();
+    let region_units: Vec<Arc<Unit>> = (0..spec.sd_tracks.len()).map(|k| Arc::new(region_unit(w, k))).collect();
+    let mut sd_vias: Vec<Vec<i64>> = vec![Vec::new(); spec.sd_tracks.len()];
     let mut gate_vias: Vec<Vec<i64>> = vec![Vec::new(); spec.gate_tracks.len()];
-    let mut npc: Option<Rect> = None;
-    let gate_cut_x0 = SD + snap_down((spec.l - licon) / 2);
-    for cut in [Cut::Licon, Cut::Mcon] {
-        cell.cut(CutArray { cut, size: licon, x0: gate_cut_x0, y0: contact_y, cols: n as u32, rows: 1, pitch_x: p, pitch_y: 0 });
-    }
-    for (i, finger) in spec.fingers.iter().enumerate() {
-        let gx = SD + i as i64 * p;
-        cell.rect(Layer::Poly, Rect::new(gx, -R.poly_endcap.value, gx + spec.l, poly_top));
-        let cut_x = gx + snap_down((spec.l - licon) / 2);
-        let cut = Rect::new(cut_x, contact_y, cut_x + licon, contact_y + licon);
-        let pad_x = (LI_PAD - licon) / 2;
-        cell.rect(Layer::Li, Rect::new(cut.x0 - pad_x, cut.y0 - R.li_licon_enclosure_one.value, cut.x1 + pad_x, cut.y1 + R.li_licon_enclosure_one.value));
+    let mut diffs = Vec::new();
+    let mut breaks = Vec::new();
+    let mut x = 0;
+
+    for (index, segment) in spec.segments.iter().enumerate() {
+        assert_eq!(segment.regions.len(), segment.fingers.len() + 1);
+        if index > 0 {
+            breaks.push((x, x + BREAK));
+            x += BREAK;
+        }
+        let n = segment.fingers.len() as i64;
+        let diff = Rect::new(x, 0, x + n * p + SD, w);
+        cell.rect(Layer::Diff, diff);
+        cell.rect(implant, diff.grow(R.implant_enclosure.value));
+        if spec.polarity == Polarity::N {
+            cell.rect(Layer::Hvntm, diff.grow(R.hvntm_enclosure.value));
+        }
+        diffs.push(diff);
+
+        // source and drain regions
+        let regions = segment.regions.len() as u32;
+        let cut_x0 = x + R.licon_gate_space.value;
+        cell.cut(CutArray { cut: Cut::Licon, size: licon, x0: cut_x0, y0: licon_y, cols: regions, rows: licon_rows, pitch_x: p, pitch_y: LICON_PITCH });
+        cell.cut(CutArray { cut: Cut::Mcon, size: R.mcon_size.value, x0: cut_x0, y0: mcon_y, cols: regions, rows: mcon_rows, pitch_x: p, pitch_y: MCON_PITCH });
+        let keys: Vec<usize> = segment.regions.iter().map(|net| track_of(&spec.sd_tracks, net)).collect();
+        for (j, &k) in keys.iter().enumerate() {
+            sd_vias[k].push(x + j as i64 * p + SD / 2);
+        }
+        for (k, start, step, count) in runs(&keys) {
+            let unit = region_units[k].clone();
+            cell.place(Placement { unit, x0: x + start as i64 * p, y0: 0, cols: count as u32, pitch: step as i64 * p, mirrored: false });
+        }
+
+        // gates
+        let first = x + SD;
+        for cut in [Cut::Licon, Cut::Mcon] {
+            cell.cut(CutArray { cut, size: licon, x0: first + gate_cut, y0: contact_y, cols: n as u32, rows: 1, pitch_x: p, pitch_y: 0 });
+        }
         let around = R.npc_licon_enclosure.value;
-        let bar = cut.grow(around);
-        npc = Some(npc.map_or(bar, |b| b.union(&bar)));
-        let k = spec.gate_tracks.iter().position(|t| *t == finger.gate).expect("gate net without a track");
-        let centre = cut_x + licon / 2;
-        let margin = (LANDING - licon) / 2;
-        let y0 = gate_track_y0(w, k);
-        cell.rect(Layer::Met1, Rect::new(centre - LANDING / 2, cut.y0 - margin, centre + LANDING / 2, y0 + LANDING));
-        via(&mut cell, centre, y0 + LANDING / 2);
-        gate_vias[k].push(centre);
-        cell.fingers.push(Finger { device: finger.device.clone(), row: spec.row, gate: Rect::new(gx, 0, gx + spec.l, w) });
-    }
-    if let Some(bar) = npc {
-        cell.rect(Layer::Npc, bar);
+        let last_cut = first + (n - 1) * p + gate_cut;
+        cell.rect(Layer::Npc, Rect::new(first + gate_cut - around, contact_y - around, last_cut + licon + around, contact_y + licon + around));
+        let keys: Vec<usize> = segment.fingers.iter().map(|f| track_of(&spec.gate_tracks, &f.gate)).collect();
+        for (i, finger) in segment.fingers.iter().enumerate() {
+            let gx = first + i as i64 * p;
+            gate_vias[keys[i]].push(gx + gate_cut + licon / 2);
+            cell.fingers.push(Finger { device: finger.device.clone(), row: spec.row, segment: index, gate: Rect::new(gx, 0, gx + spec.l, w) });
+        }
+        for (k, start, step, count) in runs(&keys) {
+            let unit = gate_units[k].clone();
+            cell.place(Placement { unit, x0: first + start as i64 * p, y0: 0, cols: count as u32, pitch: step as i64 * p, mirrored: false });
+        }
+        x = diff.x1;
     }
 
     let mut tracks = Vec::new();
@@ -202,27 +269,53 @@ pub fn draw_row(spec: &RowSpec) -> Row {
     for (k, net) in spec.gate_tracks.iter().enumerate() {
         tracks.push(track_rect(net, &gate_vias[k], gate_track_y0(w, k)));
     }
-    Row { cell, diff, tracks }
+    Row { cell, diffs, breaks, tracks }
 }
 
-/// Fingers and regions of a plain device: sources and drains alternate, dummies repeat the end net.
-pub fn plain_row(polarity: Polarity, w: i64, l: i64, fingers: u32, dummies: u32) -> RowSpec {
-    let mut row_fingers = Vec::new();
-    let mut regions = Vec::new();
+/// Sizes of `parts` segments that add up to `total`, as even as possible.
+pub fn even_split(total: usize, parts: usize) -> Vec<usize> {
+    (0..parts).map(|i| total / parts + usize::from(i < total % parts)).collect()
+}
+
+/// Sizes of `parts` segments that add up to `total` and read the same from both ends, or None.
+pub fn mirrored_split(total: usize, parts: usize) -> Option<Vec<usize>> {
+    if parts == 0 || total < parts || (parts % 2 == 0 && total % 2 == 1) {
+        return None;
+    }
+    let mut sizes = vec![total / parts; parts];
+    let mut rest = total % parts;
+    if rest % 2 == 1 {
+        sizes[parts / 2] += 1;
+        rest -= 1;
+    }
+    for i in 0..rest / 2 {
+        sizes[i] += 1;
+        sizes[parts - 1 - i] += 1;
+    }
+    Some(sizes)
+}
+
+/// Fingers and regions of a plain device in `segments` runs: sources and drains alternate, dummies repeat the end net.
+pub fn plain_row(polarity: Polarity, w: i64, l: i64, fingers: u32, dummies: u32, segments: usize) -> RowSpec {
     let dummy = RowFinger { device: DUMMY.into(), gate: "b".into() };
-    for _ in 0..dummies {
-        row_fingers.push(dummy.clone());
-        regions.push("s".to_string());
-    }
-    for i in 0..fingers {
-        regions.push(if i % 2 == 0 { "s" } else { "d" }.to_string());
-        row_fingers.push(RowFinger { device: "m".into(), gate: "g".into() });
-    }
-    let end = if fingers.is_multiple_of(2) { "s" } else { "d" };
-    regions.push(end.to_string());
-    for _ in 0..dummies {
-        row_fingers.push(dummy.clone());
-        regions.push(end.to_string());
+    let mut runs = Vec::new();
+    for count in even_split(fingers as usize, segments) {
+        let mut segment = Segment::default();
+        for _ in 0..dummies {
+            segment.fingers.push(dummy.clone());
+            segment.regions.push("s".to_string());
+        }
+        for i in 0..count {
+            segment.regions.push(if i % 2 == 0 { "s" } else { "d" }.to_string());
+            segment.fingers.push(RowFinger { device: "m".into(), gate: "g".into() });
+        }
+        let end = if count % 2 == 0 { "s" } else { "d" };
+        segment.regions.push(end.to_string());
+        for _ in 0..dummies {
+            segment.fingers.push(dummy.clone());
+            segment.regions.push(end.to_string());
+        }
+        runs.push(segment);
     }
     let mut gate_tracks = vec!["g".to_string()];
     if dummies > 0 {
@@ -232,10 +325,45 @@ pub fn plain_row(polarity: Polarity, w: i64, l: i64, fingers: u32, dummies: u32)
         polarity,
         w,
         l,
-        fingers: row_fingers,
-        regions,
+        segments: runs,
         sd_tracks: vec!["d".into(), "s".into()],
         gate_tracks,
         row: 0,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn splits() {
+        assert_eq!(even_split(7, 3), vec![3, 2, 2]);
+        assert_eq!(even_split(6, 1), vec![6]);
+        assert_eq!(mirrored_split(7, 3), Some(vec![2, 3, 2]));
+        assert_eq!(mirrored_split(8, 3), Some(vec![3, 2, 3]));
+        assert_eq!(mirrored_split(10, 4), Some(vec![3, 2, 2, 3]));
+        assert_eq!(mirrored_split(8, 2), Some(vec![4, 4]));
+        assert_eq!(mirrored_split(7, 2), None);
+        assert_eq!(mirrored_split(2, 3), None);
+        assert_eq!(mirrored_split(5, 0), None);
+        for total in 1..40 {
+            for parts in 1..=total {
+                if let Some(sizes) = mirrored_split(total, parts) {
+                    assert_eq!(sizes.iter().sum::<usize>(), total);
+                    assert!(sizes.iter().all(|&s| s >= 1));
+                    assert!(sizes.iter().eq(sizes.iter().rev()), "{sizes:?}");
+                    assert!(sizes.iter().max().unwrap() - sizes.iter().min().unwrap() <= 1, "{sizes:?}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn a_break_holds_a_strip_clear_of_the_row() {
+        // the strip keeps the ring's margin from hvntm, which stands furthest out of the row's layers
+        assert_eq!(BREAK, 2 * 485 + 340);
+        assert!(STRIP_GAP - R.hvntm_enclosure.value >= crate::prim::RING_MARGIN);
+        assert!(STRIP_GAP >= R.ndiff_ptap_space.value);
     }
 }

@@ -29,6 +29,8 @@ pub enum Error {
     Gds(String),
     #[error("lef: {0}")]
     Lef(String),
+    #[error("{cell}: its {view} would be {bytes} B, and every view must stay under {limit} B")]
+    ViewSize { cell: String, view: &'static str, bytes: usize, limit: usize },
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -77,14 +79,34 @@ pub fn check_mos_size(w: i64, l: i64, fingers: u32, multiplier: u32) -> Result<(
     Ok(())
 }
 
-/// Device names of the parameter tables.
+/// Device names of the parameter tables: the crate's own, or the PDK's.
 pub fn polarity(device: &str) -> Result<Polarity> {
     match device {
-        "Nfet5v" => Ok(Polarity::N),
-        "Pfet5v" => Ok(Polarity::P),
-        "MimM3" | "ResXhighPo" => Err(Error::param("device", device, "a MOSFET (Nfet5v or Pfet5v)", "kagstack")),
-        _ => Err(Error::param("device", device, "one of Nfet5v, Pfet5v, MimM3, ResXhighPo", "kagstack")),
+        "Nfet5v" | "nfet_g5v0d10v5" => Ok(Polarity::N),
+        "Pfet5v" | "pfet_g5v0d10v5" => Ok(Polarity::P),
+        "MimM3" | "cap_mim_m3_1" | "ResXhighPo" | "res_xhigh_po" => {
+            Err(Error::param("device", device, "a MOSFET (Nfet5v or nfet_g5v0d10v5, Pfet5v or pfet_g5v0d10v5)", "kagstack"))
+        }
+        _ => Err(Error::param(
+            "device",
+            device,
+            "one of Nfet5v, Pfet5v, MimM3, ResXhighPo, or as the PDK names them nfet_g5v0d10v5, pfet_g5v0d10v5, cap_mim_m3_1, res_xhigh_po",
+            "kagstack",
+        )),
     }
+}
+
+/// A cell name with the PDK's device name in place of the polarity letter, such as
+/// mos_nfet_g5v0d10v5_w1000_..., written with the letter.
+fn with_letter(name: &str) -> String {
+    for (kit, letter) in [("nfet_g5v0d10v5", "n"), ("pfet_g5v0d10v5", "p")] {
+        for kind in ["mos", "pair"] {
+            if let Some(rest) = name.strip_prefix(&format!("{kind}_{kit}_")) {
+                return format!("{kind}_{letter}_{rest}");
+            }
+        }
+    }
+    name.to_string()
 }
 
 fn one() -> u32 {
@@ -198,9 +220,10 @@ impl Params {
         }
     }
 
-    /// Read the parameters back from a cell name.
-    pub fn from_name(name: &str) -> Result<Params> {
-        let bad = |why: &str| Error::Name(name.to_string(), why.to_string());
+    /// Read the parameters back from a cell name; the polarity may be given as the PDK's device name.
+    pub fn from_name(given: &str) -> Result<Params> {
+        let name = &with_letter(given);
+        let bad = |why: &str| Error::Name(given.to_string(), why.to_string());
         let fields: Vec<&str> = name.split('_').collect();
         let number = |field: &str, prefix: &str| -> Result<i64> {
             field.strip_prefix(prefix).and_then(|v| v.parse().ok()).ok_or_else(|| bad(&format!("expected {prefix}<number>, found {field}")))
@@ -241,7 +264,7 @@ impl Params {
             }
             _ => return Err(bad("expected mos_..., pair_... or ring_...")),
         };
-        if params.name() != name {
+        if params.name() != *name {
             return Err(bad(&format!("reads back as {}", params.name())));
         }
         params.validate()?;

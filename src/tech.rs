@@ -143,6 +143,11 @@ pub const MV: Rules = Rules {
     ..BASE
 };
 
+/// Reach of a tap contact for latch-up: 15 um, which Magic's deck grows from the contact in steps
+/// (17 x 840 nm and 635 nm from a p-tap, 11 x 1270 nm and 945 nm from an n-tap).
+pub const LATCHUP_N: Rule = rule(14_915, "LU.2");
+pub const LATCHUP_P: Rule = rule(14_915, "LU.3");
+
 /// Bins of the kit's g5v0d10v5 models: gate length and width of one finger.
 pub const MODEL_L_MIN: Rule = rule(500, "model bin lmin");
 pub const MODEL_L_MAX: Rule = rule(20_200, "model bin lmax");

@@ -68,6 +68,9 @@ fn devices_and_kinds() {
     refused(&pair("Nfet5v", 1000, 500, 4, 1, "Abba", "NTap"), "ring", "PTap");
     refused(&pair("Nfet5v", 1000, 500, 4, 1, "ABCA", "PTap"), "pattern", "ABBA/BAAB");
     refused(&pair("Nfet5v", 1000, 500, 4, 1, "AABA", "PTap"), "pattern", "as many A as B");
+    refused(&pair("Nfet5v", 1875, 2770, 64, 2, "AA/BB", "PTap"), "pattern", "A and B units in every row");
+    refused(&pair("Pfet5v", 13720, 935, 60, 1, "BBBBBB/AAAAAA", "NTap"), "pattern", "A and B units in every row");
+    accepted(&pair("Nfet5v", 1000, 500, 4, 1, "AB/BA", "PTap"));
     refused(&pair("Nfet5v", 1000, 500, 4, 1, "Abba", "Triple"), "ring", "PTap");
 }
 
@@ -104,5 +107,108 @@ fn a_refused_cell_writes_no_file() {
     assert!(!status.status.success());
     assert!(String::from_utf8_lossy(&status.stderr).contains("l = 495"));
     assert!(!out.exists(), "files were written");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn devices_by_their_pdk_names() {
+    accepted(&mos("nfet_g5v0d10v5", 1000, 500, 1, 1));
+    accepted(&pair("pfet_g5v0d10v5", 1000, 500, 4, 1, "Abba", "NTap"));
+    refused(&mos("cap_mim_m3_1", 1000, 500, 1, 1), "device", "MOSFET");
+    refused(&mos("res_xhigh_po", 1000, 500, 1, 1), "device", "MOSFET");
+    refused(&mos("sky130_fd_pr__nfet_g5v0d10v5", 1000, 500, 1, 1), "device", "nfet_g5v0d10v5");
+    let by_kit = parse_sweep(&mos("nfet_g5v0d10v5", 1000, 500, 1, 1)).unwrap();
+    let by_crate = parse_sweep(&mos("Nfet5v", 1000, 500, 1, 1)).unwrap();
+    assert_eq!(by_kit, by_crate);
+}
+
+#[test]
+fn cell_names_with_pdk_device_names() {
+    for (given, canonical) in [
+        ("mos_nfet_g5v0d10v5_w1000_l500_f1_m1_d1_ptap", "mos_n_w1000_l500_f1_m1_d1_ptap"),
+        ("pair_pfet_g5v0d10v5_abba_w3000_l1000_f8_m1_d1_ntap", "pair_p_abba_w3000_l1000_f8_m1_d1_ntap"),
+    ] {
+        assert_eq!(Params::from_name(given).unwrap().name(), canonical);
+    }
+    assert!(Params::from_name("mos_nokit_w1000_l500_f1_m1_d1_ptap").is_err());
+    assert!(Params::from_name("ring_nfet_g5v0d10v5_5000x5000").is_err());
+
+    let out = std::env::temp_dir().join(format!("kagstack-kitname-{}", std::process::id()));
+    let status = std::process::Command::new(env!("CARGO_BIN_EXE_kagstack"))
+        .args(["build", "mos_pfet_g5v0d10v5_w1000_l500_f1_m1_d1_ntap", "--out", out.to_str().unwrap()])
+        .output()
+        .unwrap();
+    assert!(status.status.success(), "{}", String::from_utf8_lossy(&status.stderr));
+    assert!(out.join("gds/mos_p_w1000_l500_f1_m1_d1_ntap.gds").exists());
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+fn ring(kind: &str, width: i64, height: i64) -> String {
+    format!("[[cell]]\nkind = \"ring\"\nring = \"{kind}\"\nwidth = {width}\nheight = {height}\n")
+}
+
+#[test]
+fn ring_interiors() {
+    // 330 nm of well past the tap on each side, and a hole of 2000 nm (nwell.8)
+    accepted(&ring("NTap", 2660, 2660));
+    refused(&ring("NTap", 2655, 5000), "width", "2660");
+    refused(&ring("NTap", 5000, 2655), "height", "2660");
+    refused(&ring("NTap", 840, 840), "width", "2660");
+    accepted(&ring("PTap", 840, 840));
+    accepted(&ring("Double", 840, 840));
+    refused(&ring("PTap", 835, 5000), "width", "840");
+    refused(&ring("Double", 5000, 835), "height", "840");
+}
+
+#[test]
+fn refused_points_name_their_parameter_and_rule() {
+    let text = std::fs::read_to_string("tests/cases/refused_points.toml").unwrap();
+    let cases: toml::Value = toml::from_str(&text).unwrap();
+    let points = cases["point"].as_array().expect("[[point]] tables");
+    assert!(points.len() >= 6);
+    for point in points {
+        let name = point["name"].as_str().unwrap();
+        let error = Params::from_name(name).and_then(|p| p.build().map(|_| ()));
+        match error {
+            Err(Error::Param { param, rule, .. }) => {
+                assert_eq!(param, point["param"].as_str().unwrap(), "{name}");
+                assert_eq!(rule, point["rule"].as_str().unwrap(), "{name}");
+            }
+            other => panic!("{name}: expected a refusal, got {other:?}"),
+        }
+    }
+}
+
+#[test]
+fn a_refused_fourth_point_leaves_no_file() {
+    let dir = std::env::temp_dir().join(format!("kagstack-fourth-{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    let out = dir.join("build");
+    let run = |text: String| {
+        let sweep = dir.join("sweep.toml");
+        std::fs::write(&sweep, text).unwrap();
+        std::process::Command::new(env!("CARGO_BIN_EXE_kagstack"))
+            .args(["sweep", sweep.to_str().unwrap(), "--out", out.to_str().unwrap()])
+            .output()
+            .unwrap()
+    };
+    let good = mos("Nfet5v", 1000, 500, 1, 1) + &mos("Nfet5v", 2000, 500, 2, 1) + &ring("PTap", 5000, 5000);
+
+    // refused when parsed
+    let status = run(good.clone() + &ring("NTap", 840, 840));
+    assert!(!status.status.success());
+    assert!(String::from_utf8_lossy(&status.stderr).contains("nwell.8"));
+    assert!(!out.exists(), "files were written");
+
+    // refused only when drawn
+    let status = run(good.clone() + &mos("Nfet5v", 100_000, 20_000, 4, 1));
+    assert!(!status.status.success());
+    assert!(String::from_utf8_lossy(&status.stderr).contains("LU.2"));
+    assert!(!out.exists(), "files were written");
+
+    // and all four are written once every point is good
+    let status = run(good + &mos("Nfet5v", 3000, 500, 2, 1));
+    assert!(status.status.success(), "{}", String::from_utf8_lossy(&status.stderr));
+    assert_eq!(std::fs::read_dir(out.join("gds")).unwrap().count(), 4);
     std::fs::remove_dir_all(&dir).unwrap();
 }

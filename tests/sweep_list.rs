@@ -2,7 +2,7 @@ use kagstack::read_sweep;
 use std::path::Path;
 
 #[test]
-fn sweep_equals_signoff_cell_list() {
+fn sweep_and_random_points_equal_signoff_cell_list() {
     let text = std::fs::read_to_string("signoff/primitives.toml").unwrap();
     let config: toml::Value = toml::from_str(&text).unwrap();
     let listed: Vec<String> = config["library"]["cells"]
@@ -11,7 +11,10 @@ fn sweep_equals_signoff_cell_list() {
         .iter()
         .map(|v| v.as_str().unwrap().to_string())
         .collect();
-    let swept: Vec<String> = read_sweep(Path::new("tests/cases/sweep.toml")).unwrap().iter().map(|p| p.name()).collect();
+    let names = |file: &str| -> Vec<String> { read_sweep(Path::new(file)).unwrap().iter().map(|p| p.name()).collect() };
+    let swept = names("tests/cases/sweep.toml");
     assert!(swept.len() >= 12, "{} sweep points", swept.len());
-    assert_eq!(listed, swept);
+    let mut cases = swept;
+    cases.extend(names("tests/cases/random_points.toml"));
+    assert_eq!(listed, cases);
 }

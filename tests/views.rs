@@ -1,14 +1,20 @@
-use kagstack::write::{gds, lef, spice, write_views};
-use kagstack::{read_sweep, Params};
+use kagstack::write::{gds, lef, spice, views, write_views, VIEW_LIMIT};
+use kagstack::{read_sweep, Error, Params};
 use std::path::Path;
 
 const LIMIT: u64 = 50_000;
+const CASES: [&str; 2] = ["tests/cases/sweep.toml", "tests/cases/random_points.toml"];
+
+fn cases() -> Vec<Params> {
+    CASES.iter().flat_map(|file| read_sweep(Path::new(file)).unwrap()).collect()
+}
 
 #[test]
 fn written_views_stay_under_50_kb() {
+    assert_eq!(VIEW_LIMIT as u64, LIMIT);
     let out = std::env::temp_dir().join(format!("kagstack-views-{}", std::process::id()));
     let mut largest = (0, String::new());
-    for params in read_sweep(Path::new("tests/cases/sweep.toml")).unwrap() {
+    for params in cases() {
         let cell = params.build().unwrap();
         for path in write_views(&cell, &out).unwrap() {
             let size = std::fs::metadata(&path).unwrap().len();
@@ -25,17 +31,13 @@ fn written_views_stay_under_50_kb() {
 #[test]
 fn equal_parameters_give_equal_bytes() {
     let params = Params::from_name("pair_n_abba_w2000_l1000_f4_m1_d1_ptap").unwrap();
-    let write = || {
-        let mut bytes = Vec::new();
-        gds::library(&params.build().unwrap()).write(&mut bytes).unwrap();
-        bytes
-    };
+    let write = || gds::bytes(&params.build().unwrap()).unwrap();
     assert_eq!(write(), write());
 }
 
 #[test]
 fn netlist_ports_follow_lef_pins() {
-    for params in read_sweep(Path::new("tests/cases/sweep.toml")).unwrap() {
+    for params in cases() {
         let cell = params.build().unwrap();
         let netlist = spice::netlist(&cell);
         let header = netlist.lines().find(|l| l.starts_with(".subckt")).unwrap();
@@ -52,7 +54,7 @@ fn netlist_ports_follow_lef_pins() {
 fn every_port_is_labelled_on_metal_in_the_top_cell() {
     for params in read_sweep(Path::new("tests/cases/sweep.toml")).unwrap() {
         let cell = params.build().unwrap();
-        let lib = gds::library(&cell);
+        let lib = gds::library(&cell).unwrap();
         let top = lib.structs.iter().find(|s| s.name == cell.name).expect("top cell");
         for port in &cell.ports {
             let labelled = top.elems.iter().any(|e| match e {
@@ -67,7 +69,7 @@ fn every_port_is_labelled_on_metal_in_the_top_cell() {
 #[test]
 fn contact_rows_are_array_references() {
     let cell = Params::from_name("pair_n_cc2d_w6250_l1000_f24_m1_d2_ptap").unwrap().build().unwrap();
-    let lib = gds::library(&cell);
+    let lib = gds::library(&cell).unwrap();
     let top = lib.structs.iter().find(|s| s.name == cell.name).unwrap();
     let arrays = top.elems.iter().filter(|e| matches!(e, gds21::GdsElement::GdsArrayRef(_))).count();
     let single_cuts = top
@@ -87,4 +89,98 @@ fn gds_reads_back() {
     let lib = gds21::GdsLibrary::load(&paths[1]).unwrap();
     assert_eq!(lib.structs.last().unwrap().name, cell.name);
     std::fs::remove_dir_all(&dir).unwrap();
+}
+
+fn sizes(name: &str) -> [usize; 3] {
+    let cell = Params::from_name(name).unwrap().build().unwrap();
+    let made = views(&cell).unwrap();
+    [made[0].len(), made[1].len(), made[2].len()]
+}
+
+/// Bytes that each further finger adds to the GDS and the LEF, between `fingers` and twice as many.
+fn cost_per_finger(family: &str, fingers: u32) -> (f64, f64) {
+    let small = sizes(&family.replace("{f}", &fingers.to_string()));
+    let large = sizes(&family.replace("{f}", &(2 * fingers).to_string()));
+    ((large[1] - small[1]) as f64 / fingers as f64, (large[2] - small[2]) as f64 / fingers as f64)
+}
+
+#[test]
+fn a_finger_costs_a_few_bytes() {
+    // the amplifier's M3 and input pair; neither needs tap strips at these widths
+    for (family, fingers) in [("mos_p_w5645_l2000_f{f}_m1_d2_ntap", 168), ("pair_n_cc2d_w6250_l1000_f{f}_m1_d2_ptap", 96)] {
+        let (gds, lef) = cost_per_finger(family, fingers);
+        println!("{family}: {gds:.2} B of GDS and {lef:.2} B of LEF a finger, from f{fingers} to f{}", 2 * fingers);
+        assert!(gds < 2.0 && lef < 1.0, "{family}: {gds} B of GDS and {lef} B of LEF a finger");
+    }
+}
+
+/// The largest finger count of a family up to `most` whose views are made, and why the next is refused.
+fn largest_that_fits(family: &str, most: u32) -> (u32, String) {
+    let make = |f: u32| {
+        let params = Params::from_name(&family.replace("{f}", &f.to_string())).unwrap();
+        params.build().and_then(|cell| views(&cell)).map(|_| ())
+    };
+    assert!(make(1).is_ok(), "{family}: f1 is refused");
+    let Err(refusal) = make(most) else {
+        return (most, format!("f{most} fits too, the largest count tried"));
+    };
+    let (mut fits, mut fails, mut why) = (1, most, refusal.to_string());
+    while fails - fits > 1 {
+        let middle = (fits + fails) / 2;
+        match make(middle) {
+            Ok(()) => fits = middle,
+            Err(e) => (fails, why) = (middle, e.to_string()),
+        }
+    }
+    (fits, why)
+}
+
+#[test]
+fn largest_finger_count_that_fits() {
+    // a row without strips grows only in the counts of its arrays; one whose fingers need a strip
+    // each grows by a run of diffusion and a strip a finger
+    let (fits, why) = largest_that_fits("mos_p_w5645_l2000_f{f}_m1_d2_ntap", 40_000);
+    println!("mos_p_w5645_l2000: f{fits} fits; past it: {why}");
+    assert!(fits >= 10 * 168, "the amplifier's M3 family fits only f{fits}");
+    let (fits, why) = largest_that_fits("mos_n_w60000_l10000_f{f}_m1_d1_ptap", 400);
+    println!("mos_n_w60000_l10000: f{fits} fits; past it: {why}");
+    assert!((8..400).contains(&fits), "f{fits}");
+    assert!(why.contains("GDS would be"), "{why}");
+}
+
+#[test]
+fn a_cell_over_the_limit_is_refused_by_name() {
+    let cell = Params::from_name("mos_n_w60000_l10000_f60_m1_d1_ptap").unwrap().build().unwrap();
+    match views(&cell) {
+        Err(Error::ViewSize { cell: name, view, bytes, limit }) => {
+            assert_eq!(name, cell.name);
+            assert_eq!(view, "GDS");
+            assert!(bytes >= limit && limit == 50_000, "{bytes} B");
+        }
+        other => panic!("expected a refusal of the GDS size, got {:?}", other.map(|v| v.map(|b| b.len()))),
+    }
+}
+
+#[test]
+fn units_are_written_once_and_flipped_rows_get_their_own() {
+    let cell = Params::from_name("pair_n_cc2d_w6250_l1000_f24_m1_d2_ptap").unwrap().build().unwrap();
+    let lib = gds::library(&cell).unwrap();
+    let names: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).collect();
+    let mut unique = names.clone();
+    unique.sort();
+    unique.dedup();
+    assert_eq!(unique.len(), names.len(), "{names:?}");
+    assert!(names.contains(&"kagstack_gate_l1000_w6250_t0") && names.contains(&"kagstack_gate_l1000_w6250_t0_flip"), "{names:?}");
+    // the mirrored unit's poly hangs below its origin
+    let flipped = lib.structs.iter().find(|s| s.name == "kagstack_gate_l1000_w6250_t0_flip").unwrap();
+    let lowest = flipped
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            gds21::GdsElement::GdsBoundary(b) if b.layer == 66 && b.datatype == 20 => b.xy.iter().map(|p| p.y).min(),
+            _ => None,
+        })
+        .min()
+        .unwrap();
+    assert!(lowest < -6250, "{lowest}");
 }

@@ -1,4 +1,4 @@
-use kagstack::{check, read_sweep, write::write_views, Params};
+use kagstack::{check, read_sweep, write, Params};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -27,15 +27,22 @@ fn run(args: Vec<String>) -> Result<(), String> {
         "sweep" if items.len() == 1 => read_sweep(items[0].as_ref()).map_err(|e| e.to_string())?,
         _ => return Err(USAGE.into()),
     };
+
+    // every cell is drawn, checked and rendered before the first file is written
+    let mut made = Vec::new();
     for params in &cells {
-        let cell = params.build().map_err(|e| e.to_string())?;
+        let cell = params.build().map_err(|e| format!("{}: {e}", params.name()))?;
         let faults = check::all(&cell);
         if !faults.is_empty() {
             return Err(faults.join("\n"));
         }
-        let paths = write_views(&cell, &out).map_err(|e| e.to_string())?;
-        let sizes: Vec<String> = paths.iter().map(|p| format!("{} B", std::fs::metadata(p).map(|m| m.len()).unwrap_or(0))).collect();
-        println!("{} {}", cell.name, sizes.join(" "));
+        let views = write::views(&cell).map_err(|e| e.to_string())?;
+        made.push((cell.name, views));
+    }
+    for (name, views) in &made {
+        write::write_made(name, views, &out).map_err(|e| e.to_string())?;
+        let sizes: Vec<String> = views.iter().map(|v| format!("{} B", v.len())).collect();
+        println!("{name} {}", sizes.join(" "));
     }
     Ok(())
 }

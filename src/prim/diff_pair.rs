@@ -2,8 +2,10 @@
 //! in a two-row common-centroid array, dummies at the ends of every row.
 
 use super::guard_ring::Ring;
-use super::mos::dummy;
-use crate::device::{draw_row, sd_track_y0, via, Polarity, RowFinger, RowSpec, Track, LANDING, SD, TRACK_PITCH};
+use super::mos::{dummy, out_of_reach};
+use super::Strips;
+use crate::check;
+use crate::device::{draw_row, mirrored_split, sd_track_y0, via, Polarity, RowFinger, RowSpec, Segment, Track, LANDING, SD, TRACK_PITCH};
 use crate::geom::{bbox, Cell, Device, Layer, Rect, DUMMY};
 use crate::tech::MV;
 use crate::{check_mos_size, Error, Result};
@@ -104,6 +106,10 @@ impl Pattern {
                         "kagstack",
                     ));
                 }
+                // the y centroids sit on the axis only where each row holds both devices
+                if tile.iter().any(|r| !(r.contains('A') && r.contains('B'))) {
+                    return Err(Error::param("pattern", tile.join("/"), "A and B units in every row", "kagstack"));
+                }
                 Ok(tile.iter().map(|r| r.chars().cycle().take(r.len() * (units / a) as usize).collect()).collect())
             }
         }
@@ -166,60 +172,95 @@ impl PairParams {
         ports
     }
 
-    fn row_spec(&self, units: &[char], row: usize) -> RowSpec {
-        let mut fingers = Vec::new();
-        let mut regions = Vec::new();
+    fn row_spec(&self, units: &[char], sizes: &[usize], row: usize) -> RowSpec {
         let dummy = RowFinger { device: DUMMY.into(), gate: "b".into() };
-        for _ in 0..self.dummies {
-            fingers.push(dummy.clone());
-            regions.push("s".to_string());
-        }
-        regions.push("s".into());
-        for &unit in units {
-            let (drain, gate) = nets(unit);
-            let finger = RowFinger { device: unit.to_string(), gate: gate.into() };
-            fingers.push(finger.clone());
-            regions.push(drain.into());
-            fingers.push(finger);
-            regions.push("s".into());
-        }
-        for _ in 0..self.dummies {
-            fingers.push(dummy.clone());
-            regions.push("s".to_string());
+        let mut segments = Vec::new();
+        let mut rest = units;
+        for &size in sizes {
+            let (here, next) = rest.split_at(size);
+            rest = next;
+            let mut segment = Segment::default();
+            for _ in 0..self.dummies {
+                segment.fingers.push(dummy.clone());
+                segment.regions.push("s".to_string());
+            }
+            segment.regions.push("s".into());
+            for &unit in here {
+                let (drain, gate) = nets(unit);
+                let finger = RowFinger { device: unit.to_string(), gate: gate.into() };
+                segment.fingers.push(finger.clone());
+                segment.regions.push(drain.into());
+                segment.fingers.push(finger);
+                segment.regions.push("s".into());
+            }
+            for _ in 0..self.dummies {
+                segment.fingers.push(dummy.clone());
+                segment.regions.push("s".to_string());
+            }
+            segments.push(segment);
         }
         RowSpec {
             polarity: self.polarity,
             w: self.w,
             l: self.l,
-            fingers,
-            regions,
+            segments,
             sd_tracks: vec!["da".into(), "db".into(), "s".into()],
             gate_tracks: vec!["ga".into(), "gb".into(), "b".into()],
             row,
         }
     }
 
+    /// The array in the fewest runs of diffusion that keep every source and drain within reach of a tap,
+    /// cut at the same places in both rows and mirrored about the centre.
     pub fn build(&self) -> Result<Cell> {
         let rows = self.validate()?;
+        let units = rows[0].len();
+        let one = self.draw(&rows, &[units]);
+        // a pattern that is off centre as it stands is left to the centroid invariant; two rows of
+        // unequal length always are, because each row must hold as many A as B units for the y centroid
+        if check::latchup(&one).is_empty() || !check::centroid(&one).is_empty() {
+            return Ok(one);
+        }
+        // a cut inside a tile of an explicit pattern can move a centroid, so that count is passed over;
+        // one unit a run spaces the units evenly and always holds
+        for segments in 2..=units {
+            let Some(sizes) = mirrored_split(units, segments) else { continue };
+            let cell = self.draw(&rows, &sizes);
+            if check::latchup(&cell).is_empty() && check::centroid(&cell).is_empty() {
+                return Ok(cell);
+            }
+        }
+        Err(out_of_reach(self.polarity, self.w, self.l, self.dummies, 2))
+    }
+
+    /// The array with each row cut into runs of `sizes` units, or whole where `sizes` holds one run.
+    pub fn draw(&self, rows: &[Vec<char>], sizes: &[usize]) -> Cell {
         let mut cell = Cell::new(self.name());
         cell.ports = self.ports();
         cell.dummies = self.dummies;
         let mut tracks: Vec<Track> = Vec::new();
         let mut diffs = Vec::new();
+        let mut breaks = Vec::new();
 
         // the second row is mirrored below the first, their source tracks shared
         let shared = -(sd_track_y0(2) + LANDING / 2);
         for (index, units) in rows.iter().enumerate() {
-            let spec = self.row_spec(units, index);
+            // one run takes each row whole, whatever its length
+            let whole = [units.len()];
+            let spec = self.row_spec(units, if sizes.len() == 1 { &whole } else { sizes }, index);
             let mut row = draw_row(&spec);
             let mirror = index == 1;
             let dy = if rows.len() == 1 { 0 } else if mirror { -shared } else { shared };
             row.cell.transform(0, dy, mirror);
             let map = |r: &Rect| (if mirror { r.mirror_y() } else { *r }).translate(0, dy);
-            diffs.push(map(&row.diff));
+            diffs.extend(row.diffs.iter().map(map));
             for track in &row.tracks {
                 tracks.push(Track { net: track.net.clone(), rect: map(&track.rect) });
             }
+            if index == 0 {
+                breaks = row.breaks.clone();
+            }
+            debug_assert_eq!(breaks, row.breaks, "rows cut at different places");
             cell.absorb(row.cell);
         }
         // both rows share one source track
@@ -243,7 +284,8 @@ impl PairParams {
         }
         let centre2 = rows_box.centre2();
         cell.outline = Some(rows_box);
-        if let Some(interior) = super::enclose(&mut cell, self.polarity, self.ring, centre2, body) {
+        let strips = Strips { breaks, between_rows: rows.len() == 2 };
+        if let Some(interior) = super::enclose(&mut cell, self.polarity, self.ring, centre2, body, &strips) {
             cell.outline = Some(interior);
         }
 
@@ -263,11 +305,11 @@ impl PairParams {
                 });
             }
         }
-        for index in 0..2 * rows.len() {
+        for index in 0..2 * rows.len() * sizes.len() {
             cell.devices.push(dummy(index, model, "s", self.w, self.l, self.dummies));
         }
         super::finish(&mut cell);
-        Ok(cell)
+        cell
     }
 
     /// Join the drain and gate tracks of the two rows: A on the left, B on the right.

@@ -52,6 +52,18 @@ pub enum Tap {
     N,
 }
 
+/// Tap diffusion with its implant, and its well where the tap is an n-tap.
+fn tap_band(cell: &mut Cell, tap: Tap, band: Rect) {
+    cell.rect(Layer::Tap, band);
+    match tap {
+        Tap::P => cell.rect(Layer::Psdm, band.grow(R.implant_enclosure.value)),
+        Tap::N => {
+            cell.rect(Layer::Nsdm, band.grow(R.implant_enclosure.value));
+            cell.rect(Layer::Nwell, band.grow(R.nwell_ntap_enclosure.value));
+        }
+    }
+}
+
 /// Draw one ring of tap around `interior` on net `net`.
 pub fn draw(cell: &mut Cell, tap: Tap, interior: Rect, net: &str) {
     let site = RingSite { net: net.to_string(), interior, width: WIDTH };
@@ -66,14 +78,7 @@ pub fn draw(cell: &mut Cell, tap: Tap, interior: Rect, net: &str) {
 
     for (index, side) in sides.iter().enumerate() {
         let horizontal = index % 2 == 0;
-        cell.rect(Layer::Tap, *side);
-        match tap {
-            Tap::P => cell.rect(Layer::Psdm, side.grow(R.implant_enclosure.value)),
-            Tap::N => {
-                cell.rect(Layer::Nsdm, side.grow(R.implant_enclosure.value));
-                cell.rect(Layer::Nwell, side.grow(R.nwell_ntap_enclosure.value));
-            }
-        }
+        tap_band(cell, tap, *side);
 
         // li and met1 bands run the full side, so the corners join
         let li_inset = (WIDTH - R.li_width.value) / 2;
@@ -116,6 +121,43 @@ pub fn draw(cell: &mut Cell, tap: Tap, interior: Rect, net: &str) {
     cell.rings.push(site);
 }
 
+/// A straight tap strip inside a ring, `WIDTH` across, joined to the ring at both ends.
+/// A vertical strip keeps its contacts clear of the ring's corner rows; a horizontal one also
+/// stops them short of each vertical strip in `crossing`, whose contacts run through.
+pub fn strip(cell: &mut Cell, tap: Tap, band: Rect, crossing: &[Rect]) {
+    let horizontal = band.width() > band.height();
+    let licon = R.licon_size.value;
+    let pitch = licon + R.licon_space.value;
+    let clear = R.licon_space.value - (WIDTH - licon) / 2;
+    tap_band(cell, tap, band);
+
+    // li runs on into the ring's own li band
+    let li_inset = (WIDTH - R.li_width.value) / 2;
+    let li = if horizontal {
+        Rect::new(band.x0 - WIDTH / 2, band.y0 + li_inset, band.x1 + WIDTH / 2, band.y1 - li_inset)
+    } else {
+        Rect::new(band.x0 + li_inset, band.y0 - WIDTH / 2, band.x1 - li_inset, band.y1 + WIDTH / 2)
+    };
+    cell.rect(Layer::Li, li);
+
+    let (from, to) = if horizontal { (band.x0, band.x1) } else { (band.y0, band.y1) };
+    let mut spans = vec![(from + clear, to - clear)];
+    if horizontal {
+        for other in crossing {
+            spans = spans
+                .into_iter()
+                .flat_map(|(a, b)| [(a, b.min(other.x0 - clear)), (a.max(other.x1 + clear), b)])
+                .filter(|(a, b)| b > a)
+                .collect();
+        }
+    }
+    for span in spans {
+        if let Some((start, count)) = fit(span, licon, pitch, 0) {
+            cell.cut(along(Cut::Licon, licon, pitch, horizontal, &band, start, count));
+        }
+    }
+}
+
 fn along(cut: Cut, size: i64, pitch: i64, horizontal: bool, side: &Rect, start: i64, count: u32) -> CutArray {
     if horizontal {
         let y0 = side.y0 + (side.height() - size) / 2;
@@ -143,9 +185,18 @@ impl RingParams {
         crate::on_grid("width", self.width)?;
         crate::on_grid("height", self.height)?;
         let least = R.nwell_width.value.max(R.diff_space.value);
+        // the well of an n-tap ring stands past the tap on both sides, and the hole it leaves is a well spacing
+        let hole = 2 * R.nwell_ntap_enclosure.value + R.nwell_space.value;
         for (param, value) in [("width", self.width), ("height", self.height)] {
             if value < least {
                 return Err(Error::param(param, value, &format!("at least {least} nm"), R.nwell_width.name));
+            }
+            if self.ring == Ring::NTap && value < hole {
+                let limit = format!(
+                    "at least {hole} nm, so that the hole in the ring's n-well is {} nm across",
+                    R.nwell_space.value
+                );
+                return Err(Error::param(param, value, &limit, R.nwell_space.name));
             }
         }
         if self.ring == Ring::None {

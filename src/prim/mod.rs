@@ -4,10 +4,17 @@ pub mod diff_pair;
 pub mod mos;
 pub mod guard_ring;
 
-use crate::device::{via, Polarity, Track, LANDING};
+use crate::device::{via, Polarity, Track, LANDING, STRIP_GAP};
 use crate::geom::{bbox, snap_down, Cell, Layer, Rect};
 use crate::tech::MV;
 use guard_ring::{Ring, Tap, DOUBLE_GAP, WIDTH};
+
+/// Tap strips inside a ring: one in each break between segments, and one between the two rows of an array.
+#[derive(Clone, Debug, Default)]
+pub struct Strips {
+    pub breaks: Vec<(i64, i64)>,
+    pub between_rows: bool,
+}
 
 /// Space from everything a row draws (implants included) to the inner edge of its ring.
 pub const RING_MARGIN: i64 = 300;
@@ -31,8 +38,9 @@ pub fn check_ring(polarity: Polarity, ring: Ring) -> crate::Result<()> {
 }
 
 /// Surround the rows of `cell` with its ring, symmetric about the doubled centre (cx2, cy2),
-/// and bring the body tracks onto the ring. Returns the ring interior where there is a ring.
-pub fn enclose(cell: &mut Cell, polarity: Polarity, ring: Ring, centre2: (i64, i64), body_tracks: Vec<Track>) -> Option<Rect> {
+/// draw the tap strips inside it, and bring the body tracks onto the ring.
+/// Returns the ring interior where there is a ring.
+pub fn enclose(cell: &mut Cell, polarity: Polarity, ring: Ring, centre2: (i64, i64), body_tracks: Vec<Track>, strips: &Strips) -> Option<Rect> {
     let mut core = cell.bbox();
     for track in &body_tracks {
         core = core.union(&track.rect);
@@ -57,6 +65,18 @@ pub fn enclose(cell: &mut Cell, polarity: Polarity, ring: Ring, centre2: (i64, i
     }
     if ring == Ring::Double {
         guard_ring::draw(cell, guard_tap, interior.grow(WIDTH + DOUBLE_GAP), "guard");
+    }
+    if ring != Ring::None {
+        let columns: Vec<Rect> =
+            strips.breaks.iter().map(|&(x0, x1)| Rect::new(x0 + STRIP_GAP, interior.y0, x1 - STRIP_GAP, interior.y1)).collect();
+        for band in &columns {
+            guard_ring::strip(cell, body_tap, *band, &[]);
+        }
+        if strips.between_rows {
+            let cy = cy2 / 2;
+            let band = Rect::new(interior.x0, cy - WIDTH / 2, interior.x1, cy + WIDTH / 2);
+            guard_ring::strip(cell, body_tap, band, &columns);
+        }
     }
     if polarity == Polarity::P {
         let body = if ring == Ring::None { core } else { interior.grow(WIDTH) };

@@ -1,7 +1,9 @@
 //! A thick-oxide MOSFET alone in its ring.
 
 use super::guard_ring::Ring;
-use crate::device::{draw_row, plain_row, Polarity};
+use super::Strips;
+use crate::check;
+use crate::device::{draw_row, pitch, plain_row, Polarity, SD};
 use crate::geom::{Cell, Device, DUMMY};
 use crate::{check_mos_size, Error, Result};
 
@@ -47,19 +49,46 @@ impl MosParams {
         ports
     }
 
+    /// The row in the fewest runs of diffusion that keep every source and drain within reach of a tap.
     pub fn build(&self) -> Result<Cell> {
         self.validate()?;
+        let reaches = |cell: &Cell| check::latchup(cell).is_empty();
+        let one = self.draw(1);
+        if reaches(&one) {
+            return Ok(one);
+        }
+        // more runs never reach less, so the fewest is found by bisection
+        let total = (self.fingers * self.multiplier) as usize;
+        let mut best = self.draw(total);
+        if !reaches(&best) {
+            return Err(out_of_reach(self.polarity, self.w, self.l, self.dummies, 1));
+        }
+        let (mut fails, mut fits) = (1, total);
+        while fits - fails > 1 {
+            let middle = (fails + fits) / 2;
+            let cell = self.draw(middle);
+            if reaches(&cell) {
+                (fits, best) = (middle, cell);
+            } else {
+                fails = middle;
+            }
+        }
+        Ok(best)
+    }
+
+    fn draw(&self, segments: usize) -> Cell {
         let mut cell = Cell::new(self.name());
         cell.ports = self.ports();
-        let spec = plain_row(self.polarity, self.w, self.l, self.fingers * self.multiplier, self.dummies);
+        let spec = plain_row(self.polarity, self.w, self.l, self.fingers * self.multiplier, self.dummies, segments);
         let row = draw_row(&spec);
-        let centre2 = row.diff.centre2();
+        let centre2 = row.diff().centre2();
+        let strips = Strips { breaks: row.breaks.clone(), between_rows: false };
         cell.absorb(row.cell);
         let (body, other): (Vec<_>, Vec<_>) = row.tracks.into_iter().partition(|t| t.net == "b");
         for track in &other {
             super::lay_track(&mut cell, track);
         }
-        super::enclose(&mut cell, self.polarity, self.ring, centre2, body);
+        super::enclose(&mut cell, self.polarity, self.ring, centre2, body, &strips);
 
         let model = self.polarity.model();
         for copy in 0..self.multiplier {
@@ -76,15 +105,34 @@ impl MosParams {
             });
         }
         if self.dummies > 0 {
-            let ends = [spec.regions.first().unwrap().clone(), spec.regions.last().unwrap().clone()];
-            for (index, net) in ends.iter().enumerate() {
-                cell.devices.push(dummy(index, model, net, self.w, self.l, self.dummies));
+            let ends = spec.segments.iter().flat_map(|seg| [seg.regions.first().unwrap().clone(), seg.regions.last().unwrap().clone()]);
+            for (index, net) in ends.enumerate() {
+                cell.devices.push(dummy(index, model, &net, self.w, self.l, self.dummies));
             }
         }
-        debug_assert!(cell.fingers.iter().filter(|f| f.device == DUMMY).count() == 2 * self.dummies as usize);
+        debug_assert!(cell.fingers.iter().filter(|f| f.device == DUMMY).count() == 2 * segments * self.dummies as usize);
         super::finish(&mut cell);
-        Ok(cell)
+        cell
     }
+}
+
+/// The refusal of a finger width that no number of tap strips brings within reach of a tap.
+pub fn out_of_reach(polarity: Polarity, w: i64, l: i64, dummies: u32, unit: u32) -> Error {
+    let rule = match polarity {
+        Polarity::N => crate::tech::LATCHUP_N,
+        Polarity::P => crate::tech::LATCHUP_P,
+    };
+    let run = (2 * dummies + unit) as i64 * pitch(l) + SD;
+    Error::param(
+        "w",
+        w,
+        &format!(
+            "a width at which every source and drain lies within {} nm of a tap; at l = {l} nm and dummies = {dummies} \
+             the narrowest run between two tap strips is {run} nm wide",
+            rule.value
+        ),
+        rule.name,
+    )
 }
 
 /// A group of dummy fingers: drain and source on the row-end net, gate on the body.

@@ -1,4 +1,4 @@
-use crate::geom::{Cell, Layer, Rect};
+use crate::geom::{bbox, Cell, Layer, Rect};
 use crate::tech::lef_layer;
 use crate::{Error, Result};
 use lef21::{LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPoint, LefPort, LefShape};
@@ -46,16 +46,19 @@ pub fn abstract_view(cell: &Cell) -> Result<String> {
         });
     }
 
+    // one obstruction per layer over all of its metal that is not a pin; inside a primitive
+    // the gaps between fingers are too narrow for a wire anyway
+    let shapes = cell.flat_shapes();
     for layer in metals {
-        let rects: Vec<&Rect> = cell
-            .shapes
-            .iter()
-            .filter(|s| s.layer == layer)
-            .map(|s| &s.rect)
-            .filter(|r| !cell.pins.iter().any(|p| p.layer == layer && p.rect == **r))
-            .collect();
-        if !rects.is_empty() {
-            cell_macro.obs.push(group(layer, rects));
+        let inner = bbox(
+            shapes
+                .iter()
+                .filter(|s| s.layer == layer)
+                .map(|s| &s.rect)
+                .filter(|r| !cell.pins.iter().any(|p| p.layer == layer && p.rect == **r)),
+        );
+        if let Some(cover) = inner {
+            cell_macro.obs.push(group(layer, vec![&cover]));
         }
     }
 

@@ -153,3 +153,58 @@ fingers = 32
 pattern = "CommonCentroid2d"
 dummies = 2
 ring = "Double"
+
+# rows whose fingers need tap strips: two rows crossed by strips, a p-diffusion row (LU.3),
+# a run of one finger between strips, and a double ring
+[[cell]]
+kind = "pair"
+device = "Nfet5v"
+w = 30000
+l = 500
+fingers = 40
+multiplier = 1
+pattern = "CommonCentroid2d"
+dummies = 1
+ring = "PTap"
+
+[[cell]]
+kind = "mos"
+device = "Pfet5v"
+w = 30000
+l = 500
+fingers = 40
+multiplier = 1
+dummies = 1
+ring = "NTap"
+
+[[cell]]
+kind = "mos"
+device = "Nfet5v"
+w = 60000
+l = 10000
+fingers = 8
+multiplier = 1
+dummies = 1
+ring = "PTap"
+
+[[cell]]
+kind = "pair"
+device = "Pfet5v"
+w = 40000
+l = 1000
+fingers = 48
+multiplier = 1
+pattern = "Abba"
+dummies = 2
+ring = "Double"
+
+# the amplifier's M3 at 84 fingers a side in one row
+[[cell]]
+kind = "mos"
+device = "Pfet5v"
+w = 5645
+l = 2000
+fingers = 168
+multiplier = 1
+dummies = 2
+ring = "NTap"

@@ -9,7 +9,7 @@ The binary writes one set of views per cell:
 | `kagstack build CELL... --out build` | the named cells |
 | `kagstack sweep tests/cases/sweep.toml --out build` | every parameter point of the primitive sweep |
 
-Each cell is written as `build/spice/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef`. No GDS or extraction output is committed.
+Each cell is written as `build/spice/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef`, and every view stays under 50,000 B. Every named cell is drawn, checked and written in memory before the first file is written, so a refused cell (its error names the parameter, the limit and the rule) leaves no file behind. Devices may be named as the PDK names them (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `cap_mim_m3_1`, `res_xhigh_po`), in a parameter file and in a cell name on the command line. No GDS or extraction output is committed.
 
 ## Building and testing
 
@@ -20,7 +20,7 @@ make
 make test
 ```
 
-`make` builds the release binary (`cargo build --release --locked`) and runs the sweep into `build/`. `make test` runs `make` first, then `cargo test --release --locked`, then the sizing tests (`python -m pytest sizing` in `.venv/`, which is made from `sizing/requirements.txt` on first use), then both sign-off runs (`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml`). The two runs are started in parallel on a machine with more than 4 cores and one after the other otherwise. The output of each run is kept in `build/logs/NAME.out` and printed when both have ended, and `signoff/pending` is printed after them. `make test` fails when either run exits non-zero or ends on a line other than `SIGNOFF PASS` or `SIGNOFF OPEN`. `make clean` removes `build/`, `target/`, `.venv/` and the tables that signoff leaves in `spec/`.
+`make` builds the release binary (`cargo build --release --locked`) and runs the sweep and the random points (`tests/cases/random_points.toml`) into `build/`. `make test` runs `make` first, then `cargo test --release --locked`, then the sizing tests (`python -m pytest sizing` in `.venv/`, which is made from `sizing/requirements.txt` on first use), then both sign-off runs (`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml`). The two runs are started in parallel on a machine with more than 4 cores and one after the other otherwise. The output of each run is kept in `build/logs/NAME.out` and printed when both have ended, and `signoff/pending` is printed after them. `make test` fails when either run exits non-zero or ends on a line other than `SIGNOFF PASS` or `SIGNOFF OPEN`. `make clean` removes `build/`, `target/`, `.venv/` and the tables that signoff leaves in `spec/`.
 
 CI runs `.ci/run`, which needs nothing on the machine beyond the Rust toolchain in `/root/.rustup`, signoff, ngspice 45 and the sky130A kit under `PDK_ROOT`. It installs the distribution packages it uses when they are missing (python3-venv among them), fetches the crates into `.cargo-home/` and numpy, sympy and pytest into `.venv/` inside the tree, runs `make test` and prints the time of each stage.
 
@@ -74,7 +74,7 @@ The budget of the whole run is 45 minutes on two cores, and every bench or fault
 |---|---|
 | `src/` | the crate and the `kagstack` binary |
 | `sizing/` | the Python sizing, its device tables, the sizes of the amplifier and the sizing tests |
-| `tests/cases/` | parameter points, including the primitive sweep |
+| `tests/cases/` | parameter points: the primitive sweep, the random points and the points that must be refused |
 | `tests/faults/` | deliberate faults that signoff plants in a copy of the project |
 | `benches/` | ngspice testbenches run by signoff |
 | `signoff/` | sign-off configurations, locked limits and the pending list |

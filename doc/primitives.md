@@ -2,17 +2,64 @@
 
 The primitive library holds the matched structures that the amplifier blocks are drawn from. Each cell is generated from one parameter set, its name is formed from those parameters, and it is written as a SPICE subcircuit, a GDS layout and a LEF abstract. The MOSFET cell, the guard ring and the differential pair are drawn now. The cascoded mirror, cascode stack, MiM array and resistor ladder are not drawn yet and stand in the pending list.
 
+A parameter file names a device as the crate does (`Nfet5v`, `Pfet5v`, `MimM3`, `ResXhighPo`) or as the PDK does (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `cap_mim_m3_1`, `res_xhigh_po`). On the command line a cell name may carry the PDK's device name in place of the polarity letter, such as `mos_nfet_g5v0d10v5_w1000_l500_f1_m1_d1_ptap`, and the cell is written under its name with the letter (`mos_n_w1000_l500_f1_m1_d1_ptap`).
+
+`kagstack build` and `kagstack sweep` draw, check and write every view of every named cell in memory before the first file is written, so a refused point leaves no file behind.
+
 Dimensions in cell names are in nanometres. Kit devices are written as `X` instances of `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5`, with `w` equal to the total width of the device (finger width times fingers), `l` and `nf`, all in um. A multiplier above 1 is written as repeated instances and never as `m=`, because the kit draws one mismatch value per instance and scales it with the instance area.
 
 ## Dummies
 
-Every matched row ends in `dummies` dummy fingers at each end. A dummy has its gate on the body net `b`, and its source and drain both on the net of the row-end diffusion, which it shares with the first active finger. The dummies at one row end are written as one device with `nf` equal to the dummy count. Because source and drain are shorted, LVS drops them.
+Every run of diffusion in a matched row ends in `dummies` dummy fingers at each end, and so does every run of a plain MOSFET row. A row is one run unless tap strips cut it (see Tap strips). A dummy has its gate on the body net `b`, and its source and drain both on the net of the run-end diffusion, which it shares with the first active finger. The dummies at one run end are written as one device with `nf` equal to the dummy count. Because source and drain are shorted, LVS drops them.
 
 Note that this differs from the wording of the kagstack architecture (section Netlists), which ties every dummy terminal to a supply. An end dummy shares its diffusion with the row-end source (or drain), so that diffusion cannot sit on a supply without a diffusion break, and the gate on `b` holds the dummy off instead.
 
+## Tap strips
+
+Magic's full deck flags n-diffusion more than 15 um from a p-tap contact (LU.2) and p-diffusion more than 15 um from an n-tap contact (LU.3). It grows each tap contact by 14.915 um in square steps, so the crate holds every source and drain region within 14.815 um of a contact of the body's tap, keeping 100 nm in hand. Gates are not diffusion to the rule. The KLayout deck does not check it.
+
+| Case | Strip |
+|---|---|
+| two-row array | one horizontal strip between the rows, under the shared source track, always drawn |
+| fingers too wide for the ring's top and bottom sides (and the strip between rows) to reach | the row is cut into runs of diffusion with a vertical strip in each break |
+
+A strip is tap diffusion 0.34 um wide with a row of licons and an li band, of the body's tap type, joined at both ends to the ring's tap and li. It carries no mcon or met1, so the metal of the row passes over it. A break is 1.31 um wide: 0.485 um from each diffusion to the strip, the hvntm enclosure of 0.185 um plus the 0.3 um that the ring keeps from everything a row draws. Where a horizontal and a vertical strip cross, the horizontal one stops its licons 0.17 um clear of the vertical one's.
+
+The crate draws the fewest runs that keep every source and drain in reach. A MOSFET row splits its fingers as evenly as possible. A pair cuts both rows at the same places, with run sizes that read the same from either end, so that a pattern symmetric about its centre keeps its centroids. A count of runs that would cut a tile of an explicit pattern off centre is passed over; one unit of two fingers a run always keeps the centroids. When even runs of one finger (one unit for a pair) leave diffusion out of reach, the point is refused with an error that names `w` and LU.2 or LU.3. That happens only for long gates on wide fingers, such as `mos_n_w100000_l20000_f4_m1_d1_ptap`, whose narrowest run between two strips is 61.1 um wide. A cell without a ring is not judged, because it takes its taps from the block that places it.
+
+| Point | Runs | Found by |
+|---|---|---|
+| `mos_n_w30000_l500_f40_m1_d1_ptap` | 2 | fails LU.2 as one run |
+| `pair_n_cc2d_w14000_l500_f40_m1_d1_ptap` | 1, with the strip between rows | fails LU.2 without that strip |
+| `pair_p_seq-aabb-bbaa_w22875_l795_f40_m3_d2_double` | 1, with the strip between rows | failed LU.3 (198 markers) before strips |
+| `mos_n_l500_f40` with w up to 26.86 um | 1 | test `the_fewest_runs_are_drawn` |
+
+The tests `the_strip_between_rows_is_what_reaches` and `strips_along_long_fingers_are_what_reaches` remove the strips from a drawn cell and check that the reach then fails, and `centroids_and_dummies_hold_with_strips` holds the centroid and dummy invariants on arrays cut into runs.
+
+## Size of views
+
+Every view of a cell stays under 50,000 B, and a cell whose SPICE, GDS or LEF would reach it is refused with an error that names the view and its size. The metal of a finger is drawn once as a unit cell and placed along the row by array reference, as the contact rows are. `kagstack_gate_l{L}_w{W}_t{K}` holds the poly of one gate, the li pad of its contact and the met1 and via up to gate track K. `kagstack_sd_w{W}_t{K}` holds the li strip of one source/drain region and the met1 and via down to its track. A unit's name carries every parameter that sets its shapes, so a block GDS that merges several primitives holds each unit once. The mirrored row of a two-row array places a flipped copy, named with the suffix `_flip`. A row with the pattern ABBA repeated places four array references of gates, however long it is. The LEF holds the pins and one obstruction per metal layer over all metal that is not a pin, because the gaps between fingers are too narrow for a router to use.
+
+| Cell | GDS before | GDS after | LEF before | LEF after |
+|---|---|---|---|---|
+| `mos_p_w5645_l2000_f168_m1_d2_ntap` (the amplifier's M3) | 81,160 | 5,500 | 33,972 | 1,140 |
+| `pair_p_seq-aabb-bbaa_w22875_l795_f40_m3_d2_double` | 119,858 | 15,186 | 50,039 | 2,069 |
+| `pair_p_abba_w2850_l3700_f28_m3_d1_ntap` | 80,600 | 7,296 | 34,070 | 1,462 |
+| `pair_n_seq-abba_w620_l7470_f24_m3_d3_ptap` | 71,388 | 7,340 | 30,529 | 1,483 |
+| `pair_p_inter_w3240_l2280_f16_m3_d3_double` | 52,084 | 9,404 | 21,401 | 1,780 |
+| `pair_p_seq-baab_w14220_l4415_f24_m2_d1_double` | 50,296 | 9,300 | 21,403 | 1,803 |
+
+| Family | Per finger before (GDS, LEF) | Per finger after (GDS, LEF) | Largest count that fits |
+|---|---|---|---|
+| `mos_p_w5645_l2000_f{N}_m1_d2_ntap` | 448 B, 191 B | 0.00 B, 0.00 B (f168 to f336) | f4881; at f4882 the ring's contact row needs 32,770 cuts, past the 32,767 of a GDS array, and the cell is refused |
+| `pair_n_cc2d_w6250_l1000_f{N}_m1_d2_ptap` | 896 B, 385 B | 0.02 B, 0.02 B (f96 to f192) | not reached by the test |
+| `mos_n_w60000_l10000_f{N}_m1_d1_ptap`, one run and one strip a finger | | about 1 KB of GDS a finger | f44; f45 would write 50,392 B of GDS and is refused |
+
+The before figures are the views of the crate at commit d192657, built with `kagstack build` (the per-finger figures fit f8 to f168). The after figures are those of `kagstack build` at the commit that added this section, and of the tests `a_finger_costs_a_few_bytes` and `largest_finger_count_that_fits` in `tests/views.rs`, which measure them on every `cargo test`. The largest view of the sweep and the random points is the GDS of `pair_p_abba_w40000_l1000_f48_m1_d2_double`, 17,762 B.
+
 ## MOSFET cell
 
-Named `mos_{n|p}_w{W}_l{L}_f{FINGERS}_m{MULTIPLIER}_d{DUMMIES}_{RING}`. All fingers of all copies lie in one row with a shared diffusion, and the row is enclosed by the ring. A cell without a ring must have dummies, whose gates carry `b`.
+Named `mos_{n|p}_w{W}_l{L}_f{FINGERS}_m{MULTIPLIER}_d{DUMMIES}_{RING}`. All fingers of all copies lie in one row, on one diffusion or on runs cut by tap strips, and the row is enclosed by the ring. A cell without a ring must have dummies, whose gates carry `b`.
 
 | Pin | Description |
 |---|---|
@@ -25,6 +72,8 @@ Named `mos_{n|p}_w{W}_l{L}_f{FINGERS}_m{MULTIPLIER}_d{DUMMIES}_{RING}`. All fing
 ## Guard ring
 
 Named `ring_{ptap|ntap|double}_{WIDTH}x{HEIGHT}`, where width and height are those of the interior. The ring is a closed loop of tap diffusion with licon, li and met1 along all four sides. `PTap` ties a p-substrate body (NMOS), `NTap` an n-well body (PMOS), and `Double` places an n-tap ring outside the p-tap ring.
+
+The interior is at least 0.84 um in each direction (nwell.1). An `NTap` ring draws its n-well 0.33 um past the tap on both sides, so its interior must be at least 2.66 um for the hole in the well to hold the 2.0 um of nwell.8; a smaller one is refused, naming nwell.8. `ring_ntap_2660x5000` passes drc in `signoff/primitives.toml`, and `ring_ntap_2655x5000` failed nwell.8 in Magic's deck in the random-point run that found the fault. A `Double` ring's n-well hole is 1.62 um wider than its interior, so the 0.84 um floor holds it.
 
 | Pin | Description |
 |---|---|
@@ -39,7 +88,7 @@ Named `pair_{n|p}_{PATTERN}_w{W}_l{L}_f{FINGERS}_m{MULTIPLIER}_d{DUMMIES}_{RING}
 |---|---|---|
 | Abba | abba | one row, ABBA repeated |
 | Interdigitated | inter | one row, ABAB... followed by its mirror image |
-| CommonCentroid2d | cc2d | two rows, ABAB... over BABA..., the second row mirrored below the first and sharing its source track |
+| CommonCentroid2d | cc2d | two rows, ABAB... over BABA..., the second row mirrored below the first and sharing its source track, with a tap strip between them |
 | explicit | seq-... | one or two rows given as text, such as "ABBA/BAAB", repeated along the row |
 
 The named patterns need fingers times multiplier to be a multiple of 4. The centroid of the gate area of A and of B must fall on the array centre, which is taken from the fixed outline (dummies included, or the ring interior where there is a ring).
