@@ -57,7 +57,7 @@ impl MosParams {
         if reaches(&one) {
             return Ok(one);
         }
-        // more runs never reach less, so the fewest is found by bisection
+        // the widest run narrows as runs are added, so bisection finds the fewest that reach
         let total = (self.fingers * self.multiplier) as usize;
         let mut best = self.draw(total);
         if !reaches(&best) {

@@ -36,10 +36,6 @@ fn count(cell: &Cell, what: &str, n: u32) -> Result<i16> {
     i16::try_from(n).map_err(|_| Error::Gds(format!("{}: {what} of {n}, more than a GDS array can hold", cell.name)))
 }
 
-fn point_at(array: &CutArray) -> GdsPoint {
-    point(array.x0, array.y0)
-}
-
 /// Boundaries for shapes and single cuts, array references for rows of cuts.
 fn elements(cell: &Cell, shapes: &[Shape], cuts: &[CutArray]) -> Result<Vec<GdsElement>> {
     let mut elems: Vec<GdsElement> = shapes.iter().map(|s| boundary(gds_layer(s.layer), &s.rect)).collect();
@@ -54,7 +50,7 @@ fn elements(cell: &Cell, shapes: &[Shape], cuts: &[CutArray]) -> Result<Vec<GdsE
         elems.push(GdsElement::GdsArrayRef(GdsArrayRef {
             name: cut_cell_name(array.cut).to_string(),
             xy: [
-                point_at(array),
+                point(array.x0, array.y0),
                 point(array.x0 + step_x * array.cols as i64, array.y0),
                 point(array.x0, array.y0 + step_y * array.rows as i64),
             ],

@@ -53,18 +53,18 @@ The tables, the sizes and the document are generated and committed, and each say
 
 ## CI time on two cores
 
-The stages of one whole `.ci/run` on a clean clone of commit 2cbd869, restricted to two cores with `taskset -c 0,1`, with an empty HOME and a fresh crate download:
+The stages of one whole `.ci/run` on a clean clone of commit 9575fa4, restricted to two cores with `taskset -c 0,1`, with an empty HOME and a fresh crate download:
 
 | Stage | Time (min:s) |
 |---|---|
-| cargo build | 0:38 |
-| sweep | 0:00 |
-| sizing set-up (venv and pip install of numpy, sympy, pytest) | 0:11 |
-| cargo test | 0:03 |
-| sizing test (228 tests, every corner and crossing) | 1:22 |
-| signoff primitives (17 cells, offset row of 30 samples, 2 faults) | 0:37 |
-| signoff ota (no layout yet) | 0:01 |
-| total | 2:52 |
+| cargo build | 0:43 |
+| sweep (sweep and random points) | 0:00 |
+| sizing set-up (venv and pip install of numpy, sympy, pytest) | 0:12 |
+| cargo test | 0:06 |
+| sizing test (228 tests, every corner and crossing) | 1:29 |
+| signoff primitives (32 cells, offset row of 30 samples, 2 faults) | 2:35 |
+| signoff ota (no layout yet) | 0:00 |
+| total | 5:05 |
 
 The budget of the whole run is 45 minutes on two cores, and every bench or fault that is added is timed again.
 

@@ -140,5 +140,6 @@ The sigma of 30 samples lies between 0.67 and 1.34 times the true sigma with 99 
 |---|---|---|---|
 | hand figure above | | | 0.947 mV |
 | `signoff run signoff/primitives.toml --only spec`, row pair_offset_sigma, at tt | extracted by signoff | 30 | 0.927 mV |
+| `.ci/run` at commit 9575fa4, row pair_offset_sigma, at tt, with the tap strip between the rows | extracted by signoff | 30 | 0.927 mV |
 
 The measured sigma is 2 % below the hand figure, well inside the spread of a 30-sample estimate.
