@@ -144,9 +144,14 @@ fn shape(layer: Layer, rect: Rect) -> Shape {
     Shape { layer, rect }
 }
 
+/// Lower edge and count of the mcon column on the li strip of a source/drain region.
+fn mcon_column(w: i64) -> (i64, u32) {
+    fit((-LI_PAST_DIFF, w + LI_PAST_DIFF), R.mcon_size.value, MCON_PITCH, 0).expect("li strip shorter than one mcon")
+}
+
 /// Top of the mcon column of a source/drain region.
 fn mcon_top(w: i64) -> i64 {
-    let (mcon_y, mcon_rows) = fit((-LI_PAST_DIFF, w + LI_PAST_DIFF), R.mcon_size.value, MCON_PITCH, 0).expect("li strip shorter than one mcon");
+    let (mcon_y, mcon_rows) = mcon_column(w);
     mcon_y + MCON_PITCH * (mcon_rows as i64 - 1) + R.mcon_size.value
 }
 
@@ -201,7 +206,7 @@ pub fn draw_row(spec: &RowSpec) -> Row {
         Polarity::P => Layer::Psdm,
     };
     let (licon_y, licon_rows) = fit((0, w), licon, LICON_PITCH, R.diff_licon_enclosure_one.value).expect("finger narrower than one contact");
-    let (mcon_y, mcon_rows) = fit((-LI_PAST_DIFF, w + LI_PAST_DIFF), R.mcon_size.value, MCON_PITCH, 0).expect("li strip shorter than one mcon");
+    let (mcon_y, mcon_rows) = mcon_column(w);
     let contact_y = gate_contact_y0(w);
     let gate_cut = snap_down((spec.l - licon) / 2);
     let gate_units: Vec<Arc<Unit>> = (0..spec.gate_tracks.len()).map(|k| Arc::new(gate_unit(spec.l, w, k))).collect();
