@@ -46,8 +46,8 @@ pub fn abstract_view(cell: &Cell) -> Result<String> {
         });
     }
 
-    // one obstruction per layer over all of its metal that is not a pin; inside a primitive
-    // the gaps between fingers are too narrow for a wire anyway
+    // one obstruction per layer over all of its metal that is not a pin: a block routes
+    // above a primitive on met2 and up, and leaves its li and met1 to it
     let shapes = cell.flat_shapes();
     for layer in metals {
         let inner = bbox(

@@ -38,7 +38,7 @@ The tests `the_strip_between_rows_is_what_reaches` and `strips_along_long_finger
 
 ## Size of views
 
-Every view of a cell stays under 50,000 B, and a cell whose SPICE, GDS or LEF would reach it is refused with an error that names the view and its size. The metal of a finger is drawn once as a unit cell and placed along the row by array reference, as the contact rows are. `kagstack_gate_l{L}_w{W}_t{K}` holds the poly of one gate, the li pad of its contact and the met1 and via up to gate track K. `kagstack_sd_w{W}_t{K}` holds the li strip of one source/drain region and the met1 and via down to its track. A unit's name carries every parameter that sets its shapes, so a block GDS that merges several primitives holds each unit once. The mirrored row of a two-row array places a flipped copy, named with the suffix `_flip`. A row with the pattern ABBA repeated places four array references of gates, however long it is. The LEF holds the pins and one obstruction per metal layer over all metal that is not a pin, because the gaps between fingers are too narrow for a router to use.
+Every view of a cell stays under 50,000 B, and a cell whose SPICE, GDS or LEF would reach it is refused with an error that names the view and its size. The metal of a finger is drawn once as a unit cell and placed along the row by array reference, as the contact rows are. `kagstack_gate_l{L}_w{W}_t{K}` holds the poly of one gate, the li pad of its contact and the met1 and via up to gate track K. `kagstack_sd_w{W}_t{K}` holds the li strip of one source/drain region and the met1 and via down to its track. A unit's name carries every parameter that sets its shapes, so a block GDS that merges several primitives holds each unit once. The mirrored row of a two-row array places a flipped copy, named with the suffix `_flip`. A row with the pattern ABBA repeated places four array references of gates, however long it is. The LEF holds the pins and one obstruction per metal layer over all metal that is not a pin. A block routes over a primitive on met2 and above and leaves li and met1 inside it to the primitive, so no gap between fingers is offered to a router, even where long gates leave room for a wire.
 
 | Cell | GDS before | GDS after | LEF before | LEF after |
 |---|---|---|---|---|
