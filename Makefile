@@ -20,7 +20,7 @@ signoff_run = (start=$$(date +%s); \
 	$(SIGNOFF) run signoff/$(1).toml >$(LOGS)/$(1).out 2>&1; echo $$? >$(LOGS)/$(1).status; \
 	echo $$(($$(date +%s) - start)) >$(LOGS)/signoff-$(1).seconds)
 
-.PHONY: all release sweep blocks test sizing-test bench-test margins against-sizing clean
+.PHONY: all release sweep blocks test sizing-test bench-test margins against-sizing m4-current clean
 
 all: sweep blocks
 
@@ -47,6 +47,9 @@ SIZING_TESTS := $(PYTHON) -m pytest sizing -q -p no:cacheprovider
 BENCH_TESTS := $(PYTHON) -m pytest tests/benches -q -p no:cacheprovider
 MARGINS := $(PYTHON) -m benches.margin$(foreach corner,$(CORNERS), --corner $(corner))
 AGAINST_SIZING := $(PYTHON) -m benches.against_sizing$(foreach corner,$(CORNERS), --corner $(corner))
+M4_CURRENT := $(PYTHON) -m benches.m4_current$(foreach corner,$(CORNERS), --corner $(corner))
+# a missed goal exits 1 and stands only while signoff/pending lists it; a run that can't be judged exits 2
+M4_LISTED := grep -q '^kagstack:goal:m4_min_ua ' signoff/pending && echo m4 current missed its goal and is listed in signoff/pending
 
 # one timed step of a recipe: its stage name, then its command
 define step
@@ -68,6 +71,10 @@ margins: blocks $(PYTHON)
 against-sizing: blocks $(PYTHON)
 	$(call step,against-sizing,$(AGAINST_SIZING))
 
+# the least M4 current of the step, from a deck with device probes on the schematic
+m4-current: blocks $(PYTHON)
+	$(call step,m4-current,$(M4_CURRENT) || { [ $$? = 1 ] && $(M4_LISTED); })
+
 # signoff reads the cells that the sweep wrote, so the sweep comes first
 test: all $(PYTHON)
 	$(call step,cargo-test,$(CARGO) test --release $(LOCKED))
@@ -75,6 +82,7 @@ test: all $(PYTHON)
 	$(call step,bench-test,$(BENCH_TESTS))
 	$(call step,margins,$(MARGINS))
 	$(call step,against-sizing,$(AGAINST_SIZING))
+	$(call step,m4-current,$(M4_CURRENT) || { [ $$? = 1 ] && $(M4_LISTED); })
 	@mkdir -p $(LOGS)
 	@for run in $(RUNS); do rm -f $(LOGS)/$$run.out $(LOGS)/$$run.status; done
 	@if [ "$$(nproc)" -gt 4 ]; then \
