@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from benches import margin, signoff_sim
+from benches import signoff_sim
 
 GOAL = Fraction(1, 5)
 CONFIG = "signoff/ota.toml"
@@ -58,6 +58,10 @@ def run_corner(config, corner, root):
     return summary(signoff_sim.printed(config, BENCH, corner, root, CurrentError), corner)
 
 
+def row(found):
+    return f"{found.minimum_ua:11.5g} {found.quiescent_ua:15.5g} {percent(found.ratio):>10}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m benches.m4_current",
                                      description=f"least M4 current of the step against {percent(GOAL)} % of its quiescent current")
@@ -67,27 +71,13 @@ def main(argv=None):
     root = Path.cwd()
 
     try:
-        known = margin.known_corners(args.config, root)
-    except margin.MarginError as error:
+        corners = signoff_sim.chosen_corners(args.corner, args.config, root, CurrentError)
+    except CurrentError as error:
         print(f"error: {error}")
-        return UNJUDGED
-    corners = args.corner or known
-    unknown = [corner for corner in corners if corner not in known]
-    if unknown:
-        print(f"error: unknown corner {', '.join(unknown)}; the corners are {', '.join(known)}")
         return UNJUDGED
 
     print(f"{'corner':<10} {'least (uA)':>11} {'quiescent (uA)':>15} {'ratio (%)':>10}")
-    readings, failed = {}, []
-    for corner in corners:
-        try:
-            readings[corner] = run_corner(args.config, corner, root)
-        except CurrentError as error:
-            failed.append(corner)
-            print(f"{corner:<10} error: {error}")
-            continue
-        found = readings[corner]
-        print(f"{corner:<10} {found.minimum_ua:11.5g} {found.quiescent_ua:15.5g} {percent(found.ratio):>10}")
+    readings, failed = signoff_sim.read_corners(corners, lambda corner: run_corner(args.config, corner, root), row, CurrentError)
 
     if failed:
         print(f"m4 current FAIL: no reading at {', '.join(failed)}")

@@ -2,7 +2,6 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -177,29 +176,12 @@ def judge(readings):
 
 # the command
 
-def known_corners(config, root):
-    """Corner names of a signoff configuration and of the files it includes, all paths from the root."""
-    names, waiting, seen = [], [root / config], set()
-    while waiting:
-        path = waiting.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            with open(path, "rb") as handle:
-                table = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise MarginError(f"cannot read {path}: {error}") from error
-        names += [entry.get("name") for entry in table.get("corner", [])]
-        included = table.get("include", [])
-        waiting += [root / name for name in ([included] if isinstance(included, str) else included)]
-    if not names:
-        raise MarginError(f"{config} names no corner")
-    return names
-
-
 def run_corner(config, corner, root):
     return corner_reading(signoff_sim.printed(config, BENCH, corner, root, MarginError), corner, root)
+
+
+def row(found):
+    return f"{found.margin_mv:9.1f} mV  {found.device}  ({found.devices} devices)"
 
 
 def main(argv=None):
@@ -211,26 +193,12 @@ def main(argv=None):
     root = Path.cwd()
 
     try:
-        known = known_corners(args.config, root)
+        corners = signoff_sim.chosen_corners(args.corner, args.config, root, MarginError)
     except MarginError as error:
         print(f"error: {error}")
         return 1
-    corners = args.corner or known
-    unknown = [corner for corner in corners if corner not in known]
-    if unknown:
-        print(f"error: unknown corner {', '.join(unknown)}; the corners are {', '.join(known)}")
-        return 1
 
-    readings, failed = {}, []
-    for corner in corners:
-        try:
-            readings[corner] = run_corner(args.config, corner, root)
-        except MarginError as error:
-            failed.append(corner)
-            print(f"{corner:<10} error: {error}")
-            continue
-        found = readings[corner]
-        print(f"{corner:<10} {found.margin_mv:9.1f} mV  {found.device}  ({found.devices} devices)")
+    readings, failed = signoff_sim.read_corners(corners, lambda corner: run_corner(args.config, corner, root), row, MarginError)
 
     if failed:
         print(f"saturation margin FAIL: no margin at {', '.join(failed)}")

@@ -2,6 +2,7 @@ import math
 import re
 import shutil
 import subprocess
+import tomllib
 
 # only catches a hung signoff, which ends a deck itself after 30 minutes
 RUN_LIMIT_S = 3600
@@ -47,3 +48,49 @@ def summary(text, bench, corner, error):
             raise error(f"{name} is printed twice for {bench} at {corner}")
         values[name] = number(name, word, error)
     return values
+
+
+def corners(config, root, error):
+    """Corner names of a signoff configuration and of the files it includes, all paths from the root."""
+    names, waiting, seen = [], [root / config], set()
+    while waiting:
+        path = waiting.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            with open(path, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as cause:
+            raise error(f"cannot read {path}: {cause}") from cause
+        names += [entry.get("name") for entry in table.get("corner", [])]
+        included = table.get("include", [])
+        waiting += [root / name for name in ([included] if isinstance(included, str) else included)]
+    if not names:
+        raise error(f"{config} names no corner")
+    return names
+
+
+def chosen_corners(asked, config, root, error):
+    """The corners asked for, or else all of the configuration's, each of them one it names."""
+    known = corners(config, root, error)
+    chosen = asked or known
+    unknown = [corner for corner in chosen if corner not in known]
+    if unknown:
+        raise error(f"unknown corner {', '.join(unknown)}; the corners are {', '.join(known)}")
+    return chosen
+
+
+def read_corners(chosen, run, row, error):
+    """({corner: reading}, corners that could not be read), printing a row for each corner. run(corner) raises
+    error where the corner can't be read."""
+    readings, failed = {}, []
+    for corner in chosen:
+        try:
+            readings[corner] = run(corner)
+        except error as cause:
+            failed.append(corner)
+            print(f"{corner:<10} error: {cause}")
+            continue
+        print(f"{corner:<10} {row(readings[corner])}")
+    return readings, failed

@@ -38,9 +38,9 @@ block layout is drawn yet.
      - Bench switches short each Cf and tie the inputs to vcm in the phase
        before each edge. The closed-loop AC of the window bench ties each
        input to vcm through a noiseless 1e13 ohm resistor.
-     - ``kagstack:test:input_common_mode`` (the input common mode at the
-       start of each edge is held within 50 mV of vcm),
-       ``kagstack:bench:window``
+     - The step bench fails an edge whose input common mode starts more
+       than 50 mV from vcm (``test_step.py``, a stand-in that pushes current
+       into its inputs); the window bench's resistors to vcm.
    * - R2
      - Single-threaded, the plan's ngspice runs take about 60 minutes on two
        cores and the four fault entries about 60 more, near 139 minutes
@@ -67,8 +67,9 @@ block layout is drawn yet.
      - Sizing test ``test_m3_current_above_the_tail_at_every_corner``: the
        cascoded mirrors of the sizing give 1.40 to 1.42 times the tail
        current at every corner and crossing (420 uA against 300 uA).
-       ``kagstack:goal:m4_min_ua`` (least M4 current in either edge at 20 %
-       or more of its quiescent value)
+       ``make m4-current`` holds the least M4 current of either edge at
+       20 % or more of its quiescent value, and misses at every corner
+       (finding D2, ``kagstack:goal:m4_min_ua``).
    * - R4
      - Halving L of M5 from 1 um to 0.5 um lowers the gain at tt only from
        about 100 dB to 95 to 98 dB, because the PMOS side (0.77 Mohm before
@@ -82,8 +83,8 @@ block layout is drawn yet.
      - M5 is sized at 1 um (sizing test ``test_lengths_of_the_review``).
        The sizing predicts 111, 107 and 113 dB with L5 halved at tt,
        slow_hot and fast_cold (``doc/sizing.md``, Fault predictions), so
-       the entry is expected to be a miss.
-       ``kagstack:fault:short_nmos_cascode``
+       the entry is expected to be a miss. The schematic read 109.8, 107.9
+       and 111.0 dB, a miss listed as ``ota:faults:short_nmos_cascode``.
    * - R5
      - Without its compensation capacitor the two-pole regulation loop stays
        stable. A linear half-circuit moved w4 from 224 MHz to 895 MHz, above
@@ -107,8 +108,9 @@ block layout is drawn yet.
        to 6 to 14 degrees, which no row or goal of the plan limits. Without
        the compensation of aux_n no row is predicted to fail either. The
        fault drops the capacitors of aux_p, whose loss is the larger.
-       ``kagstack:fault:aux_compensation_removed``,
-       ``kagstack:goal:w4_position``, ``kagstack:bench:window``
+       The three entries of the fault ``aux_compensation_removed`` (the
+       aux_p loop margin catches it; settling and w4_position are misses,
+       as forecast), and the window bench's goals.
    * - R6
      - An inductor in the cmfb restorer (1 GH with 0.4 pF of Cc and 0.3 pF
        of M6 gate) resonates near 6 Hz. The CM loop gain then peaks at
@@ -118,7 +120,8 @@ block layout is drawn yet.
      - The restorer is a behavioural source behind a noiseless 1e13 ohm
        resistor, which gives a real pole near 0.02 Hz. Every AC sweep starts
        at 10 Hz.
-     - ``kagstack:test:cmloop_hand_check``
+     - ``test_cmloop.py`` holds the cmloop bench's crossing and margin to a
+       hand calculation on a stand-in.
    * - R7
      - In the row D A B B A D a one-pitch shift of the whole pair moves both
        centroids and the centre of the matched fingers together, so a centre
@@ -142,8 +145,8 @@ block layout is drawn yet.
      - Sizing test ``test_compensation_share_at_every_corner``: 0.69 to
        0.74 at the aux_p output and 0.69 to 0.75 at the aux_n output. The
        sizing gives aux_p 200 uA and aux_n 155 uA, 1.30 mA in all.
-       ``kagstack:bench:window`` (compensation share of each auxiliary
-       output node at tt)
+       The window bench's output capacitance gives shares of 0.73 and 0.72
+       at tt.
    * - R9
      - The noise estimate left out flicker noise. At the plan's currents,
        ngspice .noise of M1 (150/1), M3 (412/1) and M6 (75/1) gives
@@ -159,8 +162,8 @@ block layout is drawn yet.
        ``test_current_source_noise_against_ngspice`` (M6 and M3 of the sizing
        at their operating points) and ``test_table_noise_matches_a_direct_run``
        hold the table noise to ngspice .noise within 25 %.
-       ``kagstack:test:noise_against_sizing`` (sizing table against the noise
-       bench at tt, within 25 %)
+       ``make against-sizing`` holds the noise bench to the sizing at tt
+       within 10 % (9.41 against 9.16 nV/rtHz).
    * - R10
      - Drawn contact by contact, the input pair (2 x 150 um) needs about
        1,760 licon and mcon boundaries (113 KB), the M3 and M4 stack about
@@ -283,6 +286,76 @@ figures of their covering runs are in the document on the amplifier.
      - ``test_phase_margin_lag_of_the_input_pair_against_ngspice``; the loop
        bench (82.3 degrees at tt).
 
+Findings of the dynamics benches
+--------------------------------
+
+The window, cmloop, step and startup benches were run on the block
+schematics at the three corners. The figures are in the document on the
+amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The fold node reads 350 fF in the window bench against 478 fF in the
+       sizing, and its pole 1310 MHz against 742 MHz at tt.
+     - medium
+     - The block netlists write no drain and source geometry, so the kit
+       gives every finger no junction area. With the sizing's 0.29 um
+       strips added to a copy of the netlists the node reads 484 fF and the
+       pole 947 MHz; the rest is the body effect, which the sizing leaves
+       out of gm. Four more parameters on each of the 517 fingers would take
+       ota_core past 50 KB, so the schematic stays without them and every
+       schematic figure leans optimistic until extraction.
+     - Not covered until the block layouts are extracted.
+   * - D2
+     - The least M4 current during the step is 2.7 % to 13.4 % of its
+       quiescent current, under the 20 % goal (finding R3).
+     - medium
+     - Not fixed. With the pair fully steered M4 keeps 121 of its 271 uA,
+       but the 0.1 ns input edge lifts the tail node by 0.15 V and its
+       charge flows through the steered device (1.06 mA at fast_cold), so
+       the fold node falls before aux_p answers. A 1 ns edge still leaves
+       18.8 uA. Settling meets its row at every corner.
+     - ``make m4-current``; ``kagstack:goal:m4_min_ua`` (miss).
+   * - D3
+     - At a clocked start from either rail the front-end reset drags the
+       vcm port to within 0.15 V of the rail through the shorted Cf, so the
+       output's error from vcm reads small while both outputs sit at the
+       rail (cases S1 and S3).
+     - medium
+     - The startup bench prints vcm from vdd/2 at its last sample beside
+       the error from vcm, and both are held to 50 mV by goals. vcm takes 37
+       to 48 cycles to come within 50 mV of vdd/2.
+     - The startup bench, goals ``spec.startup_low_vcm.schematic`` and
+       ``spec.startup_high_vcm.schematic``.
+   * - D4
+     - Without the aux_p compensation the sizing forecasts -18 degrees of
+       main phase margin at tt and a growing mode at fast_cold, and the loop
+       bench reads 84.3 and 84.0 degrees on the faulted schematic.
+     - low
+     - Not traced. The sizing's forecasts of the aux_p loop margin (5.7 to
+       7.5 degrees against 9.9 to 14.6) and of w4_position (0.91 to 0.94
+       against 0.85 to 0.91) hold, so only its main-loop model of the
+       uncompensated node is in doubt.
+     - The fault entries ``aux_compensation_removed_*``.
+   * - D5
+     - With Cs = Cf = 1 pF the input capacitance of M1 (415 fF) sets beta
+       at 0.41, where the sizing holds it at 0.5 with Cs = 1 pF less that
+       capacitance, so the bench's beta w5 reads 0.77 times the sizing's and
+       settling 27 % longer.
+     - low
+     - The benches keep the front end's 1 pF, the harder case for the
+       settling row. At Cs = 0.585 pF the step read 23.4 ns and beta w5
+       67.7 MHz at tt, against the sizing's 21.4 ns and 67.8 MHz.
+     - The window and step benches.
+
 Cases of the second review
 --------------------------
 
@@ -316,8 +389,9 @@ that carries it is built and the rule is met.
        enough to converge from either rail, and holds the final output
        common-mode error to a limit at every corner. It runs with the
        front-end reset switches of the step bench, so a slow build-up (S3)
-       shows as well, and its time on two cores is measured when it is added.
-       (``kagstack:review:S1``)
+       shows as well. The startup bench runs 52 cycles, and both starts come
+       within 50 mV at every corner on the schematic (14.4 mV at fast_cold
+       the most). Finding D3 adds the drift of vcm itself.
    * - S2
      - The common-mode loops of aux_n and aux_p are never opened, and no
        value of the main loop's cm_pm_deg fails.
@@ -341,7 +415,9 @@ that carries it is built and the rule is met.
        ``test_common_mode_loops_at_every_corner_and_crossing`` holds every
        loop at 60 degrees or more and 20 dB of DC loop gain at every corner
        and crossing; the least margin is 81.7 degrees (``doc/sizing.md``,
-       Common-mode loops). (``kagstack:review:S2``)
+       Common-mode loops). On the schematic the cmloop bench reads 78.9
+       degrees or more and 34.5 dB or more for all three loops, and the step
+       bench's common-mode peak is 22.6 mV at most, under its 100 mV goal.
    * - S3
      - The front-end reset drives the vcm port from the outputs, and the
        CMFB samples the moved vcm, so its error grows over many cycles.

@@ -1,5 +1,4 @@
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -77,30 +76,14 @@ def printed(corner, minimum, quiescent):
 
 
 @pytest.fixture
-def project(tmp_path, monkeypatch):
+def project(signoff_stand_in):
     """A project folder whose signoff prints what each corner's files hold."""
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "ota.toml").write_text('include = "signoff/ota.limits.toml"\n')
-    shutil.copy(ROOT / "signoff" / "ota.limits.toml", tmp_path / "signoff")
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "signoff"
-    script.write_text(
-        '#!/bin/sh\n'
-        'here=$(dirname "$0")\n'
-        'echo "$@" >> "$here/calls"\n'
-        'cat "$here/$6.out"\n'
-        'exit $(cat "$here/$6.code")\n'
-    )
-    script.chmod(0o755)
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    files = signoff_stand_in()
 
     def corner(name, minimum=14.62, quiescent=48.305, code=0, text=None):
-        (tools / f"{name}.out").write_text(printed(name, minimum, quiescent) if text is None else text)
-        (tools / f"{name}.code").write_text(str(code))
+        files(name, printed(name, minimum, quiescent) if text is None else text, code)
 
-    corner.calls = tools / "calls"
+    corner.calls = files.calls
     return corner
 
 
@@ -159,3 +142,20 @@ def test_command_runs_every_corner_by_default(project, capsys):
         project(name)
     assert m4_current.main([]) == 0
     assert len(project.calls.read_text().splitlines()) == 3
+
+
+@pytest.mark.parametrize("configuration, message", [
+    (None, "cannot read"),
+    ("include = [\n", "cannot read"),
+    ('title = "ota"\n', "names no corner"),
+])
+def test_command_fails_on_a_missing_or_garbled_configuration(project, capsys, tmp_path, configuration, message):
+    project("tt")
+    path = tmp_path / "signoff" / "ota.toml"
+    if configuration is None:
+        path.unlink()
+    else:
+        path.write_text(configuration)
+    assert m4_current.main(["--corner", "tt"]) == 2
+    assert message in capsys.readouterr().out
+    assert not project.calls.exists()

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -145,34 +144,16 @@ def outputs(corner, margin_mv, devices=5):
 
 
 @pytest.fixture
-def project(tmp_path, monkeypatch):
+def project(signoff_stand_in):
     """A project folder whose signoff prints what each corner's files hold."""
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "ota.toml").write_text('include = "signoff/ota.limits.toml"\n')
-    shutil.copy(ROOT / "signoff" / "ota.limits.toml", tmp_path / "signoff")
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "signoff"
-    script.write_text(
-        '#!/bin/sh\n'
-        'here=$(dirname "$0")\n'
-        'corner=$6\n'
-        'runs=build/signoff/scratch.sim.op_devices/spec/op_devices/$corner\n'
-        'mkdir -p "$runs"\n'
-        'if [ -f "$here/$corner.post" ]; then cp "$here/$corner.post" "$runs/post.log"; fi\n'
-        'cat "$here/$corner.out"\n'
-        'exit $(cat "$here/$corner.code")\n'
-    )
-    script.chmod(0o755)
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    # where the canned signoff output says the runs are
+    files = signoff_stand_in(runs="build/signoff/scratch.sim.op_devices/spec/op_devices")
 
     def corner(name, margin_mv=318.913, devices=5, code=0, printed=None, post=None):
         made = outputs(name, margin_mv, devices)
-        (tools / f"{name}.out").write_text(made[0] if printed is None else printed)
-        (tools / f"{name}.code").write_text(str(code))
-        if post is not False:
-            (tools / f"{name}.post").write_text(made[1] if post is None else post)
+        if post is None:
+            post = made[1]
+        files(name, made[0] if printed is None else printed, code, post=None if post is False else post)
 
     return corner
 

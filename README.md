@@ -21,7 +21,7 @@ make
 make test
 ```
 
-`make` builds the release binary (`cargo build --release --locked`), runs the sweep and the random points (`tests/cases/random_points.toml`) into `build/`, and writes the block netlists. `make test` runs `make` first, then `cargo test --release --locked`, then the sizing tests (`python -m pytest sizing` in `.venv/`, which is made from `sizing/requirements.txt` on first use), then the bench tests (`python -m pytest tests/benches`), the saturation margin of every device at the three corners (`make margins`) and the bench figures against the sizing at tt (`make against-sizing`), then both sign-off runs (`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml`). The two runs are started in parallel on a machine with more than 4 cores and one after the other otherwise. The output of each run is kept in `build/logs/NAME.out` and printed when both have ended, and `signoff/pending` is printed after them. `make test` fails when either run exits non-zero or ends on a line other than `SIGNOFF PASS` or `SIGNOFF OPEN`. `make clean` removes `build/`, `target/`, `.venv/` and the tables that signoff leaves in `spec/`.
+`make` builds the release binary (`cargo build --release --locked`), runs the sweep and the random points (`tests/cases/random_points.toml`) into `build/`, and writes the block netlists. `make test` runs `make` first, then `cargo test --release --locked`, then the sizing tests (`python -m pytest sizing` in `.venv/`, which is made from `sizing/requirements.txt` on first use), then the bench tests (`python -m pytest tests/benches`), the saturation margin of every device at the three corners (`make margins`), the bench figures against the sizing at tt (`make against-sizing`) and the least M4 current of the step against 20 % of its quiescent current (`make m4-current`, which passes a missed goal only while `signoff/pending` lists it), then both sign-off runs (`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml`). The two runs are started in parallel on a machine with more than 4 cores and one after the other otherwise. The output of each run is kept in `build/logs/NAME.out` and printed when both have ended, and `signoff/pending` is printed after them. `make test` fails when either run exits non-zero or ends on a line other than `SIGNOFF PASS` or `SIGNOFF OPEN`. `make clean` removes `build/`, `target/`, `.venv/` and the tables that signoff leaves in `spec/`.
 
 CI runs `.ci/run`, which needs nothing on the machine beyond the Rust toolchain in `/root/.rustup`, signoff, ngspice 45 and the sky130A kit under `PDK_ROOT`. It installs the distribution packages it uses when they are missing (python3-venv among them), fetches the crates into `.cargo-home/` and numpy, sympy and pytest into `.venv/` inside the tree, runs `make test` and prints the time of each stage.
 
@@ -80,8 +80,8 @@ The budget of the whole run is 45 minutes on two cores, and every bench or fault
 | `src/` | the crate and the `kagstack` binary |
 | `sizing/` | the Python sizing, its device tables, the sizes of the amplifier and the sizing tests |
 | `tests/cases/` | parameter points: the primitive sweep, the random points and the points that must be refused; the stand-ins of the benches |
-| `tests/benches/` | tests of the benches on their stand-ins, of the saturation-margin check and of the check against the sizing |
+| `tests/benches/` | tests of the benches on their stand-ins, of the tail fit, of the saturation-margin and M4 current checks and of the check against the sizing |
 | `tests/faults/` | deliberate faults that signoff plants in a copy of the project |
-| `benches/` | ngspice testbenches run by signoff, the post script of the device deck and the two checks that read the benches (`margin.py`, `against_sizing.py`) |
+| `benches/` | ngspice testbenches run by signoff, the post scripts of the device deck and of the step (`step_fit.py`, the fit of the settling tail), and the three checks that read the benches (`margin.py`, `against_sizing.py`, `m4_current.py`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | the primitive library (`primitives.md`), the sizing (`sizing.md`), the amplifier (`ota.md`) and the review table (`design_review.rst`) |

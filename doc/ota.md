@@ -42,7 +42,7 @@ The sides of each block are named after the output that they feed. In ota_core t
 |---|---|---|
 | ota_core | m0, m0c, m1, m3, m4, m5, m6 | vdd vss inp inn outp outn cmfb fold_p fold_n sink_p sink_n casp_p casp_n casn_p casn_n nbias ncas pbias |
 | aux_p | p0 and its cascode p0c, the pair p1, the sources p3, the cascodes p4 and p5, the sinks p6 and p6c, Cc, and the common-mode stage pcm0, pcm0c, pcm1, pcmd, pcmr, pcmm, pcmn | vdd vss in_p in_n out_p out_n vref nbias ncas pbias pcas |
-| aux_n | n0 and n0c, the pair n1, the sinks n3, the cascodes n4 and n5, the sources n6 and n6c, Cc, and the common-mode stage ncm0, ncm0c, ncm1, ncmd, ncmr, ncmm, ncmp | vdd vss in_p in_n out_p out_n vref pbias pcas nbias ncas |
+| aux_n | n0 and n0c, the pair n1, the sinks n3, the cascodes n4 and n5, the sources n6 and n6c, Cc, and the common-mode stage ncm0, ncm0c, ncm1, ncmd, ncmr, ncmm, ncmp | vdd vss in_p in_n out_p out_n vref nbias ncas pbias pcas |
 | cmfb | Cc and Cs of each side, eight transmission gates (sn, sp), two phase inverters (in, ip) | vdd vss outp outn phi1 phi2 vcmr vbm6 cmfb |
 | bias | the lines below, the start-up device bst, both ladders and their decoupling | vdd vss ibias ncas0 pbias vref_p pba pcas nba ncas vbm6 vref_n vcm vcmr |
 
@@ -74,6 +74,11 @@ The benches are plain ngspice decks in `benches/` that instantiate `ota` by name
 | loop | unity feedback, a voltage and a current injection in each feedback path, driven in opposite senses so that the injection is differential, two AC runs from 10 Hz to 10 GHz at 10 points a decade | `gain_db` at 10 Hz, `ugf_mhz`, `pm_deg` |
 | noise | unity feedback, both phases low so that every switch is off, the input source in series in one feedback path | `vn_1mhz_nv`, the input-referred density at 1 MHz |
 | op_devices | as op, then every MOS device listed by ngspice | `sat_margin_mv`, the least vds less vdsat, and the device's name |
+| window | the five blocks as separate cells, closed with Cs = Cf = 1 pF, a Tian probe pair at the gates of M4 and then of M5 | `beta_w5_mhz`, `w4_p_mhz`, `w4_n_mhz`, `aux_p_pm_deg`, `aux_n_pm_deg`, `w6_p_mhz`, `w6_n_mhz`, `w6_mhz`, `w4_p_position`, `w4_n_position`, `cap_p_ff`, `cap_n_ff` |
+| cmloop | as window, with in-phase probe pairs at the cmfb net and at the gates of M4 and of M5 | `cm_gain_db`, `cm_ugf_mhz`, `cm_pm_deg` (the lower of the two phases), `cm_pm_phi1_deg`, `cm_pm_phi2_deg`, and the same three of `cm_p` and `cm_n` |
+| step | the switched-capacitor front end (Cs = Cf = 1 pF), phases running, a +1 V and then a -1 V differential output step | `settle_ns`, `settle_rise_ns`, `settle_fall_ns`, `step_error_pct`, `cm_peak_mv`, `input_cm_rise_mv`, `input_cm_fall_mv`, and the tail fit's figures |
+| step_devices | as step, with probes on every finger of M4 | `m4_min_ua`, `m4_quiescent_ua` |
+| startup | as step, with the drives alternating for 52 clock cycles, no restorer, cmfb held near vss and then near vdd until 0.5 ns | `startup_low_error_mv`, `startup_low_cycle`, `startup_low_vcm_mv` and the same of `startup_high` |
 
 The loop gain is found by Tian's method. The voltage run gives the input-side voltage va and current ia, the current run gives vb and ib, and with S = 1 - va - ib + 2 (va ib - ia vb) the loop gain is T = S / (1 - S), positive at DC for negative feedback. The phase margin is 180 degrees plus the phase of T where its magnitude falls through 1. The bench refuses a loop gain that is not negative feedback at 10 Hz, one that is still above 1 at 10 GHz, and one that falls through 1 more than once, which has no single margin. Unlike a voltage probe alone, this reading does not depend on the gate capacitance of the input pair being small against the load.
 
@@ -114,6 +119,123 @@ The benches were run on the block netlists of commit 64875d0 with `python -m ben
 | slow_hot | 91.9 | m0c, the tail cascode |
 | fast_cold | 63.8 | m0, the tail |
 
+## Window of the auxiliary amplifiers
+
+Each auxiliary amplifier must have its unity-gain frequency w4 above the closed-loop bandwidth beta w5 and below the second pole w6 of the main amplifier. Below that window the doublet that the auxiliary amplifier puts into the gain settles more slowly than the closed loop, and above it the regulation loop of the cascode loses its margin (Pole-zero doublets in settling, and the safe window of the auxiliary amplifier). The pole and zero of the doublet need not cancel (Dynamic model of the regulated cascode and gain boosting, section The bandwidth alignment of slide 264 is not a general equality), so the bench measures the three frequencies and the margin of each auxiliary loop and assumes no cancellation.
+
+The window and cmloop benches build the amplifier from its five blocks, wired as the ota cell wires them, and break each loop at a net between two blocks, because signoff will run them on the extracted cells, where no probe can reach inside a cell. The amplifier is closed in the front end's feedback, Cs = Cf = 1 pF with 2 pF on each output, and each input has a noiseless 1e13 ohm resistor to vcm so that the inputs have a DC point.
+
+| Figure | How it is found |
+|---|---|
+| beta w5 | the first fall through -3 dB of the closed-loop differential response |
+| w4 and the margin of aux_p (aux_n) | Tian's loop gain of the differential loop broken between the aux_p outputs and the gates of M4 (the aux_n outputs and the gates of M5), with the main loop, the other auxiliary loop and cmfb closed |
+| w6 | the pole at each cascode source, from the simulation: the gates of M4 and M5 and both outputs are held at AC ground by 1 F capacitors (1e-30 F in the other runs, so no DC point moves), a differential current is injected into fold_p and fold_n (sink_p and sink_n), and the pole is the -3 dB point of the current that reaches the outputs. That current gain is (gm + gmb)/(gm + gmb + s C) of the cascode, so its -3 dB point is the cascode's transconductance over the whole capacitance of its source node. w6 is the lower of the two poles |
+| cap_p, cap_n | the capacitance of each auxiliary output net per side, Im(Y)/w at 100 MHz with fold, sink and the outputs at AC ground; the bench refuses a conductance of a tenth of the susceptance or more |
+| w4_position | log(w4 / beta w5) / log(w6 / beta w5), 0 at the lower edge and 1 at the upper |
+
+Figures of `signoff run signoff/ota.toml` at commit 6e0f567 on the schematic:
+
+| Figure | Goal | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| beta w5 (MHz) | | 52.1 | 39.3 | 67.0 |
+| w4 of aux_p (MHz) | | 208.4 | 142.0 | 299.0 |
+| w4 of aux_n (MHz) | | 130.0 | 99.2 | 168.2 |
+| pole at the fold node, M4 (MHz) | | 1310 | 1106 | 1540 |
+| pole at the M5 source (MHz) | | 1147 | 1020 | 1288 |
+| w6 (MHz) | | 1147 | 1020 | 1288 |
+| w4_position of aux_p | 0 to 1 | 0.448 | 0.394 | 0.506 |
+| w4_position of aux_n | 0 to 1 | 0.296 | 0.284 | 0.312 |
+| margin of the aux_p loop (deg) | >= 45 | 70.7 | 74.3 | 66.4 |
+| margin of the aux_n loop (deg) | >= 45 | 75.8 | 77.7 | 73.7 |
+| aux_p output net (fF) | | 479.1 | 523.0 | 438.3 |
+| aux_n output net (fF) | | 682.3 | 742.9 | 625.3 |
+
+A margin under 45 degrees peaks the regulation loop by more than 2.3 dB and rings in the doublet, hence the goal. The compensation share of each output net at tt is the MiM capacitance of the sizes over the measured net, 349.5 / 479.1 = 0.73 for aux_p and 493.5 / 682.3 = 0.72 for aux_n.
+
+Hand figures at tt use the device values that `show m` prints at the operating point (gm, gmbs, the BSIM4 capacitances and the overlaps and junctions, summed over the fingers of one side). They agree with the bench within 5 %.
+
+| Figure | Hand calculation | Hand | Bench | Sizing |
+|---|---|---|---|---|
+| fold-node pole | (gm4 + gmb4) / 2 pi C_fold, 2.744 mS over 343.6 fF (M4 source 75.5, M1 drain 50.1, M3 drain 177.1, aux_p input gates 40.9) | 1271 MHz | 1310 MHz | 742 MHz |
+| M5-source pole | (gm5 + gmb5) / 2 pi C_sink, 2.583 mS over 341.4 fF (M5 source 113.6, M6 drain 136.2, aux_n input gates 91.6) | 1204 MHz | 1147 MHz | 875 MHz |
+| aux_p output net | MiM 349.5, M4 gate 112.4, p4 and p5 drains 15.7 | 477.6 fF | 479.1 fF | |
+| w4 of aux_p | gm of p1 (0.779 mS) times the follower gain of M4 (gm4 / (gm4 + gmb4) = 0.813) over 2 pi 479.1 fF | 210.6 MHz | 208.4 MHz | 181 MHz |
+| w4 of aux_n | gm of n1 (0.750 mS) times gm5 / (gm5 + gmb5) = 0.766 over 2 pi 682.3 fF | 134.1 MHz | 130.0 MHz | 111 MHz |
+| crossover of the closed loop | beta gm1 / 2 pi C_L, beta = 1 / (2 + 0.415 pF / 1 pF) = 0.414, gm1 = 2.096 mS, C_L = 2 pF + 0.586 pF of Cf in series with Cs and the input + 0.054 pF of drains + 0.250 pF of Cc = 2.890 pF | 47.8 MHz | 52.1 MHz (-3 dB) | 67.8 MHz |
+
+The bench and the sizing part for three reasons. The block netlists carry no drain and source geometry, so the kit gives each finger no junction area. With the sizing's 0.29 um diffusion strips added to a copy of the netlists the fold node reads 484 fF instead of 350 fF and its pole 947 MHz. The sizing takes the pole as gm over C without the body effect, which here adds 23 % to gm4 and 31 % to gm5. The sizing also takes Cs as 1 pF less the input capacitance, which holds beta at 0.5, where the bench keeps the front end's 1 pF and sits at beta 0.41; the same deck with Cs = 0.585 pF read a beta w5 of 67.7 MHz at tt. Every one of these leaves the schematic figures on the optimistic side of the layout, and w4 keeps its place in the window.
+
+## Common-mode loops
+
+cmloop breaks three loops, each where it closes and with the others closed: the cmfb loop at the cmfb net between cmfb and ota_core, and the common-mode loops of aux_p and aux_n at the gates of M4 and of M5, with both probes of a pair in phase and the mean of the two sides taken. The restorer sits on the cmfb side of the break, in parallel with Cc, where it loads the break 300 times less than Cc at 10 Hz. The cmfb loop is measured in both phases, phi1 high and phi2 high as DC levels, and the phase with the lower margin gives all three of its figures. The goals of the project are 60 degrees or more of margin and 20 dB or more of DC loop gain for every loop (finding S2). Figures of the run at commit 6e0f567:
+
+| Loop | Figure | tt | slow_hot | fast_cold | Sizing at tt |
+|---|---|---|---|---|---|
+| cmfb | DC loop gain (dB) | 65.4 | 57.0 | 69.8 | 63.5 |
+| cmfb | unity-gain frequency (MHz) | 21.5 | 22.4 | 22.7 | 30.8 |
+| cmfb | margin (deg), phi1 / phi2 | 88.8 / 89.0 | 90.9 / 90.4 | 87.3 / 88.2 | 92.9 |
+| aux_p | DC loop gain (dB) | 36.0 | 34.7 | 36.9 | 33.1 |
+| aux_p | unity-gain frequency (MHz) | 17.7 | 12.3 | 24.4 | 18.3 |
+| aux_p | margin (deg) | 80.6 | 82.7 | 78.9 | 83.9 |
+| aux_n | DC loop gain (dB) | 34.9 | 35.8 | 34.5 | 33.8 |
+| aux_n | unity-gain frequency (MHz) | 11.4 | 9.0 | 14.5 | 11.7 |
+| aux_n | margin (deg) | 83.2 | 84.1 | 82.2 | 82.6 |
+
+The cmfb crossover reads under the sizing's because the sizing takes Cc as 250 fF at every corner and loads the cmfb net with the two M6 devices alone (1.24 pF), where the bench sees 1.34 to 1.43 pF with the Miller part of M6's gate-drain capacitance. The two phases' margins differ by under 1 degree, so which phase counts as the lower one differs between the bench and the sizing at tt and fast_cold. `tests/benches/test_cmloop.py` holds the bench to a stand-in of five behavioural blocks whose cmfb loop is a transconductance into a capacitance with one further pole. In phi1 the bench reads 16.81 MHz and 61.03 degrees against 16.75 MHz and 61.05 degrees by hand, and in phi2 22.48 MHz and 53.45 degrees against 22.39 MHz and 53.44 degrees.
+
+## Closed-loop step
+
+The step bench drives the whole ota in the front end's feedback: Cs = Cf = 1 pF, 2 pF on each output and the cmfb phases running at 10 MHz with 2 ns between them. In the phi2 phase before each edge, bench switches of 100 ohm short each Cf and tie both inputs to vcm, as the front end's reset does, because the inputs have no other DC path (finding R1). They open 0.1 ns before the drives step by 0.5 V in opposite senses at the start of phi1, which gives +1 V at 50 ns and -1 V at 150 ns of differential output. The transient runs to 200 ns with a step of at most 0.1 ns. Halving it moved settle_ns by under 0.002 ns at every corner. The bench reads only ports: settling to 1 mV of the value at the end of the phi1 phase, the step against the ideal Cs/Cf times the drive, the peak of the output common mode from its value at the edge (finding S2), and the input common mode from vcm as the reset opens. It fails a run whose input common mode starts more than 50 mV from vcm, whose edge does not settle inside its phase, or whose step ends more than 0.1 % from the ideal. The restorer is kept for the operating point only. It reads vcmr, because while the reset ties the outputs to vcm a restorer on vcm sees no error, and it acts through 1e9 ohm, over milliseconds.
+
+| Figure | Row or goal | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| settling, worse edge (ns) | <= 40 | 27.2 | 33.6 | 22.9 |
+| step error (%) | < 0.1 | 0.0009 | 0.0084 | 0.0007 |
+| peak of the output common mode (mV) | <= 100 | 14.3 | 12.3 | 22.6 |
+| input common mode at the rising edge (mV) | within 50 | 0.13 | 0.06 | 0.22 |
+| fitted time constant of the tail (ns) | | 3.244 | 4.287 | 2.542 |
+| start of the fit after the edge (ns) | | 14.7 | 17.1 | 13.2 |
+| largest residual of the fit (% of the step) | | 0.0055 | 0.0037 | 0.0084 |
+
+The 100 mV goal on the common-mode peak leaves each output, already 0.5 V from vcm, inside the 0.73 V that the sizing gives each side at slow_hot with every output device at its saturation voltage, with the 50 mV saturation goal to spare. The sizing forecasts 21.4 ns of settling at tt at beta 0.5. At Cs = 0.585 pF the bench read 23.4 ns.
+
+`benches/step_fit.py` runs after each step run. It reads the wave that the deck writes, takes each edge from the last point whose error exceeds 5 % of the step to the end of its amplify phase, and fits one and two exponentials with the amplitudes solved exactly for each pair of time constants. A second term counts only if both terms hold at least 0.01 % of the step with standard errors under 5 %, and a second fit from 10 % finds them within 5 %. No corner resolves a second term: each edge is one exponential to 0.009 % of the step. The fitted 3.244 ns at tt is a pole at 49.1 MHz, against the hand crossover of 47.8 MHz above. The doublets sit at the auxiliary unity-gain frequencies of the window bench, 208 and 130 MHz, which are time constants of 0.76 and 1.22 ns. w4 lies above beta w5, so they are the fast terms. By the start of the fit they have decayed by e^(-14.7/1.22), to under a millionth of their size, so an unresolved tail is what the window predicts. The fit's tests recover known constants of synthetic tails within 5 % in either order and on both edges, find no second term in a single exponential, and refuse a missing, truncated or garbled wave.
+
+M4 carries the difference of M3 and M1, so the steered side of the pair takes its current (finding R3). `make m4-current` runs `step_devices` with `signoff sim --schematic` at each corner and holds the least M4 current at 20 % of its quiescent current. It misses that goal at every corner (`make m4-current` at commit 6e0f567):
+
+| Corner | Least M4 current (uA) | Quiescent (uA) | Ratio (%) |
+|---|---|---|---|
+| tt | 21.0 | 271.3 | 7.76 |
+| slow_hot | 36.2 | 271.1 | 13.4 |
+| fast_cold | 7.39 | 271.7 | 2.72 |
+
+The dip lasts about 1 ns at each edge on the side whose output falls. With the pair fully steered, that side's M4 carries 421 - 300 = 121 uA. But the 0.1 ns input edge lifts the tail node by 0.15 V, and its charge flows through the steered device, whose drain current peaks at 1.06 mA at fast_cold. The fold node falls before aux_p can answer, and M4 nearly turns off. A 1 ns drive edge still leaves 18.8 uA at fast_cold. Settling meets its row at every corner regardless. The miss is listed as `kagstack:goal:m4_min_ua`.
+
+## Clocked start-up
+
+The startup bench runs the ota for 52 clock cycles with no restorer, in the step bench's front end, with its reset switches on phi2 and its drives alternating at every phi1 (finding S1). A bench switch holds cmfb at 0.3 V, and then at vdd - 0.3 V, for the operating point and opens at 0.5 ns, so the bias network starts from its own operating point and only cmfb is off. One sample is taken at the end of each phi1 phase. The bench prints the output common-mode error from vcm at the last sample, the first cycle from which it stays within 50 mV, and vcm from vdd/2 at the last sample. The 52 cycles are twice the slowest convergence of the error, 26 cycles at fast_cold from near vdd. Halving the 0.5 ns step moved the errors by 0.1 mV.
+
+| Start | Figure | Goal | tt | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| cmfb near vss | error from vcm (mV) | <= 50 | 8.6 | 5.6 | 14.4 |
+| cmfb near vss | cycle within 50 mV | | 11 | 13 | 16 |
+| cmfb near vss | vcm from vdd/2 (mV) | <= 50 | 18.1 | 17.9 | 30.2 |
+| cmfb near vdd | error from vcm (mV) | <= 50 | 6.9 | 3.7 | 13.0 |
+| cmfb near vdd | cycle within 50 mV | | 19 | 22 | 26 |
+| cmfb near vdd | vcm from vdd/2 (mV) | <= 50 | 9.9 | 28.0 | 11.8 |
+
+While both outputs sit at a rail, the reset drags the vcm port through the shorted Cf, to within about 0.15 V of that rail, so the error from vcm reads small from the first cycle. vcm takes 37 to 48 cycles to come within 50 mV of vdd/2, hence its own goal at the last sample. A probe deck that read vcmr found it pushed about 550 mV off at slow_hot by the charge of Cs in phi1, and still 59 mV off at cycle 40. The cycle counts and the last samples still move by 0.1 to 0.4 mV per cycle at cycle 52.
+
 ## Faults
 
 The fault `short_nmos_cascode` halves L of M5 in the sizes, and its entry asks that the gain row fail on the schematic (`spec:gain/schematic`, because the row itself stays open while no layout exists). It is a miss: the gain read 109.8 dB at tt, 107.9 dB at slow_hot and 111.0 dB at fast_cold, against the sizing's 110, 108 and 112 dB, all above the 85 dB row. The design is not weakened to catch it.
+
+The fault `aux_compensation_removed` drops both MiM compensation capacitors of aux_p, from the sizes and from the stage builder, so the gates of M4 see only 130 fF (129.6 fF at tt) in place of 479 fF. It has three entries, all on the schematic. Figures of `signoff run signoff/ota.toml` at commit 6e0f567:
+
+| Entry | Item | tt | slow_hot | fast_cold | Sizing forecast | Result |
+|---|---|---|---|---|---|---|
+| `aux_compensation_removed_margin` | `spec:aux_p_margin/schematic`, at least 45 deg | 12.1 deg | 14.6 deg | 9.9 deg | 5.7, 7.5, 4.3 deg | caught |
+| `aux_compensation_removed_window` | `spec:w4_p_position_high/schematic`, at most 1 | 0.881 | 0.853 | 0.908 | 0.929, 0.911, 0.942 | miss |
+| `aux_compensation_removed_settling` | `spec:settling/schematic`, at most 40 ns | 27.3 ns | 33.7 ns | 23.0 ns | 24.2, 26.6, 22.8 ns | miss |
+
+Without the capacitor w4 of aux_p rises to 794, 630 and 980 MHz, still under w6, and its loop keeps 10 to 15 degrees of margin. A loop that poor rings in the regulation of the fold node, but at w4 near 800 MHz the ringing has died out long before the settling band is reached. The tail fit of the faulted step still finds one time constant (3.247 ns at tt against 3.244 ns), and settling moves by 0.1 ns at most. The main loop at unity feedback reads 84.3 degrees at tt and 84.0 degrees at fast_cold with the fault, against 82.3 and 82.1 without it. The sizing's half circuit forecasts -18 degrees at tt and a growing mode at fast_cold for the same fault, so its model of the uncompensated aux_p is wrong somewhere, and it has not been traced. The goals cannot carry a fault entry in signoff, so the two rows that the entries aim at are binding rows of the project and wait, like the specification's rows, for the layout of the blocks.
