@@ -340,10 +340,17 @@ amplifier.
        main phase margin at tt and a growing mode at fast_cold, and the loop
        bench reads 84.3 and 84.0 degrees on the faulted schematic.
      - low
-     - Not traced. The sizing's forecasts of the aux_p loop margin (5.7 to
-       7.5 degrees against 9.9 to 14.6) and of w4_position (0.91 to 0.94
-       against 0.85 to 0.91) hold, so only its main-loop model of the
-       uncompensated node is in doubt.
+     - Not fixed. In the half circuit the uncompensated aux_p loop rings
+       near its w4 and lifts the main loop gain to 1.04 at 660 MHz at tt
+       (1.28 at 822 MHz at fast_cold), and ``unity_crossing`` takes the
+       last of its three falls through 1. The main crossover itself reads
+       84.3 and 84.1 degrees in the model. The faulted loop bench, swept at
+       200 points a decade, peaks at 0.51 at 813 MHz, so the model damps
+       that resonance too little, for a reason not yet found. At tt the
+       reading also depends on the grid, 84.3 degrees at 20 and 30 points a
+       decade and -18.2 at 80. The forecasts of the aux_p loop margin (5.7
+       to 7.5 degrees against 9.9 to 14.6) and of w4_position (0.91 to 0.94
+       against 0.85 to 0.91) hold.
      - The fault entries ``aux_compensation_removed_*``.
    * - D5
      - With Cs = Cf = 1 pF the input capacitance of M1 (415 fF) sets beta

@@ -86,26 +86,13 @@ def test_lower_margin_in_phi1_is_the_one_printed():
     held(measured, ["cm_gain_db", "cm_ugf_mhz", "cm_pm_deg"], joined)
 
 
-def test_positive_cmfb_loop_fails():
-    with pytest.raises(kit.SimError, match="cm_phi1 loop gain at 10 Hz is not negative feedback"):
-        runner.run("cmloop.sp", "bench_cmloop_positive.sp", FIGURES)
-
-
-def test_cmfb_loop_above_one_at_10_ghz_fails():
-    with pytest.raises(kit.SimError, match="cm_phi1 loop gain is above 1 at 10 GHz"):
-        runner.run("cmloop.sp", "bench_cmloop_above_unity.sp", FIGURES)
-
-
-def test_aux_p_loop_that_falls_through_one_twice_fails():
-    with pytest.raises(kit.SimError, match="cm_p loop gain falls through 1 more than once"):
-        runner.run("cmloop.sp", "bench_cmloop_resonant.sp", FIGURES)
-
-
-def test_cmfb_loop_below_one_at_10_hz_fails():
-    with pytest.raises(kit.SimError, match="cm_phi1 loop gain is below 1 at 10 Hz"):
-        runner.run("cmloop.sp", "bench_cmloop_below_unity.sp", FIGURES)
-
-
-def test_missing_stand_in_fails():
-    with pytest.raises(kit.SimError, match="exited"):
-        runner.run("cmloop.sp", "nokit.sp", FIGURES)
+@pytest.mark.parametrize("standin, message", [
+    ("bench_cmloop_positive.sp", "cm_phi1 loop gain at 10 Hz is not negative feedback"),
+    ("bench_cmloop_above_unity.sp", "cm_phi1 loop gain is above 1 at 10 GHz"),
+    ("bench_cmloop_resonant.sp", "cm_p loop gain falls through 1 more than once"),
+    ("bench_cmloop_below_unity.sp", "cm_phi1 loop gain is below 1 at 10 Hz"),
+    ("nokit.sp", "exited"),
+])
+def test_loop_that_cannot_be_judged_fails(standin, message):
+    with pytest.raises(kit.SimError, match=message):
+        runner.run("cmloop.sp", standin, FIGURES)

@@ -129,20 +129,16 @@ def assert_near(measured, expected):
             assert measured[name] == pytest.approx(expected[name], rel=0.03), name
 
 
-def test_window_figures_of_the_stand_in():
-    expected = hand("bench_window.sp")
-    assert expected["w6_p_mhz"] < expected["w6_n_mhz"]
-    measured = runner.run("window.sp", "bench_window.sp", FIGURES)
+@pytest.mark.parametrize("standin, lower, upper", [
+    ("bench_window.sp", "w6_p_mhz", "w6_n_mhz"),
+    ("bench_window_sink_slow.sp", "w6_n_mhz", "w6_p_mhz"),
+])
+def test_window_figures_and_the_lower_pole(standin, lower, upper):
+    expected = hand(standin)
+    assert expected[lower] < expected[upper]
+    measured = runner.run("window.sp", standin, FIGURES)
     assert_near(measured, expected)
-    assert measured["w6_mhz"] == measured["w6_p_mhz"]
-
-
-def test_w6_is_the_sink_pole_when_that_is_lower():
-    expected = hand("bench_window_sink_slow.sp")
-    assert expected["w6_n_mhz"] < expected["w6_p_mhz"]
-    measured = runner.run("window.sp", "bench_window_sink_slow.sp", FIGURES)
-    assert_near(measured, expected)
-    assert measured["w6_mhz"] == measured["w6_n_mhz"]
+    assert measured["w6_mhz"] == measured[lower]
 
 
 def test_bandwidth_is_the_first_fall_through_3_db():

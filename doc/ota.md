@@ -209,7 +209,7 @@ M4 carries the difference of M3 and M1, so the steered side of the pair takes it
 | slow_hot | 36.2 | 271.1 | 13.4 |
 | fast_cold | 7.39 | 271.7 | 2.72 |
 
-The dip lasts about 1 ns at each edge on the side whose output falls. With the pair fully steered, that side's M4 carries 421 - 300 = 121 uA. But the 0.1 ns input edge lifts the tail node by 0.15 V, and its charge flows through the steered device, whose drain current peaks at 1.06 mA at fast_cold. The fold node falls before aux_p can answer, and M4 nearly turns off. A 1 ns drive edge still leaves 18.8 uA at fast_cold. Settling meets its row at every corner regardless. The miss is listed as `kagstack:goal:m4_min_ua`.
+The deck sums the drain current of the 16 fingers of each side. Its quiescent 271.26 uA at tt matches the 271.30 uA that `show m` gives for the same fingers at the operating point of op_devices, and while the pair stays fully steered, from 2 to 4 ns after the edge, the starved side carries 115 to 126 uA at fast_cold, against 421 - 300 = 121 uA by hand. The dip lasts about 1 ns at each edge on the side whose output falls. The 0.1 ns input edge lifts the tail node by 0.15 V, and its charge flows through the steered device, whose drain current peaks at 1.06 mA at fast_cold. The fold node falls before aux_p can answer, and M4 nearly turns off. A 1 ns drive edge still leaves 18.8 uA at fast_cold. Settling meets its row at every corner regardless. The miss is listed as `kagstack:goal:m4_min_ua`.
 
 ## Clocked start-up
 
@@ -238,4 +238,4 @@ The fault `aux_compensation_removed` drops both MiM compensation capacitors of a
 | `aux_compensation_removed_window` | `spec:w4_p_position_high/schematic`, at most 1 | 0.881 | 0.853 | 0.908 | 0.929, 0.911, 0.942 | miss |
 | `aux_compensation_removed_settling` | `spec:settling/schematic`, at most 40 ns | 27.3 ns | 33.7 ns | 23.0 ns | 24.2, 26.6, 22.8 ns | miss |
 
-Without the capacitor w4 of aux_p rises to 794, 630 and 980 MHz, still under w6, and its loop keeps 10 to 15 degrees of margin. A loop that poor rings in the regulation of the fold node, but at w4 near 800 MHz the ringing has died out long before the settling band is reached. The tail fit of the faulted step still finds one time constant (3.247 ns at tt against 3.244 ns), and settling moves by 0.1 ns at most. The main loop at unity feedback reads 84.3 degrees at tt and 84.0 degrees at fast_cold with the fault, against 82.3 and 82.1 without it. The sizing's half circuit forecasts -18 degrees at tt and a growing mode at fast_cold for the same fault, so its model of the uncompensated aux_p is wrong somewhere, and it has not been traced. The goals cannot carry a fault entry in signoff, so the two rows that the entries aim at are binding rows of the project and wait, like the specification's rows, for the layout of the blocks.
+Without the capacitor w4 of aux_p rises to 794, 630 and 980 MHz, still under w6, and its loop keeps 10 to 15 degrees of margin. A loop that poor rings in the regulation of the fold node, but at w4 near 800 MHz the ringing has died out long before the settling band is reached. The tail fit of the faulted step still finds one time constant (3.247 ns at tt against 3.244 ns), and settling moves by 0.1 ns at most. The main loop at unity feedback reads 84.3 degrees at tt and 84.0 degrees at fast_cold with the fault, against 82.3 and 82.1 without it. The sizing's half circuit forecasts -18 degrees at tt and a growing mode at fast_cold for the same fault, because it damps the ringing of the uncompensated aux_p loop too little and reads the last of three falls of the loop gain through 1 (review finding D4). The goals cannot carry a fault entry in signoff, so the two rows that the entries aim at are binding rows of the project and wait, like the specification's rows, for the layout of the blocks.
