@@ -172,6 +172,14 @@ else
 end
 let cm_pm_phi1_deg = pm_cm_phi1
 let cm_pm_phi2_deg = pm_cm_phi2
+
+* the lower dc gain of the two phases, which need not be that of the lower margin
+let cm_gain_phi1_db = gain_cm_phi1
+let cm_gain_phi2_db = gain_cm_phi2
+let cm_gain_least_db = gain_cm_phi1
+if gain_cm_phi2 < gain_cm_phi1
+  let cm_gain_least_db = gain_cm_phi2
+end
 let cm_p_gain_db = gain_cm_p
 let cm_p_ugf_mhz = ugf_cm_p
 let cm_p_pm_deg = pm_cm_p
@@ -179,6 +187,7 @@ let cm_n_gain_db = gain_cm_n
 let cm_n_ugf_mhz = ugf_cm_n
 let cm_n_pm_deg = pm_cm_n
 print cm_gain_db cm_ugf_mhz cm_pm_deg cm_pm_phi1_deg cm_pm_phi2_deg
+print cm_gain_phi1_db cm_gain_phi2_db cm_gain_least_db
 print cm_p_gain_db cm_p_ugf_mhz cm_p_pm_deg cm_n_gain_db cm_n_ugf_mhz cm_n_pm_deg
 .endc
 

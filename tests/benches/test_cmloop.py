@@ -6,6 +6,7 @@ import runner
 from sizing import kit
 
 FIGURES = ["cm_gain_db", "cm_ugf_mhz", "cm_pm_deg", "cm_pm_phi1_deg", "cm_pm_phi2_deg",
+           "cm_gain_phi1_db", "cm_gain_phi2_db", "cm_gain_least_db",
            "cm_p_gain_db", "cm_p_ugf_mhz", "cm_p_pm_deg", "cm_n_gain_db", "cm_n_ugf_mhz", "cm_n_pm_deg"]
 
 # element values of bench_cmloop.sp, and the bench's feedback network and load
@@ -72,6 +73,9 @@ def test_loops_of_the_stand_in_follow_by_hand():
 
     assert measured["cm_pm_phi1_deg"] == pytest.approx(alone[2], abs=0.3)
     assert measured["cm_pm_phi2_deg"] == pytest.approx(joined[2], abs=0.3)
+    assert alone[0] < joined[0]
+    assert measured["cm_gain_phi1_db"] == pytest.approx(alone[0], abs=0.1)
+    assert measured["cm_gain_least_db"] == measured["cm_gain_phi1_db"]
     held(measured, ["cm_gain_db", "cm_ugf_mhz", "cm_pm_deg"], joined)
     held(measured, ["cm_p_gain_db", "cm_p_ugf_mhz", "cm_p_pm_deg"], AUX_P)
     held(measured, ["cm_n_gain_db", "cm_n_ugf_mhz", "cm_n_pm_deg"], AUX_N)
@@ -83,6 +87,8 @@ def test_lower_margin_in_phi1_is_the_one_printed():
 
     assert measured["cm_pm_phi1_deg"] == pytest.approx(joined[2], abs=0.3)
     assert measured["cm_pm_phi2_deg"] == pytest.approx(alone[2], abs=0.3)
+    assert measured["cm_gain_phi2_db"] == pytest.approx(alone[0], abs=0.1)
+    assert measured["cm_gain_least_db"] == measured["cm_gain_phi2_db"]
     held(measured, ["cm_gain_db", "cm_ugf_mhz", "cm_pm_deg"], joined)
 
 

@@ -54,22 +54,25 @@ The tables, the sizes and the document are generated and committed, and each say
 
 ## CI time on two cores
 
-The stages of one whole `.ci/run` on a clean clone of commit dc94784, restricted to two cores with `taskset -c 0,1`, with an empty HOME and a fresh crate download:
+The stages of one whole `.ci/run` on a clean clone of commit 9b2d911, restricted to two cores with `taskset -c 0,1`, with an empty HOME and a fresh crate download:
 
 | Stage | Time (min:s) |
 |---|---|
-| cargo build | 0:56 |
+| cargo build | 0:48 |
 | sweep (sweep and random points) | 0:00 |
 | blocks (six block netlists) | 0:00 |
-| sizing set-up (venv and pip install of numpy, sympy, pytest) | 0:18 |
-| cargo test | 0:08 |
-| sizing test (248 tests, every corner and crossing) | 2:14 |
-| bench test (90 tests of the benches and checks on their stand-ins) | 0:01 |
-| margins (device deck at three corners) | 0:17 |
-| against sizing (op, loop and noise at three corners) | 0:55 |
-| signoff primitives (32 cells, offset row of 30 samples, 2 faults) | 2:18 |
-| signoff ota (op, loop and noise at three corners on the schematic, 1 fault) | 0:40 |
-| total | 7:47 |
+| sizing set-up (venv and pip install of numpy, sympy, pytest) | 0:14 |
+| cargo test | 0:07 |
+| sizing test (249 tests, every corner and crossing) | 2:04 |
+| bench test (234 tests of the benches, the tail fit and the checks on their stand-ins) | 0:17 |
+| margins (device deck at three corners) | 0:16 |
+| against sizing (op, loop and noise at three corners) | 0:57 |
+| m4 current (step device deck at three corners) | 1:00 |
+| signoff primitives (32 cells, offset row of 30 samples, 2 faults) | 2:13 |
+| signoff ota (op, loop, noise, window, cmloop, step and startup at three corners on the schematic, 4 fault entries) | 9:59 |
+| total | 17:55 |
+
+The startup bench is the longest run, about four minutes a corner on one core for its two starts of 52 clock cycles.
 
 The budget of the whole run is 45 minutes on two cores, and every bench or fault that is added is timed again.
 

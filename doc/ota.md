@@ -75,7 +75,7 @@ The benches are plain ngspice decks in `benches/` that instantiate `ota` by name
 | noise | unity feedback, both phases low so that every switch is off, the input source in series in one feedback path | `vn_1mhz_nv`, the input-referred density at 1 MHz |
 | op_devices | as op, then every MOS device listed by ngspice | `sat_margin_mv`, the least vds less vdsat, and the device's name |
 | window | the five blocks as separate cells, closed with Cs = Cf = 1 pF, a Tian probe pair at the gates of M4 and then of M5 | `beta_w5_mhz`, `w4_p_mhz`, `w4_n_mhz`, `aux_p_pm_deg`, `aux_n_pm_deg`, `w6_p_mhz`, `w6_n_mhz`, `w6_mhz`, `w4_p_position`, `w4_n_position`, `cap_p_ff`, `cap_n_ff` |
-| cmloop | as window, with in-phase probe pairs at the cmfb net and at the gates of M4 and of M5 | `cm_gain_db`, `cm_ugf_mhz`, `cm_pm_deg` (the lower of the two phases), `cm_pm_phi1_deg`, `cm_pm_phi2_deg`, and the same three of `cm_p` and `cm_n` |
+| cmloop | as window, with in-phase probe pairs at the cmfb net and at the gates of M4 and of M5 | `cm_gain_db`, `cm_ugf_mhz`, `cm_pm_deg` (the phase of the lower margin), `cm_pm_phi1_deg`, `cm_pm_phi2_deg`, `cm_gain_phi1_db`, `cm_gain_phi2_db`, `cm_gain_least_db`, and the same three of `cm_p` and `cm_n` |
 | step | the switched-capacitor front end (Cs = Cf = 1 pF), phases running, a +1 V and then a -1 V differential output step | `settle_ns`, `settle_rise_ns`, `settle_fall_ns`, `step_error_pct`, `cm_peak_mv`, `input_cm_rise_mv`, `input_cm_fall_mv`, and the tail fit's figures |
 | step_devices | as step, with probes on every finger of M4 | `m4_min_ua`, `m4_quiescent_ua` |
 | startup | as step, with the drives alternating for 52 clock cycles, no restorer, cmfb held near vss and then near vdd until 0.5 ns | `startup_low_error_mv`, `startup_low_cycle`, `startup_low_vcm_mv` and the same of `startup_high` |
@@ -167,11 +167,11 @@ The bench and the sizing part for three reasons. The block netlists carry no dra
 
 ## Common-mode loops
 
-cmloop breaks three loops, each where it closes and with the others closed: the cmfb loop at the cmfb net between cmfb and ota_core, and the common-mode loops of aux_p and aux_n at the gates of M4 and of M5, with both probes of a pair in phase and the mean of the two sides taken. The restorer sits on the cmfb side of the break, in parallel with Cc, where it loads the break 300 times less than Cc at 10 Hz. The cmfb loop is measured in both phases, phi1 high and phi2 high as DC levels, and the phase with the lower margin gives all three of its figures. The goals of the project are 60 degrees or more of margin and 20 dB or more of DC loop gain for every loop (finding S2). Figures of the run at commit 6e0f567:
+cmloop breaks three loops, each where it closes and with the others closed: the cmfb loop at the cmfb net between cmfb and ota_core, and the common-mode loops of aux_p and aux_n at the gates of M4 and of M5, with both probes of a pair in phase and the mean of the two sides taken. The restorer sits on the cmfb side of the break, in parallel with Cc, where it loads the break 300 times less than Cc at 10 Hz. The cmfb loop is measured in both phases, phi1 high and phi2 high as DC levels. The phase with the lower margin gives `cm_gain_db`, `cm_ugf_mhz` and `cm_pm_deg`, and the goal on the DC loop gain reads the lower gain of the two phases (`cm_gain_least_db`), because in phi2 Cs joins Cc and raises the gain while it can lower the margin. The goals of the project are 60 degrees or more of margin and 20 dB or more of DC loop gain for every loop (finding S2). Figures of the run at commit 6e0f567:
 
 | Loop | Figure | tt | slow_hot | fast_cold | Sizing at tt |
 |---|---|---|---|---|---|
-| cmfb | DC loop gain (dB) | 65.4 | 57.0 | 69.8 | 63.5 |
+| cmfb | DC loop gain (dB), phi1 / phi2 | 65.4 / 66.7 | 55.8 / 57.0 | 69.8 / 71.2 | 63.5 |
 | cmfb | unity-gain frequency (MHz) | 21.5 | 22.4 | 22.7 | 30.8 |
 | cmfb | margin (deg), phi1 / phi2 | 88.8 / 89.0 | 90.9 / 90.4 | 87.3 / 88.2 | 92.9 |
 | aux_p | DC loop gain (dB) | 36.0 | 34.7 | 36.9 | 33.1 |
