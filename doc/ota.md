@@ -167,7 +167,7 @@ The bench and the sizing part for three reasons. The block netlists carry no dra
 
 ## Common-mode loops
 
-cmloop breaks three loops, each where it closes and with the others closed: the cmfb loop at the cmfb net between cmfb and ota_core, and the common-mode loops of aux_p and aux_n at the gates of M4 and of M5, with both probes of a pair in phase and the mean of the two sides taken. The restorer sits on the cmfb side of the break, in parallel with Cc, where it loads the break 300 times less than Cc at 10 Hz. The cmfb loop is measured in both phases, phi1 high and phi2 high as DC levels. The phase with the lower margin gives `cm_gain_db`, `cm_ugf_mhz` and `cm_pm_deg`, and the goal on the DC loop gain reads the lower gain of the two phases (`cm_gain_least_db`), because in phi2 Cs joins Cc and raises the gain while it can lower the margin. The goals of the project are 60 degrees or more of margin and 20 dB or more of DC loop gain for every loop (finding S2). Figures of the run at commit 6e0f567:
+cmloop breaks three loops, each where it closes and with the others closed: the cmfb loop at the cmfb net between cmfb and ota_core, and the common-mode loops of aux_p and aux_n at the gates of M4 and of M5, with both probes of a pair in phase and the mean of the two sides taken. The restorer sits on the cmfb side of the break, in parallel with Cc, where it loads the break 300 times less than Cc at 10 Hz. The cmfb loop is measured in both phases, phi1 high and phi2 high as DC levels. The phase with the lower margin gives `cm_gain_db`, `cm_ugf_mhz` and `cm_pm_deg`, and the goal on the DC loop gain reads the lower gain of the two phases (`cm_gain_least_db`), because in phi2 Cs joins Cc and raises the gain while it can lower the margin. The goals of the project are 60 degrees or more of margin and 20 dB or more of DC loop gain for every loop (finding S2). Figures of the run at commit 6e0f567, except the DC gains of the two phases, which `signoff sim signoff/ota.toml cmloop --schematic` printed at commit ef52dcc:
 
 | Loop | Figure | tt | slow_hot | fast_cold | Sizing at tt |
 |---|---|---|---|---|---|
