@@ -50,6 +50,7 @@ AGAINST_SIZING := $(PYTHON) -m benches.against_sizing$(foreach corner,$(CORNERS)
 M4_CURRENT := $(PYTHON) -m benches.m4_current$(foreach corner,$(CORNERS), --corner $(corner))
 # a missed goal exits 1 and stands only while signoff/pending lists it; a run that can't be judged exits 2
 M4_LISTED := grep -q '^kagstack:goal:m4_min_ua ' signoff/pending && echo m4 current missed its goal and is listed in signoff/pending
+M4_JUDGED = $(M4_CURRENT) || { [ $$? = 1 ] && $(M4_LISTED); }
 
 # one timed step of a recipe: its stage name, then its command
 define step
@@ -73,7 +74,7 @@ against-sizing: blocks $(PYTHON)
 
 # the least M4 current of the step, from a deck with device probes on the schematic
 m4-current: blocks $(PYTHON)
-	$(call step,m4-current,$(M4_CURRENT) || { [ $$? = 1 ] && $(M4_LISTED); })
+	$(call step,m4-current,$(M4_JUDGED))
 
 # signoff reads the cells that the sweep wrote, so the sweep comes first
 test: all $(PYTHON)
@@ -82,7 +83,7 @@ test: all $(PYTHON)
 	$(call step,bench-test,$(BENCH_TESTS))
 	$(call step,margins,$(MARGINS))
 	$(call step,against-sizing,$(AGAINST_SIZING))
-	$(call step,m4-current,$(M4_CURRENT) || { [ $$? = 1 ] && $(M4_LISTED); })
+	$(call step,m4-current,$(M4_JUDGED))
 	@mkdir -p $(LOGS)
 	@for run in $(RUNS); do rm -f $(LOGS)/$$run.out $(LOGS)/$$run.status; done
 	@if [ "$$(nproc)" -gt 4 ]; then \
