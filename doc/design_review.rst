@@ -14,12 +14,12 @@ parts, and a row is removed when its test is in place and passes.
 Findings of the design review
 -----------------------------
 
-The device layer, ``guard_ring`` and ``diff_pair`` are built, with their
-geometric invariants, Rust tests and the primitive sign-off configuration.
-The amplifier is sized (``doc/sizing.md``), and the sizing tests in
-``sizing/tests/`` cover the findings that the sizing can judge before
-layout. The block schematics of the amplifier are built and simulated, and no
-block layout is drawn yet.
+The device layer, ``guard_ring``, ``diff_pair``, ``cascoded_mirror`` and
+``cascode_stack`` are built, with their geometric invariants, Rust tests and
+the primitive sign-off configuration. The amplifier is sized
+(``doc/sizing.md``), and the sizing tests in ``sizing/tests/`` cover the
+findings that the sizing can judge before layout. The block schematics of
+the amplifier are built and simulated, and no block layout is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -362,6 +362,59 @@ amplifier.
        settling row. At Cs = 0.585 pF the step read 23.4 ns and beta w5
        67.7 MHz at tt, against the sizing's 21.4 ns and 67.8 MHz.
      - The window and step benches.
+
+Findings of the review of the block layout plan
+-----------------------------------------------
+
+A reviewer read the plan with its section on the layout of the blocks and
+worked cases through it by hand and from the kit's rule and model files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The cascode stack had pins d, g1, g2, s and b only, so the fold node
+       and the M5 source had no pin, and one w, l and finger count for both
+       devices would give M4 the 84 fingers of M3 and about 0.56 pF of gate.
+     - high
+     - ``cascode_stack`` has its own finger width, length and count for the
+       source and for the cascode, in two rows inside one ring, with pins
+       ``mida`` and ``midb`` on the node between them and a gate of its own
+       for each side's cascode.
+     - The sweep points ``stack_p_w5645_l2000_f84_cw6135_cl500_cf16_d2_ntap``
+       (M4 over M3) and ``stack_n_w2150_l2000_f54_cw5800_cl1000_cf12_d2_ptap``
+       (M5 over M6) pass drc, lvs, pex and lef in
+       ``signoff/primitives.toml``; ``fingers_of_the_tree_match_the_netlist``.
+   * - B2
+     - A block netlist written from its own layout tree would make LVS a
+       check of nothing.
+     - high
+     - Every block has a schematic builder that writes its netlist from the
+       sizes, and a layout builder that writes only GDS and LEF.
+     - The schematic builders in ``src/block/``. No block layout is drawn yet
+       (``kagstack:block:*``).
+   * - B3
+     - Device probes void the benches on extracted netlists, because signoff
+       renumbers the devices.
+     - high
+     - Decks that feed a row read ports and labelled nets only. Device
+       figures come from separate decks run with ``signoff sim --schematic``.
+     - ``make margins`` and ``make m4-current``.
+   * - B4
+     - The bottom plate of cap_mim_m3_1 is met3, so decoupling capacitors
+       over the bias devices leave no room for met3 lines or via2 under
+       them (capm.8, capm.11).
+     - medium
+     - The bias column keeps a met3 channel along its inner edge, 1.34 um
+       clear of capm, and ota_core reserves met2 tracks between its rows.
+     - Not built yet: the MiM array and the bias layout
+       (``kagstack:primitive:mim_array``, ``kagstack:block:bias``).
 
 Cases of the second review
 --------------------------

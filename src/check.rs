@@ -2,7 +2,7 @@
 
 use crate::geom::{Cell, Cut, Layer, Rect};
 use crate::tech::{Rule, LATCHUP_N, LATCHUP_P};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 /// Every invariant; an empty list means the cell holds them all.
 pub fn all(cell: &Cell) -> Vec<String> {
@@ -59,20 +59,14 @@ pub fn latchup(cell: &Cell) -> Vec<String> {
     faults
 }
 
-fn matched(cell: &Cell) -> bool {
-    cell.fingers.iter().any(|f| f.device == "A" || f.device == "B")
-}
-
-/// The gate-area-weighted centre of each matched device sits at the centre of the fixed outline.
+/// The gate-area-weighted centre of each matched device sits at the centre of the fixed outline:
+/// that of its row where the device lies in one row and the rows have outlines of their own,
+/// and that of the array otherwise.
 pub fn centroid(cell: &Cell) -> Vec<String> {
-    if !matched(cell) {
+    if !cell.matched {
         return Vec::new();
     }
-    let Some(outline) = cell.outline else {
-        return vec![format!("{}: matched array with no fixed outline", cell.name)];
-    };
-    let (ox2, oy2) = outline.centre2();
-    let mut sums: BTreeMap<&str, (i128, i128, i128)> = BTreeMap::new();
+    let mut sums: BTreeMap<&str, (i128, i128, i128, BTreeSet<usize>)> = BTreeMap::new();
     for finger in cell.fingers.iter().filter(|f| !f.is_dummy()) {
         let area = finger.gate.area() as i128;
         let (cx2, cy2) = finger.gate.centre2();
@@ -80,9 +74,16 @@ pub fn centroid(cell: &Cell) -> Vec<String> {
         entry.0 += area;
         entry.1 += area * cx2 as i128;
         entry.2 += area * cy2 as i128;
+        entry.3.insert(finger.row);
     }
     let mut faults = Vec::new();
-    for (device, (area, sx, sy)) in sums {
+    for (device, (area, sx, sy, rows)) in sums {
+        let own_row = if rows.len() == 1 { rows.first().and_then(|&r| cell.row_outlines.get(r)) } else { None };
+        let Some(outline) = own_row.or(cell.outline.as_ref()) else {
+            faults.push(format!("{}: matched device {device} with no fixed outline", cell.name));
+            continue;
+        };
+        let (ox2, oy2) = outline.centre2();
         let dx = sx - area * ox2 as i128;
         let dy = sy - area * oy2 as i128;
         if dx != 0 || dy != 0 {
@@ -99,7 +100,7 @@ pub fn centroid(cell: &Cell) -> Vec<String> {
 
 /// Every run of diffusion in a matched row starts and ends in the required number of dummy fingers.
 pub fn dummies(cell: &Cell) -> Vec<String> {
-    if !matched(cell) {
+    if !cell.matched {
         return Vec::new();
     }
     let need = cell.dummies as usize;

@@ -296,6 +296,10 @@ pub struct Cell {
     pub devices: Vec<Device>,
     /// fixed outline of a matched array: its ring interior, or its rows with their dummies
     pub outline: Option<Rect>,
+    /// fixed outline of each row, for devices that lie in one row of an array whose rows differ
+    pub row_outlines: Vec<Rect>,
+    /// the cell's fingers form matched devices, held to the centroid and dummy invariants
+    pub matched: bool,
     /// dummy fingers required at each end of every matched row
     pub dummies: u32,
 }
@@ -383,6 +387,9 @@ impl Cell {
             ring.interior = map(&ring.interior);
         }
         if let Some(outline) = &mut self.outline {
+            *outline = map(outline);
+        }
+        for outline in &mut self.row_outlines {
             *outline = map(outline);
         }
     }

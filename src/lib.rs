@@ -10,6 +10,8 @@ pub mod write;
 
 use device::Polarity;
 use geom::Cell;
+use prim::cascode_stack::StackParams;
+use prim::cascoded_mirror::{parse_pattern, pattern_from_token, MirrorParams};
 use prim::diff_pair::{PairParams, Pattern};
 use prim::guard_ring::{Ring, RingParams};
 use prim::mos::MosParams;
@@ -101,7 +103,7 @@ pub fn polarity(device: &str) -> Result<Polarity> {
 /// mos_nfet_g5v0d10v5_w1000_..., written with the letter.
 fn with_letter(name: &str) -> String {
     for (kit, letter) in [("nfet_g5v0d10v5", "n"), ("pfet_g5v0d10v5", "p")] {
-        for kind in ["mos", "pair"] {
+        for kind in ["mos", "pair", "mirror", "stack"] {
             if let Some(rest) = name.strip_prefix(&format!("{kind}_{kit}_")) {
                 return format!("{kind}_{letter}_{rest}");
             }
@@ -121,6 +123,8 @@ pub enum CellEntry {
     Mos(MosEntry),
     Pair(PairEntry),
     Ring(RingEntry),
+    Mirror(MirrorEntry),
+    Stack(StackEntry),
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -153,6 +157,36 @@ pub struct PairEntry {
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct MirrorEntry {
+    pub device: String,
+    pub w: i64,
+    pub l: i64,
+    /// the reference first, then each output
+    pub fingers: Vec<u32>,
+    pub cascode_w: i64,
+    pub cascode_l: i64,
+    pub cascode_fingers: Vec<u32>,
+    pub pattern: String,
+    pub dummies: u32,
+    pub ring: String,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StackEntry {
+    pub device: String,
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
+    pub cascode_w: i64,
+    pub cascode_l: i64,
+    pub cascode_fingers: u32,
+    pub dummies: u32,
+    pub ring: String,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct RingEntry {
     pub ring: String,
     pub width: i64,
@@ -165,6 +199,8 @@ pub enum Params {
     Mos(MosParams),
     Pair(PairParams),
     Ring(RingParams),
+    Mirror(MirrorParams),
+    Stack(StackParams),
 }
 
 impl CellEntry {
@@ -190,6 +226,29 @@ impl CellEntry {
                 ring: Ring::parse(&e.ring)?,
             }),
             CellEntry::Ring(e) => Params::Ring(RingParams { ring: Ring::parse(&e.ring)?, width: e.width, height: e.height }),
+            CellEntry::Mirror(e) => Params::Mirror(MirrorParams {
+                polarity: polarity(&e.device)?,
+                w: e.w,
+                l: e.l,
+                fingers: e.fingers.clone(),
+                cascode_w: e.cascode_w,
+                cascode_l: e.cascode_l,
+                cascode_fingers: e.cascode_fingers.clone(),
+                pattern: parse_pattern(&e.pattern)?,
+                dummies: e.dummies,
+                ring: Ring::parse(&e.ring)?,
+            }),
+            CellEntry::Stack(e) => Params::Stack(StackParams {
+                polarity: polarity(&e.device)?,
+                w: e.w,
+                l: e.l,
+                fingers: e.fingers,
+                cascode_w: e.cascode_w,
+                cascode_l: e.cascode_l,
+                cascode_fingers: e.cascode_fingers,
+                dummies: e.dummies,
+                ring: Ring::parse(&e.ring)?,
+            }),
         };
         params.validate()?;
         Ok(params)
@@ -202,6 +261,8 @@ impl Params {
             Params::Mos(p) => p.name(),
             Params::Pair(p) => p.name(),
             Params::Ring(p) => p.name(),
+            Params::Mirror(p) => p.name(),
+            Params::Stack(p) => p.name(),
         }
     }
 
@@ -210,6 +271,8 @@ impl Params {
             Params::Mos(p) => p.validate(),
             Params::Pair(p) => p.validate().map(|_| ()),
             Params::Ring(p) => p.validate(),
+            Params::Mirror(p) => p.validate(),
+            Params::Stack(p) => p.validate(),
         }
     }
 
@@ -218,6 +281,8 @@ impl Params {
             Params::Mos(p) => p.build(),
             Params::Pair(p) => p.build(),
             Params::Ring(p) => p.build(),
+            Params::Mirror(p) => p.build(),
+            Params::Stack(p) => p.build(),
         }
     }
 
@@ -255,6 +320,38 @@ impl Params {
                 dummies: number(d, "d")? as u32,
                 ring: ring_of(ring)?,
             }),
+            ["mirror", pol, pattern, w, l, f, cw, cl, cf, d, ring] => {
+                let fingers: Vec<u32> = f
+                    .strip_prefix('f')
+                    .map(|list| list.split('-').map(|v| v.parse().ok()).collect::<Option<Vec<u32>>>())
+                    .flatten()
+                    .ok_or_else(|| bad(&format!("expected f<count>-<count>..., found {f}")))?;
+                let reference = number(cf, "cf")? as u32;
+                Params::Mirror(MirrorParams {
+                    polarity: polarity_of(pol)?,
+                    w: number(w, "w")?,
+                    l: number(l, "l")?,
+                    cascode_fingers: MirrorParams::scaled_cascodes(&fingers, reference)
+                        .ok_or_else(|| bad("cascode fingers do not scale to whole counts with the mirror ratio"))?,
+                    fingers,
+                    cascode_w: number(cw, "cw")?,
+                    cascode_l: number(cl, "cl")?,
+                    pattern: pattern_from_token(pattern).ok_or_else(|| bad("unknown pattern"))?,
+                    dummies: number(d, "d")? as u32,
+                    ring: ring_of(ring)?,
+                })
+            }
+            ["stack", pol, w, l, f, cw, cl, cf, d, ring] => Params::Stack(StackParams {
+                polarity: polarity_of(pol)?,
+                w: number(w, "w")?,
+                l: number(l, "l")?,
+                fingers: number(f, "f")? as u32,
+                cascode_w: number(cw, "cw")?,
+                cascode_l: number(cl, "cl")?,
+                cascode_fingers: number(cf, "cf")? as u32,
+                dummies: number(d, "d")? as u32,
+                ring: ring_of(ring)?,
+            }),
             ["ring", ring, size] => {
                 let (width, height) = size.split_once('x').ok_or_else(|| bad("size must be WIDTHxHEIGHT"))?;
                 Params::Ring(RingParams {
@@ -263,7 +360,7 @@ impl Params {
                     height: height.parse().map_err(|_| bad("height is not a number"))?,
                 })
             }
-            _ => return Err(bad("expected mos_..., pair_... or ring_...")),
+            _ => return Err(bad("expected mos_..., pair_..., mirror_..., stack_... or ring_...")),
         };
         if params.name() != *name {
             return Err(bad(&format!("reads back as {}", params.name())));
@@ -273,7 +370,7 @@ impl Params {
     }
 }
 
-/// A list of cells in TOML: `[[cell]]` tables with `kind` = mos, pair or ring.
+/// A list of cells in TOML: `[[cell]]` tables with `kind` = mos, pair, mirror, stack or ring.
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Sweep {

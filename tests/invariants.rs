@@ -249,3 +249,99 @@ fn rows_of_unequal_length_are_refused_by_their_centroid() {
     let pair = cell("pair_n_seq-abba-ab_w40000_l3000_f12_m1_d1_ptap");
     assert!(!check::centroid(&pair).is_empty());
 }
+
+const TAIL_MIRROR: &str = "mirror_n_cc_w4525_l1000_f2-60_cw4815_cl1000_cf4_d2_ptap";
+const M3_MIRROR: &str = "mirror_p_cc_w5645_l2000_f4-84-84_cw5825_cl500_cf4_d2_ntap";
+const M4_STACK: &str = "stack_p_w5645_l2000_f84_cw6135_cl500_cf16_d2_ntap";
+const ODD_STACK: &str = "stack_n_w1000_l500_f6_cw1000_cl500_cf4_d1_double";
+const TWO_ROW: [&str; 4] = [TAIL_MIRROR, M3_MIRROR, M4_STACK, ODD_STACK];
+
+/// Matched devices of one row of a cell, by finger label.
+fn devices_in_row(cell: &Cell, row: usize) -> std::collections::BTreeSet<String> {
+    cell.fingers.iter().filter(|f| f.row == row && !f.is_dummy()).map(|f| f.device.clone()).collect()
+}
+
+fn move_fingers(cell: &mut Cell, keep: impl Fn(&kagstack::geom::Finger) -> bool) {
+    for finger in cell.fingers.iter_mut().filter(|f| !f.is_dummy() && keep(f)) {
+        let by = pitch(finger.gate.width());
+        finger.gate = finger.gate.translate(by, 0);
+    }
+}
+
+#[test]
+fn whole_row_shift_of_a_mirror_or_stack_is_caught() {
+    // every device of the shifted row stays centred on the row's own matched fingers
+    for name in TWO_ROW {
+        let base = cell(name);
+        assert!(check::all(&base).is_empty(), "{name}: {:?}", check::all(&base));
+        for row in [0, 1] {
+            let mut shifted = base.clone();
+            move_fingers(&mut shifted, |f| f.row == row);
+            let faults = check::centroid(&shifted);
+            assert_eq!(faults.len(), devices_in_row(&base, row).len(), "{name} row {row}: {faults:?}");
+        }
+        let mut shifted = base.clone();
+        move_fingers(&mut shifted, |_| true);
+        let all = devices_in_row(&base, 0).len() + devices_in_row(&base, 1).len();
+        assert_eq!(check::centroid(&shifted).len(), all, "{name}");
+    }
+}
+
+#[test]
+fn one_device_moved_by_a_pitch_is_caught() {
+    for (name, device) in [(M3_MIRROR, "OUT1"), (M3_MIRROR, "REF"), (TAIL_MIRROR, "OUTC"), (M4_STACK, "B"), (M4_STACK, "AC"), (ODD_STACK, "A")] {
+        let mut moved = cell(name);
+        move_fingers(&mut moved, |f| f.device == device);
+        let faults = check::centroid(&moved);
+        assert_eq!(faults.len(), 1, "{name} {device}: {faults:?}");
+        assert!(faults[0].contains(&format!("centroid of {device} is off")), "{faults:?}");
+    }
+}
+
+#[test]
+fn a_cascode_run_without_its_dummy_is_caught() {
+    // the lower row of the tail mirror runs the output's cascode, the reference's and the output's again
+    let mut mirror = cell(TAIL_MIRROR);
+    assert_eq!(mirror.fingers.iter().filter(|f| f.row == 1).map(|f| f.segment).max(), Some(2));
+    let at = (0..mirror.fingers.len())
+        .filter(|&i| mirror.fingers[i].row == 1 && mirror.fingers[i].segment == 1)
+        .max_by_key(|&i| mirror.fingers[i].gate.x0)
+        .unwrap();
+    mirror.fingers[at].device = "REFC".into();
+    let faults = check::dummies(&mirror);
+    assert_eq!(faults.len(), 1, "{faults:?}");
+    assert!(faults[0].contains("row 1 segment 1"), "{faults:?}");
+}
+
+#[test]
+fn each_row_is_judged_on_its_own_outline() {
+    // the tail's cascode row is twice as long as its mirror row, so the two outlines differ
+    let mirror = cell(TAIL_MIRROR);
+    let [upper, lower] = mirror.row_outlines[..] else { panic!("two row outlines") };
+    assert!(lower.width() > 2 * upper.width() - 2 * pitch(1000), "{upper:?} {lower:?}");
+    assert!((upper.centre2().0 - lower.centre2().0).abs() <= 5);
+    assert!(upper.y0 > lower.y1, "the mirror row stands above the cascode row");
+    for row in [0, 1] {
+        let outline = mirror.row_outlines[row];
+        assert!(mirror.fingers.iter().filter(|f| f.row == row).all(|f| outline.contains(&f.gate)));
+    }
+}
+
+#[test]
+fn fingers_of_the_tree_match_the_netlist() {
+    // each device's finger count in the layout equals its nf, and the dummies' likewise
+    for name in TWO_ROW {
+        let built = cell(name);
+        let mut dummies = 0;
+        for device in &built.devices {
+            let label = device.name.strip_prefix('X').unwrap();
+            if label.starts_with("DUMMY") {
+                dummies += device.nf as usize;
+                continue;
+            }
+            let drawn = built.fingers.iter().filter(|f| f.device == label).count();
+            assert_eq!(drawn, device.nf as usize, "{name} {label}");
+        }
+        assert_eq!(built.fingers.iter().filter(|f| f.is_dummy()).count(), dummies, "{name}");
+    }
+}

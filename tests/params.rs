@@ -212,3 +212,92 @@ fn a_refused_fourth_point_leaves_no_file() {
     assert_eq!(std::fs::read_dir(out.join("gds")).unwrap().count(), 4);
     std::fs::remove_dir_all(&dir).unwrap();
 }
+
+fn mirror(device: &str, fingers: &[u32], cascode: &[u32], cascode_l: i64, ring: &str) -> String {
+    format!(
+        "[[cell]]\nkind = \"mirror\"\ndevice = \"{device}\"\nw = 1000\nl = 1000\nfingers = {fingers:?}\ncascode_w = 1000\n\
+         cascode_l = {cascode_l}\ncascode_fingers = {cascode:?}\npattern = \"CommonCentroid\"\ndummies = 1\nring = \"{ring}\"\n"
+    )
+}
+
+fn stack(w: i64, fingers: u32, cascode_w: i64, cascode_fingers: u32, dummies: u32) -> String {
+    format!(
+        "[[cell]]\nkind = \"stack\"\ndevice = \"Pfet5v\"\nw = {w}\nl = 20200\nfingers = {fingers}\ncascode_w = {cascode_w}\n\
+         cascode_l = 20200\ncascode_fingers = {cascode_fingers}\ndummies = {dummies}\nring = \"Double\"\n"
+    )
+}
+
+/// The error of one entry when it is drawn, which must name the parameter and the limit.
+fn refused_when_drawn(text: &str, param: &str, limit: &str) {
+    let cells = parse_sweep(text).unwrap_or_else(|e| panic!("{e} on\n{text}"));
+    match cells[0].build() {
+        Err(Error::Param { param: p, limit: l, .. }) => {
+            assert_eq!(p, param, "{text}");
+            assert!(l.contains(limit), "{l} does not name {limit}");
+        }
+        other => panic!("expected an error on {param}, got {:?}", other.map(|c| c.name)),
+    }
+}
+
+#[test]
+fn mirror_counts() {
+    accepted(&mirror("Nfet5v", &[2, 60], &[4, 120], 1000, "PTap"));
+    accepted(&mirror("Nfet5v", &[2, 4, 4, 4, 4], &[2, 4, 4, 4, 4], 1000, "PTap"));
+    refused(&mirror("Nfet5v", &[2], &[2], 1000, "PTap"), "fingers", "1 to 4 outputs");
+    refused(&mirror("Nfet5v", &[2, 4, 4, 4, 4, 4], &[2, 4, 4, 4, 4, 4], 1000, "PTap"), "fingers", "1 to 4 outputs");
+    refused(&mirror("Nfet5v", &[2, 60], &[4, 121], 1000, "PTap"), "cascode_fingers", "ratio");
+    refused(&mirror("Nfet5v", &[2, 60], &[4, 60], 1000, "PTap"), "cascode_fingers", "ratio");
+    refused(&mirror("Nfet5v", &[2, 60], &[4], 1000, "PTap"), "cascode_fingers", "ratio");
+    refused(&mirror("Nfet5v", &[3, 90], &[3, 90], 1000, "PTap"), "fingers", "even");
+    refused(&mirror("Nfet5v", &[2, 2], &[2, 2], 1000, "PTap"), "fingers", "centroid");
+    refused(&mirror("Nfet5v", &[2, 6, 6], &[2, 6, 6], 1000, "PTap"), "cascode_fingers", "at most one cascode");
+    accepted(&mirror("Nfet5v", &[2, 6, 6], &[4, 12, 12], 1000, "PTap"));
+    refused(&mirror("Nfet5v", &[2, 60], &[4, 120], 495, "PTap"), "cascode_l", "500");
+    refused(&mirror("Pfet5v", &[2, 60], &[4, 120], 1000, "PTap"), "ring", "NTap");
+    let bad_pattern = mirror("Nfet5v", &[2, 60], &[4, 120], 1000, "PTap").replace("CommonCentroid", "Abba");
+    refused(&bad_pattern, "pattern", "Grouped");
+}
+
+#[test]
+fn stack_counts_and_reach() {
+    accepted(&stack(1000, 4, 1000, 4, 1));
+    accepted(&stack(1000, 6, 1000, 4, 1));
+    refused(&stack(1000, 27, 1000, 12, 1), "fingers", "even");
+    refused(&stack(1000, 2, 1000, 4, 1), "fingers", "centroid");
+    refused(&stack(1000, 4, 1000, 6, 1), "cascode_fingers", "at most one cascode");
+    refused(&stack(1000, 4, 1000, 4, 0), "dummies", "at least 1");
+
+    // the widest finger of each row that the ring and the strip between the rows reach, and one step past it
+    let largest = parse_sweep(&stack(26_680, 8, 25_760, 8, 1)).unwrap();
+    largest[0].build().unwrap();
+    refused_when_drawn(&stack(26_685, 8, 25_760, 8, 1), "w", "at most 26680 nm");
+    refused_when_drawn(&stack(26_680, 8, 25_765, 8, 1), "cascode_w", "at most 25760 nm");
+    refused_when_drawn(&stack(40_000, 8, 40_000, 8, 1), "w", "at most");
+}
+
+#[test]
+fn mirror_and_stack_names_read_back() {
+    for name in [
+        "mirror_n_cc_w4525_l1000_f2-60_cw4815_cl1000_cf4_d2_ptap",
+        "mirror_p_grp_w23460_l20200_f2-4-4-4-4_cw23460_cl20200_cf2_d1_double",
+        "stack_p_w5645_l2000_f84_cw6135_cl500_cf16_d2_ntap",
+    ] {
+        assert_eq!(Params::from_name(name).unwrap().name(), name);
+    }
+    let Params::Mirror(tail) = Params::from_name("mirror_n_cc_w4525_l1000_f2-60_cw4815_cl1000_cf4_d2_ptap").unwrap() else {
+        panic!("not a mirror")
+    };
+    assert_eq!(tail.cascode_fingers, vec![4, 120]);
+    assert_eq!(
+        Params::from_name("stack_pfet_g5v0d10v5_w5645_l2000_f84_cw6135_cl500_cf16_d2_ntap").unwrap().name(),
+        "stack_p_w5645_l2000_f84_cw6135_cl500_cf16_d2_ntap"
+    );
+    for bad in [
+        "mirror_n_cc_w4525_l1000_f2-x_cw4815_cl1000_cf4_d2_ptap",
+        "mirror_n_cc_w4525_l1000_f4-6_cw4815_cl1000_cf3_d2_ptap",
+        "mirror_n_xx_w4525_l1000_f2-60_cw4815_cl1000_cf4_d2_ptap",
+        "stack_n_w4300_l2000_f28_cw5800_cl1000_d2_ptap",
+    ] {
+        assert!(Params::from_name(bad).is_err(), "{bad}");
+    }
+}

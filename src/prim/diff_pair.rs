@@ -5,9 +5,8 @@ use super::guard_ring::Ring;
 use super::mos::{dummy, out_of_reach};
 use super::Strips;
 use crate::check;
-use crate::device::{draw_row, mirrored_split, sd_track_y0, via, Polarity, RowFinger, RowSpec, Segment, Track, LANDING, SD, TRACK_PITCH};
-use crate::geom::{bbox, Cell, Device, Layer, Rect, DUMMY};
-use crate::tech::MV;
+use crate::device::{draw_row, mirrored_split, sd_track_y0, Polarity, RowFinger, RowSpec, Segment, Track, LANDING, TRACK_PITCH};
+use crate::geom::{bbox, Cell, Device, Rect, DUMMY};
 use crate::{check_mos_size, Error, Result};
 
 #[derive(Clone, Debug, PartialEq, Eq, Hash)]
@@ -238,6 +237,7 @@ impl PairParams {
         let mut cell = Cell::new(self.name());
         cell.ports = self.ports();
         cell.dummies = self.dummies;
+        cell.matched = true;
         let mut tracks: Vec<Track> = Vec::new();
         let mut diffs = Vec::new();
         let mut breaks = Vec::new();
@@ -284,7 +284,7 @@ impl PairParams {
         }
         let centre2 = rows_box.centre2();
         cell.outline = Some(rows_box);
-        let strips = Strips { breaks, between_rows: rows.len() == 2 };
+        let strips = Strips { breaks, between_rows: (rows.len() == 2).then_some(centre2.1 / 2), lower_breaks: Vec::new() };
         if let Some(interior) = super::enclose(&mut cell, self.polarity, self.ring, centre2, body, &strips) {
             cell.outline = Some(interior);
         }
@@ -314,25 +314,16 @@ impl PairParams {
 
     /// Join the drain and gate tracks of the two rows: A on the left, B on the right.
     fn strap(&self, cell: &mut Cell, tracks: &mut [Track], rows_box: Rect) {
-        let row_metal = (rows_box.x0 + SD / 2 - LANDING / 2, rows_box.x1 - SD / 2 + LANDING / 2);
-        let inner = MV.met1_space.value + LANDING / 2;
+        let (left, right) = super::row_metal(rows_box);
+        let inner = super::STRAP_INSET;
         let columns = [
-            ("da", row_metal.0 - inner),
-            ("db", row_metal.1 + inner),
-            ("ga", row_metal.0 - inner - TRACK_PITCH),
-            ("gb", row_metal.1 + inner + TRACK_PITCH),
+            ("da", left - inner),
+            ("db", right + inner),
+            ("ga", left - inner - TRACK_PITCH),
+            ("gb", right + inner + TRACK_PITCH),
         ];
         for (net, x) in columns {
-            let mut ys = Vec::new();
-            for track in tracks.iter_mut().filter(|t| t.net == net) {
-                let r = track.rect;
-                track.rect = Rect::new(r.x0.min(x - LANDING / 2), r.y0, r.x1.max(x + LANDING / 2), r.y1);
-                let cy = r.y0 + LANDING / 2;
-                via(cell, x, cy);
-                ys.push(r);
-            }
-            let span = bbox(ys.iter()).expect("strap with no tracks");
-            cell.rect(Layer::Met1, Rect::new(x - LANDING / 2, span.y0, x + LANDING / 2, span.y1));
+            super::strap(cell, tracks, net, x);
         }
     }
 }

@@ -1,10 +1,14 @@
 //! Primitives, and the enclosure that every MOS cell shares: ring, well and thick-oxide marker.
 
+pub mod arrange;
+pub mod cascode_stack;
+pub mod cascoded_mirror;
 pub mod diff_pair;
 pub mod mos;
 pub mod guard_ring;
+mod two_row;
 
-use crate::device::{via, Polarity, Track, LANDING, STRIP_GAP};
+use crate::device::{via, Polarity, Track, LANDING, SD, STRIP_GAP};
 use crate::geom::{bbox, snap_down, Cell, Layer, Rect};
 use crate::tech::MV;
 use guard_ring::{Ring, Tap, DOUBLE_GAP, WIDTH};
@@ -12,8 +16,12 @@ use guard_ring::{Ring, Tap, DOUBLE_GAP, WIDTH};
 /// Tap strips inside a ring: one in each break between segments, and one between the two rows of an array.
 #[derive(Clone, Debug, Default)]
 pub struct Strips {
+    /// breaks that cross the whole interior
     pub breaks: Vec<(i64, i64)>,
-    pub between_rows: bool,
+    /// y of the centre line of the strip between rows
+    pub between_rows: Option<i64>,
+    /// breaks of the lower row only, whose strips run from the ring up to the strip between rows
+    pub lower_breaks: Vec<(i64, i64)>,
 }
 
 /// Space from everything a row draws (implants included) to the inner edge of its ring.
@@ -67,13 +75,16 @@ pub fn enclose(cell: &mut Cell, polarity: Polarity, ring: Ring, centre2: (i64, i
         guard_ring::draw(cell, guard_tap, interior.grow(WIDTH + DOUBLE_GAP), "guard");
     }
     if ring != Ring::None {
-        let columns: Vec<Rect> =
+        let mut columns: Vec<Rect> =
             strips.breaks.iter().map(|&(x0, x1)| Rect::new(x0 + STRIP_GAP, interior.y0, x1 - STRIP_GAP, interior.y1)).collect();
+        if let Some(cy) = strips.between_rows {
+            let lower = strips.lower_breaks.iter().map(|&(x0, x1)| Rect::new(x0 + STRIP_GAP, interior.y0, x1 - STRIP_GAP, cy - WIDTH / 2));
+            columns.extend(lower);
+        }
         for band in &columns {
             guard_ring::strip(cell, body_tap, *band, &[]);
         }
-        if strips.between_rows {
-            let cy = cy2 / 2;
+        if let Some(cy) = strips.between_rows {
             let band = Rect::new(interior.x0, cy - WIDTH / 2, interior.x1, cy + WIDTH / 2);
             guard_ring::strip(cell, body_tap, band, &columns);
         }
@@ -98,6 +109,27 @@ pub fn enclose(cell: &mut Cell, polarity: Polarity, ring: Ring, centre2: (i64, i
         cell.pin(&track.net, Layer::Met2, rect);
     }
     (ring != Ring::None).then_some(interior)
+}
+
+/// Space from the metal of a row to the centre line of its nearest strap column.
+pub const STRAP_INSET: i64 = MV.met1_space.value + LANDING / 2;
+
+/// The x span of the metal that a row draws over its diffusion: the landings of its end regions.
+pub fn row_metal(diff: Rect) -> (i64, i64) {
+    (diff.x0 + SD / 2 - LANDING / 2, diff.x1 - SD / 2 + LANDING / 2)
+}
+
+/// Join every track of `net` by a met1 column at `x`, each track drawn out to the column and joined by a via.
+pub fn strap(cell: &mut Cell, tracks: &mut [Track], net: &str, x: i64) {
+    let mut spans = Vec::new();
+    for track in tracks.iter_mut().filter(|t| t.net == net) {
+        let r = track.rect;
+        track.rect = Rect::new(r.x0.min(x - LANDING / 2), r.y0, r.x1.max(x + LANDING / 2), r.y1);
+        via(cell, x, r.y0 + LANDING / 2);
+        spans.push(r);
+    }
+    let span = bbox(spans.iter()).expect("strap with no tracks");
+    cell.rect(Layer::Met1, Rect::new(x - LANDING / 2, span.y0, x + LANDING / 2, span.y1));
 }
 
 /// Lay a track on met2 with its pin.

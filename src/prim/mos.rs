@@ -82,7 +82,7 @@ impl MosParams {
         let spec = plain_row(self.polarity, self.w, self.l, self.fingers * self.multiplier, self.dummies, segments);
         let row = draw_row(&spec);
         let centre2 = row.diff().centre2();
-        let strips = Strips { breaks: row.breaks.clone(), between_rows: false };
+        let strips = Strips { breaks: row.breaks.clone(), ..Strips::default() };
         cell.absorb(row.cell);
         let (body, other): (Vec<_>, Vec<_>) = row.tracks.into_iter().partition(|t| t.net == "b");
         for track in &other {

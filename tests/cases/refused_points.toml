@@ -43,3 +43,52 @@ rule = "kagstack"
 name = "pair_p_seq-bbbbbb-aaaaaa_w13720_l935_f60_m2_d1_ntap"
 param = "pattern"
 rule = "kagstack"
+
+# the amplifier's sinks as the sizing gives them: 27 fingers a side, and a replica of one finger,
+# cannot hold a centroid on the row centre in units of two fingers
+[[point]]
+name = "stack_n_w4300_l2000_f27_cw5800_cl1000_cf12_d2_ptap"
+param = "fingers"
+rule = "kagstack"
+
+[[point]]
+name = "mirror_n_cc_w4300_l2000_f1-27-27_cw5205_cl500_cf2_d2_ptap"
+param = "fingers"
+rule = "kagstack"
+
+# one unit a side, and cascodes of three units a side, have no centred arrangement
+[[point]]
+name = "stack_n_w420_l500_f2_cw420_cl500_cf4_d1_ptap"
+param = "fingers"
+rule = "kagstack"
+
+[[point]]
+name = "stack_n_w420_l500_f4_cw420_cl500_cf6_d1_ptap"
+param = "cascode_fingers"
+rule = "kagstack"
+
+# one step past the widest finger that the ring and the strip between the rows reach, in each row
+[[point]]
+name = "mirror_p_grp_w25305_l20200_f2-4-4-4-4_cw23460_cl20200_cf2_d1_double"
+param = "w"
+rule = "LU.3"
+
+[[point]]
+name = "mirror_p_grp_w25300_l20200_f2-4-4-4-4_cw23465_cl20200_cf2_d1_double"
+param = "cascode_w"
+rule = "LU.3"
+
+[[point]]
+name = "stack_p_w26685_l20200_f8_cw25760_cl20200_cf8_d1_double"
+param = "w"
+rule = "LU.3"
+
+[[point]]
+name = "stack_p_w26680_l20200_f8_cw25765_cl20200_cf8_d1_double"
+param = "cascode_w"
+rule = "LU.3"
+
+[[point]]
+name = "stack_n_w30000_l20200_f8_cw420_cl20200_cf8_d1_ptap"
+param = "w"
+rule = "LU.2"

@@ -1,6 +1,6 @@
 # Primitive library
 
-The primitive library holds the matched structures that the amplifier blocks are drawn from. Each cell is generated from one parameter set, its name is formed from those parameters, and it is written as a SPICE subcircuit, a GDS layout and a LEF abstract. The MOSFET cell, the guard ring and the differential pair are drawn now. The cascoded mirror, cascode stack, MiM array and resistor ladder are not drawn yet and stand in the pending list.
+The primitive library holds the matched structures that the amplifier blocks are drawn from. Each cell is generated from one parameter set, its name is formed from those parameters, and it is written as a SPICE subcircuit, a GDS layout and a LEF abstract. The MOSFET cell, the guard ring, the differential pair, the cascoded mirror and the cascode stack are drawn now. The MiM array and the resistor ladder are not drawn yet and stand in the pending list.
 
 A parameter file names a device as the crate does (`Nfet5v`, `Pfet5v`, `MimM3`, `ResXhighPo`) or as the PDK does (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `cap_mim_m3_1`, `res_xhigh_po`). On the command line a cell name may carry the PDK's device name in place of the polarity letter, such as `mos_nfet_g5v0d10v5_w1000_l500_f1_m1_d1_ptap`, and the cell is written under its name with the letter (`mos_n_w1000_l500_f1_m1_d1_ptap`).
 
@@ -11,6 +11,8 @@ Dimensions in cell names are in nanometres. Kit devices are written as `X` insta
 ## Dummies
 
 Every run of diffusion in a matched row ends in `dummies` dummy fingers at each end, and so does every run of a plain MOSFET row. A row is one run unless tap strips cut it (see Tap strips). A dummy has its gate on the body net `b`, and its source and drain both on the net of the run-end diffusion, which it shares with the first active finger. The dummies at one run end are written as one device with `nf` equal to the dummy count. Because source and drain are shorted, LVS drops them.
+
+In the lower row of a cascoded mirror or a cascode stack the row ends are the cascode's drain, so the dummies there sit on that net (`iout`, `da`), which adds a few femtofarads to an output and none to the node between a device and its cascode.
 
 Note that this differs from the wording of the kagstack architecture (section Netlists), which ties every dummy terminal to a supply. An end dummy shares its diffusion with the row-end source (or drain), so that diffusion cannot sit on a supply without a diffusion break, and the gate on `b` holds the dummy off instead.
 
@@ -55,7 +57,7 @@ Every view of a cell stays under 50,000 B, and a cell whose SPICE, GDS or LEF wo
 | `pair_n_cc2d_w6250_l1000_f{N}_m1_d2_ptap` | 896 B, 385 B | 0.02 B, 0.02 B (f96 to f192) | not reached by the test |
 | `mos_n_w60000_l10000_f{N}_m1_d1_ptap`, one run and one strip a finger | | about 1 KB of GDS a finger | f44; f45 would write 50,392 B of GDS and is refused |
 
-The before figures are the views of the crate at commit d192657, built with `kagstack build` (the per-finger figures fit f8 to f168). The after figures are those of `kagstack build` at the commit that added this section, and of the tests `a_finger_costs_a_few_bytes` and `largest_finger_count_that_fits` in `tests/views.rs`, which measure them on every `cargo test`. The largest view of the sweep and the random points is the GDS of `pair_p_abba_w40000_l1000_f48_m1_d2_double`, 17,762 B.
+The before figures are the views of the crate at commit d192657, built with `kagstack build` (the per-finger figures fit f8 to f168). The after figures are those of `kagstack build` at the commit that added this section, and of the tests `a_finger_costs_a_few_bytes` and `largest_finger_count_that_fits` in `tests/views.rs`, which measure them on every `cargo test`. The largest view of the sweep and the random points is now the GDS of `mirror_p_grp_w25300_l20200_f2-4-4-4-4_cw23460_cl20200_cf2_d1_double`, 25,866 B, because each of the nine runs of its cascode row places finger references of its own.
 
 ## MOSFET cell
 
@@ -143,3 +145,96 @@ The sigma of 30 samples lies between 0.67 and 1.34 times the true sigma with 99 
 | `.ci/run` at commit 9575fa4, row pair_offset_sigma, at tt, with the tap strip between the rows | extracted by signoff | 30 | 0.927 mV |
 
 The measured sigma is 2 % below the hand figure, well inside the spread of a 30-sample estimate.
+
+## Two-row arrays
+
+The cascoded mirror and the cascode stack share one layout. The devices that share the source stand in the upper row, each drawn in units of two fingers around its own drain, so that neighbouring units of any two devices share a source region. The cascodes stand in the lower row, mirrored below it. A cascode's source is the drain of its own device, so no two cascodes can share a diffusion, and each cascode is drawn as runs of its own: one cascode whole at the centre, and every other one split into two equal runs mirrored about it, with a tap strip in every break. The cascodes have their own finger width and length (M4 is 16 fingers of 6.135 um at 0.5 um over M3's 84 fingers of 5.645 um at 2 um), so they cannot sit in the fingers' own diffusion, and a row of their own draws cleaner than stacked gates of two lengths in one column.
+
+A horizontal tap strip runs between the rows, under no track, and the lower row's strips run from the ring up to it. The ring and that strip are the only taps along a row, so a finger width past the latch-up reach is refused, and the error names the widest width that the row would take. In the sweep's widest points that is 26.68 um for the upper row of a stack and 25.76 um for its lower row, with two gate tracks and three source/drain tracks a row.
+
+Each row brings its nets to met2 tracks as the MOSFET row does. A net with a track in both rows (the node between a device and its cascode, and in a mirror the reference's cascode drain, which is also the mirror gate) is joined by a met1 column outside the rows, the columns taking the two sides in turn.
+
+### Placement of the units
+
+The units of the upper row sit on slots at one pitch, symmetric about the row centre, and every device's units must sum to no offset. A device with an even count of units takes mirrored pairs of slots. A device with an odd count takes the centre slot, or it is paired with a second odd device, the first taking slots at +a, +b and -(a + b) pitches and the second their mirror images, with a and b the smallest free offsets whose sum is also free. Where the counts add to an even number but some are odd, a dummy unit (two dummy fingers on the source net) holds the centre, so that every offset is a whole pitch. The remaining pairs of slots are dealt outward from the centre, with the `CommonCentroid` pattern to the device with the largest share still to place, and with `Grouped` to the reference first and then to each output in turn.
+
+A device with an odd count of fingers cannot be drawn. Its units would need one finger alone, which only the end of a run can hold, and on a uniform pitch with an even number of finger positions an odd count of half-pitch offsets never sums to zero. Counts of one unit beside another device with an odd count, and a cascode with an odd count of units beside another, are refused for the same reason. The amplifier's sinks as the sizing gave them (M6 at 27 fingers a side, its replica br6 at one) are such a case and stand in `tests/cases/refused_points.toml`.
+
+The centroid of each device is taken from the fixed outline of its own row (the row's diffusion with its dummies), because the rows differ in length: the tail mirror's cascode row is twice as long as its mirror row. A device that lay in both rows would be judged on the outline of the ring's interior, as in the pair.
+
+## Cascoded mirror
+
+Named `mirror_{n|p}_{PATTERN}_w{W}_l{L}_f{REF}-{OUT}..._cw{CW}_cl{CL}_cf{CREF}_d{DUMMIES}_{RING}`, where `f` lists the finger counts of the reference and of each output (a ratio is a count of equal fingers), `cw` and `cl` are the cascodes' finger width and length, and `cf` is the cascode finger count of the reference. In a parameter file the cascode counts are listed for every device, and they must stand in the ratio of the mirror's own counts, so that every cascode runs at the reference's current density and every mirror drain sits at the reference's voltage. Up to four outputs are drawn. The pattern token is `cc` for `CommonCentroid` and `grp` for `Grouped`.
+
+The mirror gates sit on `iref`, the reference cascode's drain, so the mirror and its cascode form the low-voltage cascode mirror: the reference's drain and every output's drain sit at the cascode gate voltage less one cascode gate-source voltage.
+
+| Pin | Description |
+|---|---|
+| iref | reference current in, drain of the reference cascode and gate of every mirror device |
+| iout, or iout0 to iout3 | drain of each output cascode |
+| vcas | gate of every cascode |
+| s | common source |
+| b | body, the ring's net |
+| guard | outer ring, only with ring `Double` |
+
+The netlist holds `XREF` and `XREFC`, and `XOUT` and `XOUTC` (or `XOUT0`, `XOUT0C` and so on), with the internal nets `nref` and `nout` between each device and its cascode, and the dummies. The amplifier's tail mirror is `mirror_n_cc_w4525_l1000_f2-60_cw4815_cl1000_cf4_d2_ptap` (bref and brefc over m0 and m0c, 30 to 1).
+
+## Cascode stack
+
+Named `stack_{n|p}_w{W}_l{L}_f{F}_cw{CW}_cl{CL}_cf{CF}_d{DUMMIES}_{RING}`. Each side has a current source of `F` fingers of `W` by `L` under a cascode of `CF` fingers of `CW` by `CL`. The sources of both sides share the gate `g1` and are interleaved in the upper row, and each cascode has a gate of its own, because the auxiliary amplifiers drive the two cascode gates apart. The node between a source and its cascode has a pin, because it is the fold node (M3 under M4) or the M5 source (M6 under M5) that an auxiliary amplifier senses.
+
+| Pin | Description |
+|---|---|
+| da, db | drains of the cascodes of sides a and b |
+| g1 | gate of both current sources |
+| g2a, g2b | gates of the two cascodes |
+| mida, midb | node between each source and its cascode |
+| s | common source |
+| b | body, the ring's net |
+| guard | outer ring, only with ring `Double` |
+
+The netlist holds `XA` and `XAC`, `XB` and `XBC`, and the dummies.
+
+## Sweep of the two-row arrays
+
+| Point | Cell | Area (um2) |
+|---|---|---|
+| tail mirror, 30 to 1 | `mirror_n_cc_w4525_l1000_f2-60_cw4815_cl1000_cf4_d2_ptap` | 3025 |
+| M3 and its reference bp3, cascodes of bp3c's finger in the same ratio | `mirror_p_cc_w5645_l2000_f4-84-84_cw5825_cl500_cf4_d2_ntap` | 8488 |
+| M6 sinks and their replica br6, cascodes of br5's finger | `mirror_n_cc_w2150_l2000_f2-54-54_cw5205_cl500_cf4_d2_ptap` | 4258 |
+| smallest | `mirror_n_cc_w420_l500_f2-4_cw420_cl500_cf2_d1_ptap` | 131 |
+| widest and longest, four outputs | `mirror_p_grp_w25300_l20200_f2-4-4-4-4_cw23460_cl20200_cf2_d1_double` | 47381 |
+| M4 over M3 | `stack_p_w5645_l2000_f84_cw6135_cl500_cf16_d2_ntap` | 8037 |
+| M5 over M6 | `stack_n_w2150_l2000_f54_cw5800_cl1000_cf12_d2_ptap` | 4158 |
+| smallest | `stack_n_w420_l500_f4_cw420_cl500_cf4_d1_ptap` | 148 |
+| three units a side, a dummy unit at the centre | `stack_n_w1000_l500_f6_cw1000_cl500_cf4_d1_double` | 255 |
+| widest and longest | `stack_p_w26680_l20200_f8_cw25760_cl20200_cf8_d1_double` | 28723 |
+
+The areas are those that `signoff run signoff/primitives.toml` printed at the commit that added the two primitives, where every point passed drc, lvs, pex and lef.
+
+## Error of the tail mirror
+
+The testbench `benches/mirror_match.sp` feeds 10 uA from an ideal current source into `iref` of the tail mirror `mirror_n_cc_w4525_l1000_f2-60_cw4815_cl1000_cf4_d2_ptap`, holds `vcas` at 1.147 V and `iout` at 0.5486 V with voltage sources, and ties `s` and `b` to 0 V. The two voltages are ncas0 (the gate of brefc and of m0c) and the tail node of the amplifier's schematic at tt, read from the op bench with `signoff sim signoff/ota.toml op --schematic`, so every device of the mirror sits at its bias in the amplifier. `err_pct` is the output current less 300 uA, in percent of 300 uA. Without mismatch it reads -0.093 %, because the output device's drain lies 1.4 mV below that of the reference.
+
+The kit's mismatch is the threshold term given under Offset of the input pair. The reference current is forced, so a threshold shift of the reference device moves the common gate by the same amount, and the output current follows the difference of the two shifts through gm/ID of the output device.
+
+| Quantity | Value |
+|---|---|
+| sigma of VT, reference device (9.05 um by 1 um) | 8.2 / sqrt(9.05) = 2.73 mV |
+| sigma of VT, output device (271.5 um by 1 um) | 8.2 / sqrt(271.5) = 0.50 mV |
+| gm/ID of both devices at tt, from an ngspice operating point | 11.53 /V |
+| sigma of err_pct | 11.53 /V times 2.77 mV = 3.20 % |
+| limit on the sigma of 30 samples | 2.1 % to 4.5 % |
+
+A threshold shift of a cascode moves the drain of the device below it, and the current follows through gds/ID of that device (0.67 /V at 0.21 V of vds). The reference cascode adds 0.12 % and the output cascode 0.02 % in quadrature, which raises the sigma by less than 0.1 %.
+
+The sigma of 30 samples lies between 0.67 and 1.34 times the true sigma with 99 % probability, so a correct mirror reads 2.15 % to 4.30 %, inside the limit. A true sigma twice the expected one (6.4 %) or half of it (1.6 %) is caught with about 99 % probability, and a run in which mismatch is not applied reads 0 and fails the lower bound. The row is checked at the typical corner only.
+
+| Run | Netlist | Samples | Sigma |
+|---|---|---|---|
+| hand figure above | | | 3.20 % |
+| plain ngspice with the kit's `tt_mm` section, seeds 1 to 30 | the cell's netlist | 30 | 3.83 % |
+| plain ngspice with the kit's `tt_mm` section, seeds 1 to 200 | a written copy of the cell's netlist | 200 | 3.24 % |
+| `signoff run signoff/primitives.toml --only spec`, row mirror_match_sigma, at tt | extracted by signoff | 30 | 3.35 % |
+
+The signoff figure is 5 % above the hand figure, and the 30-seed ngspice run 20 % above it, both well inside the spread of a 30-sample estimate. The 200-seed run is 1 % above it.
