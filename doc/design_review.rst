@@ -81,10 +81,10 @@ the amplifier are built and simulated, and no block layout is drawn yet.
        a miss with the gain it reached, and the design is not weakened to
        catch it.
      - M5 is sized at 1 um (sizing test ``test_lengths_of_the_review``).
-       The sizing predicts 111, 107 and 113 dB with L5 halved at tt,
+       The sizing predicts 110, 107 and 111 dB with L5 halved at tt,
        slow_hot and fast_cold (``doc/sizing.md``, Fault predictions), so
-       the entry is expected to be a miss. The schematic read 109.8, 107.9
-       and 111.0 dB, a miss listed as ``ota:faults:short_nmos_cascode``.
+       the entry is expected to be a miss. The schematic read 109.0, 107.2
+       and 110.1 dB, a miss listed as ``ota:faults:short_nmos_cascode``.
    * - R5
      - Without its compensation capacitor the two-pole regulation loop stays
        stable. A linear half-circuit moved w4 from 224 MHz to 895 MHz, above
@@ -157,13 +157,13 @@ the amplifier are built and simulated, and no block layout is drawn yet.
      - The sizing adds flicker noise from ngspice operating points. M1, M3
        and M6 are drawn at L = 1 um or longer, and the slow_hot total is held
        at or below 13 nV/rtHz in the sizing.
-     - Sizing test ``test_noise_with_flicker_at_slow_hot``: 11.6 nV/rtHz at
+     - Sizing test ``test_noise_with_flicker_at_slow_hot``: 11.5 nV/rtHz at
        slow_hot with M3 and M6 at 2 um and gm/ID 6. Sizing tests
        ``test_current_source_noise_against_ngspice`` (M6 and M3 of the sizing
        at their operating points) and ``test_table_noise_matches_a_direct_run``
        hold the table noise to ngspice .noise within 25 %.
        ``make against-sizing`` holds the noise bench to the sizing at tt
-       within 10 % (9.41 against 9.16 nV/rtHz).
+       within 10 % (9.39 against 9.11 nV/rtHz).
    * - R10
      - Drawn contact by contact, the input pair (2 x 150 um) needs about
        1,760 licon and mcon boundaries (113 KB), the M3 and M4 stack about
@@ -271,8 +271,8 @@ figures of their covering runs are in the document on the amplifier.
      - medium
      - Each reference half drains into its own diode (pcmr, ncmr), a copy of
        the sense half's diode.
-     - ``test_sense_halves_drain_into_equal_diodes``; the loop bench (115.6
-       dB at tt against the sizing's 115.3 dB).
+     - ``test_sense_halves_drain_into_equal_diodes``; the loop bench (115.4
+       dB at tt against the sizing's 115.0 dB).
    * - P8
      - The phase margin read 3 degrees below the sizing (81.3 against 84.4
        at tt), as 90 degrees less the phase of the folding-node pole at the

@@ -246,6 +246,9 @@ MIRRORS = {
 # the pair cell draws each side in units of two fingers, and its patterns need an even count of units
 PAIRS = {"m1": 4, "p1": 4, "n1": 4, "pcm1": 2, "ncm1": 2}
 
+# cascode_stack and cascoded_mirror draw these in units of two fingers around a shared drain, so counts are even
+MATCHED = {"m0": 2, "m0c": 2, "m3": 2, "m4": 2, "m5": 2, "m6": 2}
+
 
 def nanoamperes(current):
     return round(current * 1e9)
@@ -271,8 +274,9 @@ def size_role(entry, corner_name=SIZING_CORNER):
         return fold(FIXED[entry.name], entry.l, entry.device)
     vds = min(max(entry.vds, 0.4), 1.5)
     point = devices.at(entry.device, corner_name, entry.l, vds, gm_id=entry.gm_id)
-    multiple = math.lcm(PAIRS.get(entry.name, 1), *(finger_multiple(entry, role(copy).current)
-                                                    for copy, target in MIRRORS.items() if target == entry.name))
+    multiple = math.lcm(PAIRS.get(entry.name, 1), MATCHED.get(entry.name, 1),
+                        *(finger_multiple(entry, role(copy).current)
+                          for copy, target in MIRRORS.items() if target == entry.name))
     return fold(entry.current / point.id_w, entry.l, entry.device, multiple)
 
 

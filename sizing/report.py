@@ -367,7 +367,9 @@ def document(design, predictions, crossed, seconds, tried=(), bench=None, swung=
         "",
         "Each device is sized at tt from a gm/ID target at its length, with fingers of at most "
         f"{ota.FINGER:g} um. A device that copies another has its finger width and length and a whole count "
-        "of its fingers, so that a mirror ratio is a count of equal fingers. The copies are the bias devices, "
+        "of its fingers, so that a mirror ratio is a count of equal fingers. A device drawn in a matched row "
+        "(the pairs, and M0, m0c, M3, M4, M5 and M6 in the cascoded mirror and the cascode stack) has a count "
+        "that its cell can centre, even for the two-row cells. The copies are the bias devices, "
         "the sources and sinks of both auxiliary amplifiers on the auxiliary bias lines, the cascodes of "
         "those lines and the diodes of the common-mode loops. The five devices that set a bias voltage are "
         "sized for it in ngspice at their own current. bcas and bcasp leave the auxiliary sources and sinks "

@@ -757,3 +757,14 @@ def test_switch_time_constant_against_a_transient(sized, tmp_path):
     ])
     reach = kit.figures(kit.run(deck, tmp_path, "switch"), ["reach"])["reach"]
     assert devices.within(predictions["tt"].figures["switch_tau_ns"], (reach - 5e-12) * 1e9)
+
+
+def test_matched_devices_have_the_finger_counts_their_cells_need():
+    # the pair and the two-row cells draw units of two fingers, and a copy of a matched device is a mirror's reference
+    data = report.read_sizes()
+    blocks = {entry.name: entry.block for entry in ota.ROLES}
+    need = {name: math.lcm(ota.PAIRS.get(name, 1), ota.MATCHED.get(name, 1)) for name in {*ota.PAIRS, *ota.MATCHED}}
+    need.update({copy: 2 for copy, target in ota.MIRRORS.items() if target in ota.MATCHED})
+    for name, multiple in need.items():
+        fingers = data[blocks[name]][name]["fingers"]
+        assert fingers % multiple == 0, f"{name}: {fingers} fingers, not a multiple of {multiple}"

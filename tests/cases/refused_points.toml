@@ -44,7 +44,7 @@ name = "pair_p_seq-bbbbbb-aaaaaa_w13720_l935_f60_m2_d1_ntap"
 param = "pattern"
 rule = "kagstack"
 
-# the amplifier's sinks as the sizing gives them: 27 fingers a side, and a replica of one finger,
+# the amplifier's sinks as the first sizing gave them: 27 fingers a side, and a replica of one finger,
 # cannot hold a centroid on the row centre in units of two fingers
 [[point]]
 name = "stack_n_w4300_l2000_f27_cw5800_cl1000_cf12_d2_ptap"

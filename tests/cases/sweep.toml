@@ -244,7 +244,7 @@ device = "Nfet5v"
 w = 2150
 l = 2000
 fingers = [2, 54, 54]
-cascode_w = 5205
+cascode_w = 5385
 cascode_l = 500
 cascode_fingers = [4, 108, 108]
 pattern = "CommonCentroid"

@@ -119,6 +119,23 @@ The benches were run on the block netlists of commit 64875d0 with `python -m ben
 | slow_hot | 91.9 | m0c, the tail cascode |
 | fast_cold | 63.8 | m0, the tail |
 
+### M6 at an even finger count
+
+M6 is drawn at 54 fingers of 2.15 um a side, where the first sizing gave 27 fingers of 4.3 um, and its replica br6 at 2 fingers instead of 1. W and L are unchanged. The cascode stack that draws M5 over M6 places each side in units of two fingers with its centroid on the row centre, which an odd count of fingers cannot do (`doc/primitives.md`, Two-row arrays), and br6 copies 10 uA of M6's 270 uA, so the least even count is 54. The sizing widens br5 from 5.205 um to 5.385 um to keep M6's headroom, because the narrower fingers fall in another bin of the kit's model.
+
+The tables of this document keep the figures of the runs that they name. `signoff run signoff/ota.toml`, `make margins`, `make against-sizing` and `make m4-current` were run on the block netlists before and after the change, on the same machine, and every row, goal and check kept its verdict. The rows moved as below, and no other figure of this document moved by more than 0.9 % except the cmfb loop's unity-gain frequency (-1.5 to -2.9 %, as the sizing forecast) and figures of a few millivolts or less (start-up errors and vcm offsets by 0.1 to 0.4 mV, the step error by 0.0005 %).
+
+| Figure | tt before | tt after | slow_hot before | slow_hot after | fast_cold before | fast_cold after |
+|---|---|---|---|---|---|---|
+| gain (dB) | 115.61 | 115.37 | 111.64 | 111.42 | 118.14 | 117.90 |
+| UGF (MHz) | 125.85 | 125.84 | 95.04 | 95.03 | 162.33 | 162.32 |
+| phase margin (deg) | 82.31 | 82.32 | 82.53 | 82.53 | 82.10 | 82.11 |
+| noise at 1 MHz (nV/rtHz) | 9.407 | 9.388 | 11.827 | 11.791 | 7.822 | 7.812 |
+| supply current (mA) | 1.2983 | 1.2983 | 1.2960 | 1.2960 | 1.3019 | 1.3019 |
+| settling, worse edge (ns) | 27.22 | 27.23 | 33.59 | 33.60 | 22.94 | 22.94 |
+| w6, the M5-source pole (MHz) | 1147 | 1154 | 1020 | 1024 | 1288 | 1299 |
+| gain with L of M5 halved (dB) | 109.78 | 108.99 | 107.85 | 107.17 | 110.96 | 110.10 |
+
 ## Window of the auxiliary amplifiers
 
 Each auxiliary amplifier must have its unity-gain frequency w4 above the closed-loop bandwidth beta w5 and below the second pole w6 of the main amplifier. Below that window the doublet that the auxiliary amplifier puts into the gain settles more slowly than the closed loop, and above it the regulation loop of the cascode loses its margin (Pole-zero doublets in settling, and the safe window of the auxiliary amplifier). The pole and zero of the doublet need not cancel (Dynamic model of the regulated cascode and gain boosting, section The bandwidth alignment of slide 264 is not a general equality), so the bench measures the three frequencies and the margin of each auxiliary loop and assumes no cancellation.

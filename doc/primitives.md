@@ -201,7 +201,7 @@ The netlist holds `XA` and `XAC`, `XB` and `XBC`, and the dummies.
 |---|---|---|
 | tail mirror, 30 to 1 | `mirror_n_cc_w4525_l1000_f2-60_cw4815_cl1000_cf4_d2_ptap` | 3025 |
 | M3 and its reference bp3, cascodes of bp3c's finger in the same ratio | `mirror_p_cc_w5645_l2000_f4-84-84_cw5825_cl500_cf4_d2_ntap` | 8488 |
-| M6 sinks and their replica br6, cascodes of br5's finger | `mirror_n_cc_w2150_l2000_f2-54-54_cw5205_cl500_cf4_d2_ptap` | 4258 |
+| M6 sinks and their replica br6, cascodes of br5's finger | `mirror_n_cc_w2150_l2000_f2-54-54_cw5385_cl500_cf4_d2_ptap` | 4258 |
 | smallest | `mirror_n_cc_w420_l500_f2-4_cw420_cl500_cf2_d1_ptap` | 131 |
 | widest and longest, four outputs | `mirror_p_grp_w25300_l20200_f2-4-4-4-4_cw23460_cl20200_cf2_d1_double` | 47381 |
 | M4 over M3 | `stack_p_w5645_l2000_f84_cw6135_cl500_cf16_d2_ntap` | 8037 |

@@ -4,11 +4,11 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 03:56 UTC, from the tables that `python -m sizing.devices` wrote. The run took 267 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 09:18 UTC, from the tables that `python -m sizing.devices` wrote. The run took 290 s.
 
 ## Method
 
-Each device is sized at tt from a gm/ID target at its length, with fingers of at most 6.25 um. A device that copies another has its finger width and length and a whole count of its fingers, so that a mirror ratio is a count of equal fingers. The copies are the bias devices, the sources and sinks of both auxiliary amplifiers on the auxiliary bias lines, the cascodes of those lines and the diodes of the common-mode loops. The five devices that set a bias voltage are sized for it in ngspice at their own current. bcas and bcasp leave the auxiliary sources and sinks 150 mV above their saturation voltage at tt, bp3c does the same for bp3 and so for M3, br5 for M6, and bcas0 gives M0 half of the tail's margin at slow_hot, where that margin is least. The kit's model moves by several percent with nf, so ngspice simulates one finger at its share of the current and the result is scaled by the finger count, which is how an extracted netlist writes the device.
+Each device is sized at tt from a gm/ID target at its length, with fingers of at most 6.25 um. A device that copies another has its finger width and length and a whole count of its fingers, so that a mirror ratio is a count of equal fingers. A device drawn in a matched row (the pairs, and M0, m0c, M3, M4, M5 and M6 in the cascoded mirror and the cascode stack) has a count that its cell can centre, even for the two-row cells. The copies are the bias devices, the sources and sinks of both auxiliary amplifiers on the auxiliary bias lines, the cascodes of those lines and the diodes of the common-mode loops. The five devices that set a bias voltage are sized for it in ngspice at their own current. bcas and bcasp leave the auxiliary sources and sinks 150 mV above their saturation voltage at tt, bp3c does the same for bp3 and so for M3, br5 for M6, and bcas0 gives M0 half of the tail's margin at slow_hot, where that margin is least. The kit's model moves by several percent with nf, so ngspice simulates one finger at its share of the current and the result is scaled by the finger count, which is how an extracted netlist writes the device.
 
 At each corner the bias network is simulated with every finger as a device of its own, 10 uA into ibias, the tail node held where the input pair holds it and the M3 drain on vref_p (`mirror_deck` in `sizing/ota.py`). It gives the tail and M3 currents and the voltages of the bias lines. The auxiliary common-mode loops hold f at vref_p and s5 at vref_n, the output sits at vdd/2, the auxiliary fold nodes hang from ncas and pcas through their cascodes, and every other node follows from the gate-source voltages, found in 3 passes of ngspice operating points. The half circuit contains M1, M3, M4, M5, M6 and every signal device of both auxiliary amplifiers, with the 2 pF load and the sense capacitor of cmfb on the output. Each device enters it with its conductances and the whole capacitance matrix of the kit's model, overlaps and junctions included.
 
@@ -36,7 +36,7 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 | ota_core | m3 | Pfet5v | 5.645 | 2 | 84 | 2 | 420 | PMOS current source at the folding node |
 | ota_core | m4 | Pfet5v | 6.135 | 0.5 | 16 | 2 | 270 | PMOS cascode, gate from aux_p |
 | ota_core | m5 | Nfet5v | 5.8 | 1 | 12 | 2 | 270 | NMOS cascode, gate from aux_n |
-| ota_core | m6 | Nfet5v | 4.3 | 2 | 27 | 2 | 270 | NMOS current sink, gate from cmfb |
+| ota_core | m6 | Nfet5v | 2.15 | 2 | 54 | 2 | 270 | NMOS current sink, gate from cmfb |
 | aux_p | p1 | Nfet5v | 3.265 | 0.5 | 8 | 2 | 50 | NMOS input pair, one side |
 | aux_p | p0 | Nfet5v | 2.225 | 1 | 20 | 1 | 100 | tail |
 | aux_p | p0c | Nfet5v | 3.235 | 0.5 | 10 | 1 | 100 | cascode of the tail, gate on ncas |
@@ -88,8 +88,8 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 | bias | bauxnc | Nfet5v | 3.235 | 0.5 | 1 | 1 | 10 | cascode of bauxn, gate on ncas, n4 density |
 | bias | bcas | Nfet5v | 0.785 | 1 | 1 | 1 | 10 | weak diode of ncas, the NMOS cascode gates |
 | bias | bcasp | Pfet5v | 1.81 | 1 | 1 | 1 | 10 | weak diode of pcas, the PMOS cascode gates |
-| bias | br6 | Nfet5v | 4.3 | 2 | 1 | 1 | 10 | M6 replica, its gate vbm6 the bias of the cmfb refresh |
-| bias | br5 | Nfet5v | 5.205 | 0.5 | 3 | 1 | 10 | cascode of br6 on ncas, source vref_n the aux_n reference |
+| bias | br6 | Nfet5v | 2.15 | 2 | 2 | 1 | 10 | M6 replica, its gate vbm6 the bias of the cmfb refresh |
+| bias | br5 | Nfet5v | 5.385 | 0.5 | 3 | 1 | 10 | cascode of br6 on ncas, source vref_n the aux_n reference |
 | bias | bst | Nfet5v | 1 | 1 | 1 | 1 |  | start-up, on only while ncas0 sits a threshold under nb0 |
 | aux_p | cc | MimM3 | 13.07 | 13.07 | 1 | 2 | | compensation capacitor on each output, 349.5 fF |
 | aux_n | cc | MimM3 | 15.56 | 15.555 | 1 | 2 | | compensation capacitor on each output, 493.5 fF |
@@ -104,15 +104,15 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 
 | Row | Figure | Limit | tt | slow_hot | fast_cold | Least margin |
 |---|---|---|---|---|---|---|
-| gain (binding) | DC gain at unity feedback | >= 85 dB | 115 | 111 | 118 | 26.4 dB at slow_hot |
+| gain (binding) | DC gain at unity feedback | >= 85 dB | 115 | 111 | 117 | 26.2 dB at slow_hot |
 | ugf (binding) | unity-gain frequency at unity feedback | >= 50 MHz | 128 | 97.3 | 163 | 47.3 MHz at slow_hot |
 | phase_margin (binding) | phase margin at unity feedback | >= 60 deg | 81.6 | 81.6 | 81.8 | 21.6 deg at slow_hot |
 | settling (binding) | settling to 0.1 % of a 1 V step, beta = 0.5 | <= 40 ns | 21.4 | 26.4 | 18.1 | 13.6 ns at slow_hot |
-| noise (binding) | input-referred noise at 1 MHz, flicker included | <= 15 nV/rtHz | 9.16 | 11.6 | 7.61 | 3.41 nV/rtHz at slow_hot |
+| noise (binding) | input-referred noise at 1 MHz, flicker included | <= 15 nV/rtHz | 9.11 | 11.5 | 7.59 | 3.48 nV/rtHz at slow_hot |
 | supply_current (binding) | supply current | <= 1.5 mA | 1.29 | 1.29 | 1.3 | 0.205 mA at fast_cold |
-| swing (stretch) | differential swing within 6 dB of the gain at zero output | >= 2.4 V | 3.47 | 2.52 | 4.31 | 0.118 V at slow_hot |
-| offset_sigma (stretch) | sigma of the input offset from threshold mismatch | <= 1 mV | 1.26 | 1.31 | 1.23 | -0.314 mV at slow_hot, fails |
-| gain_stretch (stretch) | DC gain | >= 90 dB | 115 | 111 | 118 | 21.4 dB at slow_hot |
+| swing (stretch) | differential swing within 6 dB of the gain at zero output | >= 2.4 V | 3.45 | 2.48 | 4.28 | 0.0837 V at slow_hot |
+| offset_sigma (stretch) | sigma of the input offset from threshold mismatch | <= 1 mV | 1.26 | 1.31 | 1.23 | -0.308 mV at slow_hot, fails |
+| gain_stretch (stretch) | DC gain | >= 90 dB | 115 | 111 | 117 | 21.2 dB at slow_hot |
 
 Rows predicted to fail: offset_sigma. Each stays a `kagstack:` row in `signoff/pending` until a measured figure meets it.
 
@@ -124,10 +124,10 @@ Only an input pair of more than twice the area brings the sigma to 1 mV, and its
 
 | Attempt | M1 W x L (um) | M1 gate capacitance (pF) | offset sigma (mV) | noise (nV/rtHz) | settling (ns) | UGF (MHz) |
 |---|---|---|---|---|---|---|
-| M3 and M6 at the plan's 1 um, gm/ID 6 | 165 x 1 | 0.41 | 2.03 | 11.5 | 21.2 | 124 |
-| M3 and M6 at 2 um, gm/ID 6 (the sizes above) | 165 x 1 | 0.41 | 1.26 | 9.16 | 21.4 | 128 |
-| as above, M1 at 1.5 um | 266 x 1.5 | 0.96 | 1.07 | 8.32 | 20.4 | 105 |
-| as above, M1 at 1 um and gm/ID 16 | 376 x 1 | 0.94 | 0.932 | 7.13 | 17.3 | 138 |
+| M3 and M6 at the plan's 1 um, gm/ID 6 | 165 x 1 | 0.41 | 2.02 | 11.4 | 21.2 | 124 |
+| M3 and M6 at 2 um, gm/ID 6 (the sizes above) | 165 x 1 | 0.41 | 1.26 | 9.11 | 21.4 | 128 |
+| as above, M1 at 1.5 um | 266 x 1.5 | 0.96 | 1.06 | 8.26 | 20.4 | 105 |
+| as above, M1 at 1 um and gm/ID 16 | 376 x 1 | 0.94 | 0.928 | 7.09 | 17.3 | 138 |
 
 ## Swing
 
@@ -135,10 +135,10 @@ The swing is the specification's: the differential output range over which the g
 
 | Attempt | swing (V) | swing at vdsat (V) | noise (nV/rtHz) | settling (ns) | w4_position p, n | gain (dB) |
 |---|---|---|---|---|---|---|
-| M3, M6 at gm/ID 5 and M4, M5 at 6 (the first sizing) | 2.11 | 2.48 | 11.3 | 26.2 | 0.45, 0.31 | 109 |
-| as the first, M4 and M5 at gm/ID 8 | 2.38 | 2.78 | 11.3 | 26.4 | 0.34, 0.11 | 111 |
-| M3, M6 at 6 and M4, M5 at 8 | 2.59 | 3.01 | 11.6 | 26.5 | 0.36, 0.11 | 111 |
-| M3, M6 at 6, M4 at 8 and M5 at 7 (the sizes above) | 2.52 | 2.92 | 11.6 | 26.4 | 0.36, 0.21 | 111 |
+| M3, M6 at gm/ID 5 and M4, M5 at 6 (the first sizing) | 2.08 | 2.47 | 11.2 | 26.2 | 0.45, 0.32 | 110 |
+| as the first, M4 and M5 at gm/ID 8 | 2.35 | 2.77 | 11.2 | 26.4 | 0.34, 0.11 | 112 |
+| M3, M6 at 6 and M4, M5 at 8 | 2.55 | 3.01 | 11.5 | 26.5 | 0.36, 0.11 | 111 |
+| M3, M6 at 6, M4 at 8 and M5 at 7 (the sizes above) | 2.48 | 2.91 | 11.5 | 26.4 | 0.36, 0.21 | 111 |
 
 ## Phase margin
 
@@ -154,13 +154,13 @@ The 10 uA into ibias sets the main NMOS line nb0, a diode under a cascode on nca
 | ncas, the NMOS cascode gates | V | 1.29 | 1.37 | 1.23 |
 | pcas, the PMOS cascode gates | V | 1.83 | 1.56 | 2.13 |
 | vref_p, where the aux_p common-mode loop holds f | V | 2.88 | 2.51 | 3.23 |
-| vref_n, where the aux_n common-mode loop holds s5 | V | 0.389 | 0.496 | 0.324 |
-| vbm6, the gate of the M6 replica | V | 1.1 | 1.09 | 1.1 |
+| vref_n, where the aux_n common-mode loop holds s5 | V | 0.391 | 0.499 | 0.326 |
+| vbm6, the gate of the M6 replica | V | 1.11 | 1.1 | 1.1 |
 | tail node above the saturation voltages of M0 and m0c | V | 0.353 | 0.21 | 0.497 |
 | M0 above its saturation voltage | V | 0.082 | 0.106 | 0.0645 |
 | m0c above its saturation voltage | V | 0.271 | 0.104 | 0.433 |
 | vgs of the start-up device bst | V | -0.221 | -0.29 | -0.173 |
-| largest drain offset of p3, n6, p6 or n3 from the reference of its line | mV | 24 | 23.9 | 26.6 |
+| largest drain offset of p3, n6, p6 or n3 from the reference of its line | mV | 24 | 24 | 26.6 |
 
 At slow_hot M0 keeps 106 mV and m0c 104 mV of the tail's 210 mV. Over the corners and the crossings the least margins are M0 62.1 mV at sf_30v_cold and m0c 78.6 mV at fs_30v_hot, and the vgs of bst stays between -0.29 and -0.17 V.
 
@@ -170,30 +170,30 @@ At slow_hot M0 keeps 106 mV and m0c 104 mV of the tail's 210 mV. Over the corner
 |---|---|---|---|---|
 | beta w5, closed-loop bandwidth at beta = 0.5 | MHz | 67.8 | 51.4 | 86.6 |
 | w4 of aux_p | MHz | 181 | 125 | 256 |
-| w4 of aux_n | MHz | 111 | 85.7 | 143 |
+| w4 of aux_n | MHz | 111 | 85.4 | 142 |
 | folding-node pole (M4) | MHz | 742 | 603 | 908 |
-| pole at the M5 source | MHz | 875 | 751 | 1.01e+03 |
+| pole at the M5 source | MHz | 874 | 747 | 1.01e+03 |
 | w6, the lower of the two | MHz | 742 | 603 | 908 |
 | DC gain B0 of aux_p | dB | 54.7 | 53.6 | 55.5 |
-| DC gain B0 of aux_n | dB | 55.2 | 55.4 | 54.9 |
+| DC gain B0 of aux_n | dB | 55.2 | 55.4 | 55 |
 | zero of the aux_p doublet | MHz | 186 | 127 | 266 |
 | pole of the aux_p doublet | MHz | 183 | 125 | 262 |
-| zero of the aux_n doublet | MHz | 120 | 91.5 | 154 |
-| pole of the aux_n doublet | MHz | 117 | 90 | 150 |
+| zero of the aux_n doublet | MHz | 120 | 91.6 | 154 |
+| pole of the aux_n doublet | MHz | 117 | 89.7 | 150 |
 | w4_position of aux_p |  | 0.41 | 0.36 | 0.461 |
-| w4_position of aux_n |  | 0.208 | 0.208 | 0.213 |
+| w4_position of aux_n |  | 0.206 | 0.206 | 0.211 |
 | phase margin of the aux_p loop | deg | 60 | 63.9 | 55.9 |
-| phase margin of the aux_n loop | deg | 67.1 | 68.6 | 65.3 |
+| phase margin of the aux_n loop | deg | 67.2 | 68.7 | 65.4 |
 | compensation share at the aux_p output |  | 0.72 | 0.746 | 0.691 |
 | compensation share at the aux_n output |  | 0.72 | 0.746 | 0.691 |
 | fastest growing mode at unity feedback, 0 when every mode decays | 1/us | 0 | 0 | 0 |
 | M3 current over the tail current |  | 1.4 | 1.4 | 1.4 |
-| flicker part of the noise power at 1 MHz |  | 0.425 | 0.333 | 0.509 |
+| flicker part of the noise power at 1 MHz |  | 0.425 | 0.334 | 0.509 |
 | current of both ladders | uA | 6.79 | 5.37 | 8.72 |
 | on-resistance of one cmfb transmission gate at vdd/2 | kohm | 2.47 | 4.35 | 1.42 |
 | time constant of Cs through two gates | ns | 0.309 | 0.627 | 0.153 |
 | settling of Cs in a 48 ns phase, in bits |  | 224 | 110 | 454 |
-| differential swing with every output device at its saturation voltage | V | 4.12 | 2.92 | 5.09 |
+| differential swing with every output device at its saturation voltage | V | 4.12 | 2.91 | 5.09 |
 | slew rate of each output | V/us | 57.2 | 57.1 | 57.3 |
 | phase margin with the capacitances of M1 reciprocal | deg | 83.9 | 83.9 | 84.1 |
 | phase margin with the capacitances of every device reciprocal | deg | 84.2 | 84.1 | 84.3 |
@@ -206,14 +206,14 @@ In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror 
 
 | Figure | Unit | Target | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| unity-gain frequency of the cmfb loop | MHz |  | 30.8 | 24.4 | 37.2 |
-| phase margin of the cmfb loop, the lower of the two phases | deg | >= 60 | 92.9 | 91.9 | 94.1 |
-| DC loop gain of the cmfb loop | dB | >= 20 | 63.5 | 53.9 | 66.9 |
+| unity-gain frequency of the cmfb loop | MHz |  | 30.2 | 23.8 | 36.6 |
+| phase margin of the cmfb loop, the lower of the two phases | deg | >= 60 | 92.7 | 91.8 | 93.8 |
+| DC loop gain of the cmfb loop | dB | >= 20 | 63.3 | 53.7 | 66.8 |
 | unity-gain frequency of the aux_p common-mode loop | MHz |  | 18.3 | 12.6 | 25.9 |
 | phase margin of the aux_p common-mode loop | deg | >= 60 | 83.9 | 85.3 | 82.4 |
 | DC loop gain of the aux_p common-mode loop | dB | >= 20 | 33.1 | 31.9 | 34.3 |
-| unity-gain frequency of the aux_n common-mode loop | MHz |  | 11.7 | 9.1 | 15.1 |
-| phase margin of the aux_n common-mode loop | deg | >= 60 | 82.6 | 83.5 | 81.4 |
+| unity-gain frequency of the aux_n common-mode loop | MHz |  | 11.7 | 9.09 | 15.1 |
+| phase margin of the aux_n common-mode loop | deg | >= 60 | 82.5 | 83.5 | 81.3 |
 | DC loop gain of the aux_n common-mode loop | dB | >= 20 | 33.8 | 34.1 | 33.7 |
 | fastest growing common-mode mode, 0 when every mode decays | 1/us | 0 | 0 | 0 | 0 |
 
@@ -221,8 +221,8 @@ In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror 
 
 | Figure | Unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gain, sound design | dB | 115 | 111 | 118 |
-| gain with L of M5 halved | dB | 110 | 108 | 112 |
+| gain, sound design | dB | 115 | 111 | 117 |
+| gain with L of M5 halved | dB | 110 | 107 | 111 |
 | w4 of aux_p, sound design | MHz | 181 | 125 | 256 |
 | w4 of aux_p without its compensation | MHz | 626 | 484 | 793 |
 | w4_position of aux_p without its compensation |  | 0.929 | 0.911 | 0.942 |
@@ -230,14 +230,14 @@ In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror 
 | main phase margin without the aux_p compensation | deg | -18 | 84.6 | -39.2 |
 | fastest growing mode at unity feedback without the aux_p compensation | 1/us | 0 | 0 | 37.6 |
 | settling without the aux_p compensation | ns | 24.2 | 26.6 | 22.8 |
-| w4 of aux_n without its compensation | MHz | 465 | 392 | 541 |
-| w4_position of aux_n without its compensation |  | 0.805 | 0.826 | 0.78 |
-| phase margin of the aux_n loop without its compensation | deg | 16.1 | 15.6 | 16.5 |
+| w4 of aux_n without its compensation | MHz | 463 | 391 | 539 |
+| w4_position of aux_n without its compensation |  | 0.803 | 0.824 | 0.778 |
+| phase margin of the aux_n loop without its compensation | deg | 16.3 | 15.8 | 16.9 |
 | main phase margin without the aux_n compensation | deg | 81.5 | 81.5 | 81.6 |
 | fastest growing mode at unity feedback without the aux_n compensation | 1/us | 0 | 0 | 0 |
 | settling without the aux_n compensation | ns | 21.4 | 26.4 | 18.1 |
 
-Halving L of M5 is predicted to leave the gain above 85 dB at every corner (110 dB at tt, 108 dB at slow_hot, 112 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
+Halving L of M5 is predicted to leave the gain above 85 dB at every corner (110 dB at tt, 107 dB at slow_hot, 111 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
 Without the compensation of aux_p, the rows predicted to fail are phase_margin at tt, fast_cold.
 Without the compensation of aux_n, no row is predicted to fail: settling stays inside 40 ns, the phase margin above 60 degrees and w4_position below 1 at every corner, so both entries are expected to be misses.
 
@@ -247,18 +247,18 @@ The crossings of the specification and the skewed process corners sf and fs at 3
 
 | Crossing | Process | VDD (V) | T (C) | R and C | gain_db | ugf_mhz | pm_deg | settle_ns | noise_nv | idd_ma | vpp_diff_v | margins of M0, m0c (V) | bst vgs (V) | w4_position p, n | common-mode pm main, p, n (deg) | Rows failed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | ss | 3 | -40 | high | 118 | 158 | 80.7 | 18.7 | 7.67 | 1.29 | 3.18 | 0.074, 0.13 | -0.19 | 0.39, 0.14 | 94.5, 84.5, 83.1 | none |
-| fast_hot_low | ff | 3 | 125 | low | 108 | 99 | 82.4 | 25.8 | 11.4 | 1.29 | 2.63 | 0.093, 0.18 | -0.27 | 0.42, 0.26 | 92, 84.1, 82.1 | none |
-| passives_high | ff | 3.3 | 27 | high | 114 | 130 | 81.3 | 21.2 | 9.09 | 1.29 | 3.52 | 0.076, 0.31 | -0.21 | 0.37, 0.16 | 93.1, 84.7, 83.4 | none |
-| passives_low | ss | 3.3 | 27 | low | 117 | 127 | 81.9 | 21.6 | 9.16 | 1.29 | 3.43 | 0.088, 0.24 | -0.23 | 0.46, 0.25 | 92.7, 83, 81.7 | none |
-| sf_30v_cold | sf | 3 | -40 | nom | 117 | 161 | 80.9 | 18.5 | 7.63 | 1.29 | 3.22 | 0.062, 0.22 | -0.17 | 0.43, 0.18 | 94.1, 85.7, 82.6 | none |
-| sf_30v_hot | sf | 3 | 125 | nom | 110 | 99.3 | 81.8 | 25.9 | 11.4 | 1.29 | 2.59 | 0.094, 0.2 | -0.27 | 0.39, 0.24 | 91.8, 84.9, 83 | none |
-| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 164 | 81 | 18.2 | 7.57 | 1.29 | 4.28 | 0.064, 0.46 | -0.17 | 0.43, 0.18 | 93.9, 83.9, 82.3 | none |
-| sf_36v_hot | sf | 3.6 | 125 | nom | 112 | 101 | 81.8 | 25.6 | 11.4 | 1.29 | 3.65 | 0.096, 0.44 | -0.27 | 0.39, 0.24 | 91.7, 84.4, 82.7 | none |
-| fs_30v_cold | fs | 3 | -40 | nom | 117 | 157 | 81.5 | 18.6 | 7.66 | 1.29 | 3.21 | 0.074, 0.11 | -0.19 | 0.42, 0.18 | 94.9, 83.7, 82.3 | none |
-| fs_30v_hot | fs | 3 | 125 | nom | 110 | 97.1 | 82.2 | 26.2 | 11.5 | 1.29 | 2.58 | 0.1, 0.079 | -0.29 | 0.39, 0.23 | 92.3, 84.8, 82.8 | none |
-| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 161 | 81.6 | 18.4 | 7.6 | 1.29 | 4.25 | 0.076, 0.34 | -0.19 | 0.43, 0.17 | 94.3, 83.2, 82.1 | none |
-| fs_36v_hot | fs | 3.6 | 125 | nom | 112 | 98.9 | 82.3 | 25.9 | 11.4 | 1.29 | 3.64 | 0.11, 0.31 | -0.29 | 0.38, 0.23 | 91.8, 84.3, 82.5 | none |
+| slow_cold | ss | 3 | -40 | high | 118 | 158 | 80.7 | 18.7 | 7.63 | 1.29 | 3.16 | 0.074, 0.13 | -0.19 | 0.39, 0.14 | 94.3, 84.6, 83 | none |
+| fast_hot_low | ff | 3 | 125 | low | 108 | 99 | 82.4 | 25.8 | 11.4 | 1.29 | 2.61 | 0.093, 0.18 | -0.27 | 0.42, 0.26 | 91.9, 84.1, 82 | none |
+| passives_high | ff | 3.3 | 27 | high | 114 | 130 | 81.3 | 21.2 | 9.07 | 1.29 | 3.49 | 0.076, 0.31 | -0.21 | 0.37, 0.16 | 92.9, 84.7, 83.4 | none |
+| passives_low | ss | 3.3 | 27 | low | 116 | 127 | 81.9 | 21.6 | 9.12 | 1.29 | 3.4 | 0.088, 0.24 | -0.23 | 0.46, 0.25 | 92.5, 83, 81.6 | none |
+| sf_30v_cold | sf | 3 | -40 | nom | 117 | 161 | 80.9 | 18.5 | 7.6 | 1.29 | 3.2 | 0.062, 0.22 | -0.17 | 0.43, 0.18 | 93.9, 85.7, 82.5 | none |
+| sf_30v_hot | sf | 3 | 125 | nom | 110 | 99.3 | 81.8 | 25.9 | 11.4 | 1.29 | 2.55 | 0.094, 0.2 | -0.27 | 0.39, 0.24 | 91.7, 84.9, 82.9 | none |
+| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 164 | 81 | 18.2 | 7.55 | 1.29 | 4.25 | 0.064, 0.46 | -0.17 | 0.43, 0.18 | 93.7, 83.9, 82.2 | none |
+| sf_36v_hot | sf | 3.6 | 125 | nom | 112 | 101 | 81.8 | 25.6 | 11.3 | 1.29 | 3.61 | 0.096, 0.44 | -0.27 | 0.39, 0.24 | 91.6, 84.4, 82.6 | none |
+| fs_30v_cold | fs | 3 | -40 | nom | 116 | 157 | 81.5 | 18.6 | 7.63 | 1.29 | 3.19 | 0.074, 0.11 | -0.19 | 0.42, 0.17 | 94.6, 83.7, 82.2 | none |
+| fs_30v_hot | fs | 3 | 125 | nom | 110 | 97.1 | 82.2 | 26.2 | 11.5 | 1.29 | 2.55 | 0.1, 0.079 | -0.29 | 0.39, 0.23 | 92.1, 84.8, 82.7 | none |
+| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 161 | 81.6 | 18.4 | 7.57 | 1.29 | 4.23 | 0.076, 0.34 | -0.19 | 0.43, 0.17 | 94.1, 83.2, 82 | none |
+| fs_36v_hot | fs | 3.6 | 125 | nom | 112 | 98.9 | 82.3 | 25.9 | 11.4 | 1.29 | 3.61 | 0.11, 0.31 | -0.29 | 0.38, 0.23 | 91.7, 84.3, 82.5 | none |
 
 ## Checks of the model
 
