@@ -150,7 +150,7 @@ The measured sigma is 2 % below the hand figure, well inside the spread of a 30-
 
 The cascoded mirror and the cascode stack share one layout. The devices that share the source stand in the upper row, each drawn in units of two fingers around its own drain, so that neighbouring units of any two devices share a source region. The cascodes stand in the lower row, mirrored below it. A cascode's source is the drain of its own device, so no two cascodes can share a diffusion, and each cascode is drawn as runs of its own: one cascode whole at the centre, and every other one split into two equal runs mirrored about it, with a tap strip in every break. The cascodes have their own finger width and length (M4 is 16 fingers of 6.135 um at 0.5 um over M3's 84 fingers of 5.645 um at 2 um), so they cannot sit in the fingers' own diffusion, and a row of their own draws cleaner than stacked gates of two lengths in one column.
 
-A horizontal tap strip runs between the rows, under no track, and the lower row's strips run from the ring up to it. The ring and that strip are the only taps along a row, so a finger width past the latch-up reach is refused, and the error names the widest width that the row would take. In the sweep's widest points that is 26.68 um for the upper row of a stack and 25.76 um for its lower row, with two gate tracks and three source/drain tracks a row.
+A horizontal tap strip runs between the rows, under no track, and the lower row's strips run from the ring up to it. The ring and that strip are the only taps along a row, so a finger width past the latch-up reach is refused, and the error names the widest width that the row would take. In the sweep's widest stack that is 26.68 um for the upper row, which has three source/drain tracks and two gate tracks, and 25.76 um for the lower row, which has four and three.
 
 Each row brings its nets to met2 tracks as the MOSFET row does. A net with a track in both rows (the node between a device and its cascode, and in a mirror the reference's cascode drain, which is also the mirror gate) is joined by a met1 column outside the rows, the columns taking the two sides in turn.
 
