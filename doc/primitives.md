@@ -158,7 +158,7 @@ Each row brings its nets to met2 tracks as the MOSFET row does. A net with a tra
 
 The units of the upper row sit on slots at one pitch, symmetric about the row centre, and every device's units must sum to no offset. A device with an even count of units takes mirrored pairs of slots. A device with an odd count takes the centre slot, or it is paired with a second odd device, the first taking slots at +a, +b and -(a + b) pitches and the second their mirror images, with a and b the smallest free offsets whose sum is also free. Where the counts add to an even number but some are odd, a dummy unit (two dummy fingers on the source net) holds the centre, so that every offset is a whole pitch. The remaining pairs of slots are dealt outward from the centre, with the `CommonCentroid` pattern to the device with the largest share still to place, and with `Grouped` to the reference first and then to each output in turn.
 
-A device with an odd count of fingers cannot be drawn. Its units would need one finger alone, which only the end of a run can hold, and on a uniform pitch with an even number of finger positions an odd count of half-pitch offsets never sums to zero. Counts of one unit beside another device with an odd count, and a cascode with an odd count of units beside another, are refused for the same reason. The amplifier's sinks as the sizing gave them (M6 at 27 fingers a side, its replica br6 at one) are such a case and stand in `tests/cases/refused_points.toml`.
+A device with an odd count of fingers cannot be drawn. Its units would need one finger alone, which only the end of a run can hold, and on a uniform pitch with an even number of finger positions an odd count of half-pitch offsets never sums to zero. Counts of one unit beside another device with an odd count, and a cascode with an odd count of units beside another, are refused for the same reason. The amplifier's sinks as the first sizing gave them (M6 at 27 fingers a side, its replica br6 at one) are such a case and are kept in `tests/cases/refused_points.toml`. The sizing now gives M6 54 fingers of 2.15 um and br6 two, at the same width and length.
 
 The centroid of each device is taken from the fixed outline of its own row (the row's diffusion with its dummies), because the rows differ in length: the tail mirror's cascode row is twice as long as its mirror row. A device that lay in both rows would be judged on the outline of the ring's interior, as in the pair.
 
