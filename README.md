@@ -54,25 +54,25 @@ The tables, the sizes and the document are generated and committed, and each say
 
 ## CI time on two cores
 
-The stages of one whole `.ci/run` on a clean clone of commit 9b2d911, restricted to two cores with `taskset -c 0,1`, with an empty HOME and a fresh crate download:
+The stages of one whole `.ci/run` on a clean clone of commit 88c93cd, restricted to two cores with `taskset -c 0,1`, with an empty HOME and a fresh crate download:
 
 | Stage | Time (min:s) |
 |---|---|
-| cargo build | 0:48 |
+| cargo build | 0:44 |
 | sweep (sweep and random points) | 0:00 |
 | blocks (six block netlists) | 0:00 |
-| sizing set-up (venv and pip install of numpy, sympy, pytest) | 0:14 |
+| sizing set-up (venv and pip install of numpy, sympy, pytest) | 0:13 |
 | cargo test | 0:07 |
-| sizing test (249 tests, every corner and crossing) | 2:04 |
-| bench test (234 tests of the benches, the tail fit and the checks on their stand-ins) | 0:17 |
-| margins (device deck at three corners) | 0:16 |
-| against sizing (op, loop and noise at three corners) | 0:57 |
-| m4 current (step device deck at three corners) | 1:00 |
-| signoff primitives (32 cells, offset row of 30 samples, 2 faults) | 2:13 |
-| signoff ota (op, loop, noise, window, cmloop, step and startup at three corners on the schematic, 4 fault entries) | 9:59 |
-| total | 17:55 |
+| sizing test (250 tests, every corner and crossing) | 2:02 |
+| bench test (234 tests of the benches, the tail fit and the checks on their stand-ins) | 0:15 |
+| margins (device deck at three corners) | 0:15 |
+| against sizing (op, loop and noise at three corners) | 0:56 |
+| m4 current (step device deck at three corners) | 1:07 |
+| signoff primitives (42 cells, offset and mirror rows of 30 samples each, 3 faults) | 4:00 |
+| signoff ota (op, loop, noise, window, cmloop, step and startup at three corners on the schematic, 4 fault entries) | 14:04 |
+| total | 23:43 |
 
-The startup bench is the longest run, about four minutes a corner on one core for its two starts of 52 clock cycles.
+The startup bench is the longest run, about four minutes a corner on one core for its two starts of 52 clock cycles. The ota run took 9:59 at commit 9b2d911 with the same benches and 14:04 here, and the cause of the difference was not looked into. The primitive run grew from 2:13 with the ten cells of the cascoded mirror and the cascode stack and the mirror's matching row.
 
 The budget of the whole run is 45 minutes on two cores, and every bench or fault that is added is timed again.
 
