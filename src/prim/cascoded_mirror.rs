@@ -138,6 +138,17 @@ impl MirrorParams {
     }
 
     pub fn validate(&self) -> Result<()> {
+        self.check_counts()?;
+        self.rows().validate()
+    }
+
+    pub fn build(&self) -> Result<Cell> {
+        self.check_counts()?;
+        self.rows().build()
+    }
+
+    /// The count of outputs, and cascode counts in the mirror's ratio.
+    fn check_counts(&self) -> Result<()> {
         let outputs = self.outputs();
         if !(1..=MAX_OUTPUTS).contains(&outputs) {
             let list: Vec<String> = self.fingers.iter().map(u32::to_string).collect();
@@ -159,11 +170,6 @@ impl MirrorParams {
                 "kagstack",
             ));
         }
-        self.rows().validate()
-    }
-
-    pub fn build(&self) -> Result<Cell> {
-        self.validate()?;
-        self.rows().build()
+        Ok(())
     }
 }

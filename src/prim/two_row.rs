@@ -50,6 +50,11 @@ const STRIP_CLEARANCE: i64 = MV.met2_space.value;
 
 impl TwoRow {
     pub fn validate(&self) -> Result<()> {
+        self.checked().map(|_| ())
+    }
+
+    /// The sizes checked, and the arrangement of both rows.
+    fn checked(&self) -> Result<(Vec<Option<usize>>, Vec<(usize, usize)>)> {
         check_mos_size(self.w, self.l, 1, 1)?;
         check_mos_size(self.cascode_w, self.cascode_l, 1, 1).map_err(|e| rename(e, "cascode_"))?;
         if self.dummies == 0 {
@@ -68,9 +73,7 @@ impl TwoRow {
                 }
             }
         }
-        self.units()?;
-        self.groups()?;
-        Ok(())
+        Ok((self.units()?, self.groups()?))
     }
 
     /// Units of the upper row from left to right: the branch of each, or a dummy unit.
@@ -194,8 +197,7 @@ impl TwoRow {
     }
 
     pub fn build(&self) -> Result<Cell> {
-        self.validate()?;
-        let (units, groups) = (self.units()?, self.groups()?);
+        let (units, groups) = self.checked()?;
         let cell = self.draw(&units, &groups);
         if check::latchup(&cell).is_empty() {
             return Ok(cell);
