@@ -133,12 +133,13 @@ def test_roles_that_the_netlist_reads():
 
 def test_committed_sizes_match_the_generator(sized):
     design, _, _, _ = sized
-    assert report.SIZES.read_text() == report.sizes_toml(design)
+    assert report.toml_differences(report.SIZES.read_text(), report.sizes_toml(design)) == []
 
 
 def test_committed_predictions_match_the_generator(sized):
     _, predictions, _, _ = sized
-    assert report.PREDICTIONS.read_text() == report.predictions_toml(list(predictions.values()))
+    generated = report.predictions_toml(list(predictions.values()))
+    assert report.toml_differences(report.PREDICTIONS.read_text(), generated) == []
 
 
 def test_sizes_hold_every_device_of_the_five_blocks(sized):

@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 09:18 UTC, from the tables that `python -m sizing.devices` wrote. The run took 290 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 11:01 UTC, from the tables that `python -m sizing.devices` wrote. The run took 323 s.
 
 ## Method
 
