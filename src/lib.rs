@@ -4,6 +4,7 @@ pub mod block;
 pub mod check;
 pub mod device;
 pub mod geom;
+pub mod made;
 pub mod prim;
 pub mod tech;
 pub mod write;
@@ -30,6 +31,8 @@ pub enum Error {
     Io(#[from] std::io::Error),
     #[error("gds: {0}")]
     Gds(String),
+    #[error("gds: {cell}: {what} of {count}, more than the {limit} that a GDS array can hold")]
+    ArrayCount { cell: String, what: &'static str, count: u32, limit: u32 },
     #[error("lef: {0}")]
     Lef(String),
     #[error("{cell}: its {view} would be {bytes} B, and every view must stay under {limit} B")]

@@ -168,15 +168,78 @@ fn refused_points_name_their_parameter_and_rule() {
     assert!(points.len() >= 6);
     for point in points {
         let name = point["name"].as_str().unwrap();
-        let error = Params::from_name(name).and_then(|p| p.build().map(|_| ()));
+        let error = Params::from_name(name).and_then(|p| p.made().map(|_| ()));
         match error {
-            Err(Error::Param { param, rule, .. }) => {
+            Err(Error::Param { param, rule, limit, .. }) => {
                 assert_eq!(param, point["param"].as_str().unwrap(), "{name}");
                 assert_eq!(rule, point["rule"].as_str().unwrap(), "{name}");
+                if let Some(quoted) = point.get("limit") {
+                    let quoted = quoted.as_str().unwrap();
+                    assert!(limit.contains(quoted), "{name}: the limit '{limit}' does not quote '{quoted}'");
+                }
             }
             other => panic!("{name}: expected a refusal, got {other:?}"),
         }
+        if let Some(inside) = point.get("inside") {
+            let inside = inside.as_str().unwrap();
+            let (cell, _) = Params::from_name(inside).and_then(|p| p.made()).unwrap_or_else(|e| panic!("{inside}: {e}"));
+            assert!(kagstack::check::all(&cell).is_empty(), "{inside}");
+        }
     }
+}
+
+/// A ringless point is refused alone by the rule its untied body breaks, while its ringed twin is written
+/// and the library still draws the ringless cell for a block that taps it.
+fn ringless(index: usize) {
+    let text = std::fs::read_to_string("tests/cases/ringless_points.toml").unwrap();
+    let cases: toml::Value = toml::from_str(&text).unwrap();
+    let point = &cases["point"].as_array().expect("[[point]] tables")[index];
+    let name = point["name"].as_str().unwrap();
+    let params = Params::from_name(name).unwrap();
+    match params.made() {
+        Err(Error::Param { param, rule, .. }) => {
+            assert_eq!(param, "ring", "{name}");
+            assert_eq!(rule, point["rule"].as_str().unwrap(), "{name}");
+        }
+        other => panic!("{name}: expected a refusal, got {:?}", other.map(|(cell, _)| cell.name)),
+    }
+    let cell = params.build().unwrap_or_else(|e| panic!("{name}: {e}"));
+    assert!(cell.rings.is_empty(), "{name}");
+    let ringed = point["ringed"].as_str().unwrap();
+    let (cell, _) = Params::from_name(ringed).and_then(|p| p.made()).unwrap_or_else(|e| panic!("{ringed}: {e}"));
+    assert!(kagstack::check::all(&cell).is_empty(), "{ringed}");
+}
+
+#[test]
+fn ringless_pair_n_seq_baabbaab() {
+    ringless(0);
+}
+
+#[test]
+fn ringless_mos_p_w3925() {
+    ringless(1);
+}
+
+#[test]
+fn ringless_mos_n_w1770() {
+    ringless(2);
+}
+
+#[test]
+fn ringless_mos_n_w420() {
+    ringless(3);
+}
+
+#[test]
+fn ringless_pair_p_inter_w76890() {
+    ringless(4);
+}
+
+#[test]
+fn ringless_points_are_five() {
+    let text = std::fs::read_to_string("tests/cases/ringless_points.toml").unwrap();
+    let cases: toml::Value = toml::from_str(&text).unwrap();
+    assert_eq!(cases["point"].as_array().unwrap().len(), 5);
 }
 
 #[test]

@@ -40,12 +40,11 @@ fn run(args: Vec<String>) -> Result<(), String> {
     // every cell is drawn, checked and rendered before the first file is written
     let mut made = Vec::new();
     for params in &cells {
-        let cell = params.build().map_err(|e| format!("{}: {e}", params.name()))?;
+        let (cell, views) = params.made().map_err(|e| format!("{}: {e}", params.name()))?;
         let faults = check::all(&cell);
         if !faults.is_empty() {
             return Err(faults.join("\n"));
         }
-        let views = write::views(&cell).map_err(|e| e.to_string())?;
         made.push((cell.name, views));
     }
     for (name, views) in &made {

@@ -229,7 +229,11 @@ impl PairParams {
                 return Ok(cell);
             }
         }
-        Err(out_of_reach(self.polarity, self.w, self.l, self.dummies, 2))
+        // one unit a run is the most that tap strips can do, so the widest width is judged on it
+        let least = crate::tech::MODEL_W_MIN.value;
+        let singles = vec![1; units];
+        let reaches = |w: i64| check::latchup(&PairParams { w, ..self.clone() }.draw(&rows, &singles)).is_empty();
+        Err(out_of_reach(self.polarity, self.w, self.l, self.dummies, 2, super::widest(least, self.w, reaches)))
     }
 
     /// The array with each row cut into runs of `sizes` units, or whole where `sizes` holds one run.

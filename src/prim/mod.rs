@@ -111,6 +111,23 @@ pub fn enclose(cell: &mut Cell, polarity: Polarity, ring: Ring, centre2: (i64, i
     (ring != Ring::None).then_some(interior)
 }
 
+/// The widest width on the grid from `least` up to `given` at which `reaches` holds, or None.
+pub fn widest(least: i64, given: i64, reaches: impl Fn(i64) -> bool) -> Option<i64> {
+    if !reaches(least) {
+        return None;
+    }
+    let (mut fits, mut fails) = (least, given);
+    while fails - fits > crate::tech::GRID {
+        let middle = snap_down((fits + fails) / 2);
+        if reaches(middle) {
+            fits = middle;
+        } else {
+            fails = middle;
+        }
+    }
+    Some(fits)
+}
+
 /// Space from the metal of a row to the centre line of its nearest strap column.
 pub const STRAP_INSET: i64 = MV.met1_space.value + LANDING / 2;
 

@@ -61,7 +61,10 @@ impl MosParams {
         let total = (self.fingers * self.multiplier) as usize;
         let mut best = self.draw(total);
         if !reaches(&best) {
-            return Err(out_of_reach(self.polarity, self.w, self.l, self.dummies, 1));
+            let least = crate::tech::MODEL_W_MIN.value;
+            let reaches_at = |w: i64| reaches(&MosParams { w, ..self.clone() }.draw(total));
+            let widest = super::widest(least, self.w, reaches_at);
+            return Err(out_of_reach(self.polarity, self.w, self.l, self.dummies, 1, widest));
         }
         let (mut fails, mut fits) = (1, total);
         while fits - fails > 1 {
@@ -117,22 +120,28 @@ impl MosParams {
 }
 
 /// The refusal of a finger width that no number of tap strips brings within reach of a tap.
-pub fn out_of_reach(polarity: Polarity, w: i64, l: i64, dummies: u32, unit: u32) -> Error {
+pub fn out_of_reach(polarity: Polarity, w: i64, l: i64, dummies: u32, unit: u32, widest: Option<i64>) -> Error {
     let rule = match polarity {
         Polarity::N => crate::tech::LATCHUP_N,
         Polarity::P => crate::tech::LATCHUP_P,
     };
-    let run = (2 * dummies + unit) as i64 * pitch(l) + SD;
-    Error::param(
-        "w",
-        w,
-        &format!(
-            "a width at which every source and drain lies within {} nm of a tap; at l = {l} nm and dummies = {dummies} \
-             the narrowest run between two tap strips is {run} nm wide",
+    let run = if unit == 1 { "one finger".to_string() } else { format!("{unit} fingers") };
+    let limit = match widest {
+        Some(widest) => format!(
+            "at most {widest} nm at l = {l} nm, so that every source and drain lies within {} nm of a tap \
+             with {run} a run between tap strips",
             rule.value
         ),
-        rule.name,
-    )
+        None => {
+            let run = (2 * dummies + unit) as i64 * pitch(l) + SD;
+            format!(
+                "a width at which every source and drain lies within {} nm of a tap; at l = {l} nm and dummies = {dummies} \
+                 the narrowest run between two tap strips is {run} nm wide, so that no width reaches",
+                rule.value
+            )
+        }
+    };
+    Error::param("w", w, &limit, rule.name)
 }
 
 /// A group of dummy fingers: drain and source on the row-end net, gate on the body.

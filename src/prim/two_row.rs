@@ -207,9 +207,9 @@ impl TwoRow {
         let least = crate::tech::MODEL_W_MIN.value;
         let reaches = |w: i64, cascode_w: i64| check::latchup(&TwoRow { w, cascode_w, ..self.clone() }.draw(&units, &groups)).is_empty();
         let (param, value, widest) = if !reaches(self.w, least) {
-            ("w", self.w, widest(least, self.w, |w| reaches(w, least)))
+            ("w", self.w, super::widest(least, self.w, |w| reaches(w, least)))
         } else {
-            ("cascode_w", self.cascode_w, widest(least, self.cascode_w, |cascode_w| reaches(least, cascode_w)))
+            ("cascode_w", self.cascode_w, super::widest(least, self.cascode_w, |cascode_w| reaches(least, cascode_w)))
         };
         let rule = match self.polarity {
             Polarity::N => LATCHUP_N,
@@ -337,23 +337,6 @@ impl TwoRow {
             cell.devices.push(device);
         }
     }
-}
-
-/// The widest width on the grid from `least` up to `given` at which `reaches` holds, or None.
-fn widest(least: i64, given: i64, reaches: impl Fn(i64) -> bool) -> Option<i64> {
-    if !reaches(least) {
-        return None;
-    }
-    let (mut fits, mut fails) = (least, given);
-    while fails - fits > crate::tech::GRID {
-        let middle = snap_down((fits + fails) / 2);
-        if reaches(middle) {
-            fits = middle;
-        } else {
-            fails = middle;
-        }
-    }
-    Some(fits)
 }
 
 fn cascode(device: &str) -> String {

@@ -32,8 +32,11 @@ pub fn cut_cell_name(cut: Cut) -> &'static str {
     }
 }
 
-fn count(cell: &Cell, what: &str, n: u32) -> Result<i16> {
-    i16::try_from(n).map_err(|_| Error::Gds(format!("{}: {what} of {n}, more than a GDS array can hold", cell.name)))
+/// The most columns or rows that one GDS array reference holds: its counts are 16-bit signed.
+pub const ARRAY_LIMIT: u32 = i16::MAX as u32;
+
+fn count(cell: &Cell, what: &'static str, n: u32) -> Result<i16> {
+    i16::try_from(n).map_err(|_| Error::ArrayCount { cell: cell.name.clone(), what, count: n, limit: ARRAY_LIMIT })
 }
 
 /// Boundaries for shapes and single cuts, array references for rows of cuts.

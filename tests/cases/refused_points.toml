@@ -92,3 +92,54 @@ rule = "LU.3"
 name = "stack_n_w30000_l20200_f8_cw420_cl20200_cf8_d1_ptap"
 param = "w"
 rule = "LU.2"
+
+# points that the third review found refused without their parameter or limit; `limit` is a number that
+# the refusal must quote, and `inside` is the same point one step inside it, which must be written
+[[point]]
+name = "mos_p_w705_l1795_f5361_m1_d4_ntap"
+param = "fingers"
+rule = "GDSII"
+limit = "at most 5360 "
+inside = "mos_p_w705_l1795_f5360_m1_d4_ntap"
+
+[[point]]
+name = "pair_p_abba_w29615_l20200_f52_m3_d3_double"
+param = "w"
+rule = "LU.3"
+limit = "at most 25940 nm"
+inside = "pair_p_abba_w25940_l20200_f52_m3_d3_double"
+
+[[point]]
+name = "pair_p_abba_w25945_l20200_f52_m3_d3_double"
+param = "w"
+rule = "LU.3"
+limit = "at most 25940 nm"
+
+[[point]]
+name = "mos_n_w100000_l20000_f4_m1_d1_ptap"
+param = "w"
+rule = "LU.2"
+limit = "at most 26860 nm"
+inside = "mos_n_w26860_l20000_f4_m1_d1_ptap"
+
+# a row so wide that every finger needs its own run, until the GDS passes 50,000 B
+[[point]]
+name = "mos_n_w29000_l500_f1327_m1_d1_ptap"
+param = "fingers"
+rule = "kagstack"
+limit = "at most 1326 "
+inside = "mos_n_w29000_l500_f1326_m1_d1_ptap"
+
+[[point]]
+name = "pair_n_abba_w29000_l500_f90_m4_d1_ptap"
+param = "fingers"
+rule = "kagstack"
+limit = "at most 89 "
+inside = "pair_n_abba_w29000_l500_f89_m4_d1_ptap"
+
+[[point]]
+name = "ring_ptap_11140510x5000"
+param = "width"
+rule = "GDSII"
+limit = "at most 11140505 nm"
+inside = "ring_ptap_11140505x5000"

@@ -10,7 +10,7 @@ The binary writes one set of views per cell:
 | `kagstack sweep tests/cases/sweep.toml --out build` | every parameter point of the primitive sweep |
 | `kagstack build ota --sizes sizing/ota_sizes.toml --out build` | the SPICE netlists of the amplifier's blocks (ota_core, aux_p, aux_n, cmfb, bias and the top cell ota) from the sizing's table |
 
-Each cell is written as `build/spice/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef`, and every view stays under 50,000 B. Every named cell is drawn, checked and written in memory before the first file is written, so a refused cell (its error names the parameter, the limit and the rule) leaves no file behind. Devices may be named as the PDK names them (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `cap_mim_m3_1`, `res_xhigh_po`), in a parameter file and in a cell name on the command line. No GDS or extraction output is committed.
+Each cell is written as `build/spice/CELL.spice`, `build/gds/CELL.gds` and `build/lef/CELL.lef`, and every view stays under 50,000 B. Every named cell is drawn, checked and written in memory before the first file is written, so a refused cell (its error names the parameter, the limit and the rule) leaves no file behind. A cell without a ring takes its body taps from the block that places it, so `kagstack build` and `kagstack sweep` refuse it on its own (LU.2 for NMOS, nwell.4 for PMOS). Devices may be named as the PDK names them (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `cap_mim_m3_1`, `res_xhigh_po`), in a parameter file and in a cell name on the command line. No GDS or extraction output is committed.
 
 ## Building and testing
 

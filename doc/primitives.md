@@ -27,7 +27,9 @@ Magic's full deck flags n-diffusion more than 15 um from a p-tap contact (LU.2) 
 
 A strip is tap diffusion 0.34 um wide with a row of licons and an li band, of the body's tap type, joined at both ends to the ring's tap and li. It carries no mcon or met1, so the metal of the row passes over it. A break is 1.31 um wide: 0.485 um from each diffusion to the strip, the hvntm enclosure of 0.185 um plus the 0.3 um that the ring keeps from everything a row draws. Where a horizontal and a vertical strip cross, the horizontal one stops its licons 0.17 um clear of the vertical one's.
 
-The crate draws the fewest runs that keep every source and drain in reach. A MOSFET row splits its fingers as evenly as possible. A pair cuts both rows at the same places, with run sizes that read the same from either end, so that a pattern symmetric about its centre keeps its centroids. A count of runs that would cut a tile of an explicit pattern off centre is passed over; one unit of two fingers a run always keeps the centroids. When even runs of one finger (one unit for a pair) leave diffusion out of reach, the point is refused with an error that names `w` and LU.2 or LU.3. That happens only for long gates on wide fingers, such as `mos_n_w100000_l20000_f4_m1_d1_ptap`, whose narrowest run between two strips is 61.1 um wide. A cell without a ring is not judged, because it takes its taps from the block that places it.
+The crate draws the fewest runs that keep every source and drain in reach. A MOSFET row splits its fingers as evenly as possible. A pair cuts both rows at the same places, with run sizes that read the same from either end, so that a pattern symmetric about its centre keeps its centroids. A count of runs that would cut a tile of an explicit pattern off centre is passed over; one unit of two fingers a run always keeps the centroids. When even runs of one finger (one unit for a pair) leave diffusion out of reach, the point is refused with an error that names `w`, the widest width that such runs would reach at the given length, and LU.2 or LU.3. That happens only for long gates on wide fingers: `mos_n_w100000_l20000_f4_m1_d1_ptap` is refused with at most 26,860 nm, and `pair_p_abba_w29615_l20200_f52_m3_d3_double` with at most 25,940 nm. Both widest points pass drc in Magic's deck and KLayout's.
+
+A cell without a ring takes its taps from the block that places it, so it is drawn only as part of a block. On its own its body is tied by nothing, and Magic's deck flags LU.2 for NMOS and nwell.4 and LU.3 for PMOS, so `kagstack build` and `kagstack sweep` refuse it with an error that names `ring` and LU.2 (NMOS) or nwell.4 (PMOS). The five random points that found the fault are kept in `tests/cases/ringless_points.toml`, and the test of each also builds the same point with its body-tap ring and checks it.
 
 | Point | Runs | Found by |
 |---|---|---|
@@ -40,7 +42,7 @@ The tests `the_strip_between_rows_is_what_reaches` and `strips_along_long_finger
 
 ## Size of views
 
-Every view of a cell stays under 50,000 B, and a cell whose SPICE, GDS or LEF would reach it is refused with an error that names the view and its size. The metal of a finger is drawn once as a unit cell and placed along the row by array reference, as the contact rows are. `kagstack_gate_l{L}_w{W}_t{K}` holds the poly of one gate, the li pad of its contact and the met1 and via up to gate track K. `kagstack_sd_w{W}_t{K}` holds the li strip of one source/drain region and the met1 and via down to its track. A unit's name carries every parameter that sets its shapes, so a block GDS that merges several primitives holds each unit once. The mirrored row of a two-row array places a flipped copy, named with the suffix `_flip`. A row with the pattern ABBA repeated places four array references of gates, however long it is. The LEF holds the pins and one obstruction per metal layer over all metal that is not a pin. A block routes over a primitive on met2 and above and leaves li and met1 inside it to the primitive, so no gap between fingers is offered to a router, even where long gates leave room for a wire.
+Every view of a cell stays under 50,000 B, and no row of cuts or of finger references may pass the 32,767 columns that one GDS array reference holds. A cell that breaks either limit is refused by the parameter that sets its length: `fingers` for a MOSFET, a pair, a stack (or `cascode_fingers` where the cascode row is the longer) and a mirror, whose counts are scaled together in their ratio, and `width` or `height` for a ring. The error gives the most that would be written, found by bisection on that parameter with every other one held, and the rule, GDSII for the array and kagstack for the file size. The metal of a finger is drawn once as a unit cell and placed along the row by array reference, as the contact rows are. `kagstack_gate_l{L}_w{W}_t{K}` holds the poly of one gate, the li pad of its contact and the met1 and via up to gate track K. `kagstack_sd_w{W}_t{K}` holds the li strip of one source/drain region and the met1 and via down to its track. A unit's name carries every parameter that sets its shapes, so a block GDS that merges several primitives holds each unit once. The mirrored row of a two-row array places a flipped copy, named with the suffix `_flip`. A row with the pattern ABBA repeated places four array references of gates, however long it is. The LEF holds the pins and one obstruction per metal layer over all metal that is not a pin. A block routes over a primitive on met2 and above and leaves li and met1 inside it to the primitive, so no gap between fingers is offered to a router, even where long gates leave room for a wire.
 
 | Cell | GDS before | GDS after | LEF before | LEF after |
 |---|---|---|---|---|
@@ -53,11 +55,13 @@ Every view of a cell stays under 50,000 B, and a cell whose SPICE, GDS or LEF wo
 
 | Family | Per finger before (GDS, LEF) | Per finger after (GDS, LEF) | Largest count that fits |
 |---|---|---|---|
-| `mos_p_w5645_l2000_f{N}_m1_d2_ntap` | 448 B, 191 B | 0.00 B, 0.00 B (f168 to f336) | f4881; at f4882 the ring's contact row needs 32,770 cuts, past the 32,767 of a GDS array, and the cell is refused |
+| `mos_p_w5645_l2000_f{N}_m1_d2_ntap` | 448 B, 191 B | 0.00 B, 0.00 B (f168 to f336) | f4881; at f4882 the ring's contact row needs 32,770 cuts, past the 32,767 of a GDS array, and the cell is refused with at most 4881 fingers |
 | `pair_n_cc2d_w6250_l1000_f{N}_m1_d2_ptap` | 896 B, 385 B | 0.02 B, 0.02 B (f96 to f192) | not reached by the test |
-| `mos_n_w60000_l10000_f{N}_m1_d1_ptap`, one run and one strip a finger | | about 1 KB of GDS a finger | f44; f45 would write 50,392 B of GDS and is refused |
+| `mos_n_w60000_l10000_f{N}_m1_d1_ptap`, one run and one strip a finger | | about 1 KB of GDS a finger | f44; f45 would write 50,392 B of GDS and is refused with at most 44 fingers |
 
 The before figures are the views of the crate at commit d192657, built with `kagstack build` (the per-finger figures fit f8 to f168). The after figures are those of `kagstack build` at the commit that added this section, and of the tests `a_finger_costs_a_few_bytes` and `largest_finger_count_that_fits` in `tests/views.rs`, which measure them on every `cargo test`. The largest view of the sweep and the random points is now the GDS of `mirror_p_grp_w25300_l20200_f2-4-4-4-4_cw23460_cl20200_cf2_d1_double`, 25,866 B, because each of the nine runs of its cascode row places finger references of its own.
+
+The longest row in `signoff/primitives.toml` is that of the random point `pair_n_seq-abba_w620_l7470_f24_m3_d3_ptap`, 1,164.8 um by 5.19 um. Its drc, lvs, pex and lef took 17 s in all in a run of `signoff run --only drc,lvs,pex,lef` on that cell alone, on two cores. The crate accepts rows up to the GDS array limit, about 11 mm, and the random point `mos_p_w705_l1795_f5360_m1_d4_ntap` of that length took signoff's tools more than 18 minutes in the review that drew it, growing about as the square of the row's length, so no point of that length is in the sweep.
 
 ## MOSFET cell
 
