@@ -33,9 +33,11 @@ brestore restore 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(vbm6)
 rrestore restore cmfb_drive 1e13 noisy=0
 
 * ngspice's gmin across the junctions of the off switches on cmfb pulls up to a picoampere through
-* the 1e13 ohm at its default and moves the output common mode by volts. Below 1e-15 the floating
-* plates of Cs leave the operating point to source stepping or a transient.
-.option gmin=1e-15
+* the 1e13 ohm at its default and moves the output common mode by volts. At the 1e-15 of the other
+* benches the phi2 switches join more junctions to cmfb, and their leakage still leaves the outputs
+* 48 to 83 mV under vcm in phi2. One phase is always high here, so no plate of Cs floats, and at
+* 1e-17 the leakage drops under a millivolt.
+.option gmin=1e-17
 
 * probes with the voltage on the gate side and the current into the drive side, in phase on the two
 * sides of a break
@@ -52,6 +54,18 @@ icasnn 0 casn_n_drive dc 0 ac 0
 
 .control
 set num_threads=1
+
+* operating point of phi1, which the sweeps up to the swap of the phases linearise around
+op
+
+* the restorer holds the output common mode only as far as the cmfb input reaches and the leakage
+* through its 1e13 ohm allows, and a point that it has not held still gives figures, so it is refused
+let cm_offset_phi1_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
+print cm_offset_phi1_mv
+if abs(cm_offset_phi1_mv) > 50
+  echo "Error: the output common mode is more than 50 mV from vcm at the operating point of phi1"
+  quit 1
+end
 
 * cmfb loop in phi1, voltage and current injection
 alter vcmfb acmag = 1
@@ -88,6 +102,24 @@ alter icasnn acmag = 0
 * cmfb loop in phi2
 alter vphi1 dc = 0
 alter vphi2 dc = $&phase_high
+
+* operating point of phi2
+op
+let cm_offset_phi2_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
+print cm_offset_phi2_mv
+if abs(cm_offset_phi2_mv) > 50
+  echo "Error: the output common mode is more than 50 mV from vcm at the operating point of phi2"
+  quit 1
+end
+
+* the larger distance of the two phases, under the name that the other benches print. The one of
+* phi1 is a vector of the first op's plot, which is no longer the current one.
+let cm_offset_mv = op1.cm_offset_phi1_mv
+if abs(cm_offset_phi2_mv) > abs(op1.cm_offset_phi1_mv)
+  let cm_offset_mv = cm_offset_phi2_mv
+end
+print cm_offset_mv
+
 alter vcmfb acmag = 1
 ac dec 10 10 10g
 alter vcmfb acmag = 0

@@ -22,6 +22,19 @@ rrestore restore cmfb 1e13 noisy=0
 
 .control
 set num_threads=1
+
+* operating point that the sweep linearises around
+op
+
+* the restorer holds the output common mode only as far as the cmfb input reaches and the leakage
+* through its 1e13 ohm allows, and a point that it has not held still gives figures, so it is refused
+let cm_offset_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
+print cm_offset_mv
+if abs(cm_offset_mv) > 50
+  echo "Error: the output common mode is more than 50 mV from vcm at the operating point"
+  quit 1
+end
+
 noise v(outp,outn) vsig dec 10 10 1meg
 setplot noise1
 

@@ -26,6 +26,15 @@ op
 * iref is fed from vdd, so its 10 uA is in the total
 let idd_ma = -i(vdd)*1e3
 print idd_ma
+
+* the restorer holds the output common mode only as far as the cmfb input reaches and the leakage
+* through its 1e13 ohm allows, and a point that it has not held still gives figures, so it is refused
+let cm_offset_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
+print cm_offset_mv
+if abs(cm_offset_mv) > 50
+  echo "Error: the output common mode is more than 50 mV from vcm at the operating point"
+  quit 1
+end
 .endc
 
 .end

@@ -84,6 +84,16 @@ The loop gain is found by Tian's method. The voltage run gives the input-side vo
 
 In op, loop and noise the switched-capacitor network has no DC path to cmfb, so a DC restorer sets the state that the clocked network converges to: a behavioural source (v(outp) + v(outn))/2 - v(vcm) + v(xdut.vbm6) behind a noiseless 1e13 ohm resistor into the cmfb port. Its pole lies far below 10 Hz. At ngspice's default gmin the junctions of the off switches on cmfb pull up to a picoampere through that resistor, which moved the output common mode of the first netlist to 0.11 V. The decks therefore set gmin to 1e-15. Below that value the floating plates of Cs in the noise bench leave the operating point to source stepping and then to a transient. On a first netlist, gmin at 1e-18 gave a noise of 9.17 nV/rtHz at tt, where the point that converged at 1e-15 gave 9.72. At 1e-15 the leakage still drops 16 to 28 mV across the resistor, so the output common mode of these benches sits that much under vcm (21.4 mV at tt, 16.1 mV at slow_hot and 27.5 mV at fast_cold, from an operating point of the netlists of commit 64875d0 in the op bench's set-up). The clocked network settles where the voltage across Cc equals vcmr less vbm6, which at these points would put the output 0.3 to 0.4 mV above vcmr.
 
+Each bench with this restorer (op, op_devices, loop, noise, window and cmloop) takes an operating point before its sweeps, prints the output common mode less vcm there as `cm_offset_mv`, and fails a run where its magnitude exceeds 50 mV. A restorer that cannot reach the point, for example through a cmfb input that saturates, leaves the outputs away from vcm, and the sweeps still print figures. The AC and noise analyses solve the same circuit again, and no figure of loop, noise or window moved when the operating point was added. cmloop takes a point in each phase and prints `cm_offset_phi1_mv`, `cm_offset_phi2_mv` and the larger of the two as `cm_offset_mv`. In phi2 the closed switches join Cs, their own junctions and those of the open phi1 switches to cmfb, and at gmin 1e-15 their leakage left the outputs 64.7, 47.7 and 83.2 mV under vcm at tt, slow_hot and fast_cold. One phase of cmloop is always high, so no plate of Cs floats there, and the bench runs at gmin 1e-17, where both phases lie within 1 mV of vcm and its figures moved by 0.04 dB and 0.01 degree at most. The distances below were printed by `signoff sim signoff/ota.toml BENCH` with these decks on the schematic netlists built at commit 814abcb (op_devices with `--schematic` at each corner).
+
+| Bench | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| op, op_devices, loop, noise, window | -21.0 mV | -15.5 mV | -27.3 mV |
+| cmloop, phi1 | 0.48 mV | 0.50 mV | 0.29 mV |
+| cmloop, phi2 | 0.30 mV | 0.65 mV | -0.25 mV |
+
+`tests/benches/test_operating_point.py` holds each bench to the distance of its stand-in by hand, 200 mV / 11 = 18.18 mV for those of op, loop and noise and 0 for those of window, cmloop and op_devices. A stand-in whose cmfb input reaches only 100 mV of the 300 mV that its outputs need (`bench_cm_saturated.sp`) and stand-ins whose outputs are pulled down by a fixed current (`bench_window_cm_pulled.sp`, and `bench_cmloop_cm_pulled.sp` in either phase) make each bench fail. In op, window and cmloop a point 52 mV from vcm fails and one at 48 mV passes.
+
 The saturation margin needs device probes, which signoff renumbers in an extracted netlist, so no row reads it. `make margins` runs `python -m benches.margin`, which calls `signoff sim signoff/ota.toml op_devices --schematic` at each corner, reads the post script's log, and fails unless every corner holds 50 mV or more. The transmission gates and phase inverters of cmfb are switches and are left out.
 
 Each bench was run on a stand-in of ideal elements whose figures follow by hand (`tests/cases/bench_*.sp`), and `tests/benches/test_benches.py` holds the bench to them within 0.5 dB, 5 % and 2 degrees. The bench figures below were printed through `tests/benches/runner.py` on the decks of commit 64875d0.
