@@ -336,22 +336,34 @@ amplifier.
      - The startup bench, goals ``spec.startup_low_vcm.schematic`` and
        ``spec.startup_high_vcm.schematic``.
    * - D4
-     - Without the aux_p compensation the sizing forecasts -18 degrees of
-       main phase margin at tt and a growing mode at fast_cold, and the loop
-       bench reads 84.3 and 84.0 degrees on the faulted schematic.
+     - Without the aux_p compensation the sizing forecast -18 degrees of
+       main phase margin at tt and a growing mode at fast_cold, and the
+       loop bench reads 84.3 and 84.0 degrees on the faulted schematic.
      - low
-     - Not fixed. In the half circuit the uncompensated aux_p loop rings
-       near its w4 and lifts the main loop gain to 1.04 at 660 MHz at tt
-       (1.28 at 822 MHz at fast_cold), and ``unity_crossing`` takes the
-       last of its three falls through 1. The main crossover itself reads
-       84.3 and 84.1 degrees in the model. The faulted loop bench, swept at
-       200 points a decade, peaks at 0.51 at 813 MHz, so the model damps
-       that resonance too little, for a reason not yet found. At tt the
-       reading also depends on the grid, 84.3 degrees at 20 and 30 points a
-       decade and -18.2 at 80. The forecasts of the aux_p loop margin (5.7
-       to 7.5 degrees against 9.9 to 14.6) and of w4_position (0.91 to 0.94
-       against 0.85 to 0.91) hold.
-     - The fault entries ``aux_compensation_removed_*``.
+     - The cause is finding D1. The sizing's devices carry a 0.29 um drain
+       and source strip on every finger, which the schematic leaves out, and
+       once the gate of M4 keeps only 130 fF the junctions at the fold node
+       (478 against 342 fF at tt) and at the aux_p fold (93 against 66 fF)
+       decide how well the aux_p loop is damped. With the strips taken out
+       of the sizing's devices, the faulted main loop peaks at 0.52 at
+       813 MHz at tt and reads 84.4, 84.7 and 84.2 degrees, against the
+       bench's 0.51 at 813 MHz and 84.3, 84.6 and 84.0 degrees at 100
+       points a decade. With the strips added to ota_core, aux_p and aux_n
+       in a copy of the faulted netlists, the loop bench peaks at 1.01 at
+       661 MHz at tt and 1.25 at 832 MHz at fast_cold (sizing 1.04 and
+       1.28), and the aux_p loop reads 5.8, 7.9 and 4.0 degrees (sizing
+       5.7, 7.5 and 4.3). In a transient of that copy at fast_cold the
+       differential ringing grows from 3.8 mV peak to peak between 20 and
+       40 ns to 23.8 mV between 120 and 150 ns. ``unity_crossing``
+       now refuses a loop gain that falls through 1 more than once, as the
+       benches do, and the loops are swept with points added about every
+       peak, so the reading no longer depends on the grid. The sizing
+       reports the faulted main margin as refused at tt and fast_cold and
+       84.6 degrees at slow_hot. The schematic stays optimistic until the
+       blocks are extracted.
+     - ``test_faulted_loops_without_junctions_against_the_schematic_bench``,
+       ``test_fault_main_margin_refused_where_a_dense_sweep_falls_twice``
+       and the fault entries ``aux_compensation_removed_*``.
    * - D5
      - With Cs = Cf = 1 pF the input capacitance of M1 (415 fF) sets beta
        at 0.41, where the sizing holds it at 0.5 with Cs = 1 pF less that

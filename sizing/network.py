@@ -102,11 +102,33 @@ def log_grid(start, stop, per_decade):
     return np.logspace(math.log10(start), math.log10(stop), count)
 
 
-def unity_crossing(frequencies, loop):
-    """Last frequency where |loop| falls through 1, and the phase margin there, in degrees.
+def sweep(solve, frequencies, passes=2, points=16):
+    """Frequencies and the response that solve gives at them, with points added about every local
+    peak of the magnitude. A resonance narrower than the grid would otherwise be read at the height
+    of the grid points beside it, and a peak above 1 could pass unseen between two of them."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    response = np.asarray(solve(frequencies))
+    for _ in range(passes):
+        magnitude = np.abs(response)
+        peaks = np.nonzero((magnitude[1:-1] > magnitude[:-2]) & (magnitude[1:-1] >= magnitude[2:]))[0] + 1
+        if len(peaks) == 0:
+            break
+        extra = np.unique(np.concatenate([np.geomspace(frequencies[k - 1], frequencies[k + 1], points + 2)[1:-1]
+                                          for k in peaks]))
+        extra = extra[~np.isin(extra, frequencies)]
+        frequencies = np.concatenate([frequencies, extra])
+        response = np.concatenate([response, np.asarray(solve(extra))])
+        order = np.argsort(frequencies, kind="stable")
+        frequencies, response = frequencies[order], response[order]
+    return frequencies, response
 
-    loop is the loop gain itself, positive at DC for negative feedback. A local loop can start
-    below 1, so the last falling crossing is taken."""
+
+def unity_crossing(frequencies, loop):
+    """Frequency where |loop| falls through 1, and the phase margin there, in degrees.
+
+    loop is the loop gain itself, positive at DC for negative feedback. A local loop may start
+    below 1 and rise through it first. A loop that falls through 1 more than once has no single
+    margin and is refused, as the benches refuse it."""
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if not (np.all(np.isfinite(magnitude)) and np.all(np.isfinite(phase))):
@@ -116,6 +138,9 @@ def unity_crossing(frequencies, loop):
     falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if len(falling) == 0:
         raise NetworkError("loop gain never falls through 1 inside the sweep")
+    if len(falling) > 1:
+        crossings = ", ".join(f"{frequencies[k + 1] / 1e6:.4g}" for k in falling)
+        raise NetworkError(f"loop gain falls through 1 more than once, near {crossings} MHz")
     if np.any(magnitude[falling[-1] + 1:] > 1):
         raise NetworkError("loop gain rises above 1 again after its last crossing")
     k = falling[-1] + 1

@@ -8,7 +8,7 @@ from sizing import devices, kit, passives
 from sizing.devices import Bias
 from sizing.regulated_cascode import Cascode
 from sizing.network import (Network, NetworkError, bandwidth, fastest_growth, log_grid, settling_time,
-                            step_response, unity_crossing)
+                            step_response, sweep, unity_crossing)
 
 # conditions of the specification
 LOAD = 2e-12
@@ -549,17 +549,23 @@ class Prediction:
 FREQUENCIES = log_grid(10.0, 1e11, 40)
 
 
+def loop_gain(network, drive, probe):
+    """Frequencies and loop gain from a probe that drives node drive, read at node probe."""
+    return sweep(lambda frequencies: -network.solve(frequencies, drive, probe), FREQUENCIES)
+
+
 def loop_figures(design, point, **faults):
     network = with_unity_feedback_load(half_circuit(design, point, **faults), point)
-    response = network.solve(FREQUENCIES, "in", "out")
-    loop = -response
+    frequencies, loop = loop_gain(network, "in", "out")
     gain = abs(loop[0])
-    ugf, margin = unity_crossing(FREQUENCIES, loop)
-    # the loop closed for real: the M1 gate on its own output, a growing mode means oscillation
-    closed = half_circuit(design, point, gate="out", **faults)
-    growth = fastest_growth(closed)
+    ugf, margin = unity_crossing(frequencies, loop)
     return {"gain_db": 20 * math.log10(gain), "ugf_mhz": ugf / 1e6, "pm_deg": margin,
-            "growth_per_us": growth / 1e6}
+            "growth_per_us": growth_figure(design, point, **faults)}
+
+
+def growth_figure(design, point, **faults):
+    # the loop closed for real: the M1 gate on its own output, a growing mode means oscillation
+    return fastest_growth(half_circuit(design, point, gate="out", **faults)) / 1e6
 
 
 def settling_figures(design, point, **faults):
@@ -611,8 +617,7 @@ def window_figures(design, point, **faults):
     figures = {}
     for name, gate, cascode, source in (("p", "g4", "m4", "f"), ("n", "g5", "m5", "s5")):
         broken = _break_at(closed_loop(design, point, **faults), gate, "probe")
-        loop = -broken.solve(FREQUENCIES, "probe", gate)
-        w4, margin = unity_crossing(FREQUENCIES, loop)
+        w4, margin = unity_crossing(*loop_gain(broken, "probe", gate))
         figures[f"w4_{name}_mhz"] = w4 / 1e6
         figures[f"aux_{name}_pm_deg"] = margin
         node = half_circuit(design, point, **faults)
@@ -857,8 +862,8 @@ def cm_figures(design, point, folder=None):
         crossings = []
         for refresh in (False, True):
             broken = _break_at(cm_circuit(design, point, cm, refresh), gate, "probe")
-            loop = -broken.solve(FREQUENCIES, "probe", gate)
-            crossings.append(unity_crossing(FREQUENCIES, loop) + (float(abs(loop[0])),))
+            frequencies, loop = loop_gain(broken, "probe", gate)
+            crossings.append(unity_crossing(frequencies, loop) + (float(abs(loop[0])),))
         ugf, margin, _ = weakest(crossings)
         gain = lowest(*(crossing[2] for crossing in crossings))
         figures[f"cm_{name}_ugf_mhz"] = ugf / 1e6
@@ -1211,7 +1216,12 @@ def predict(design, corner, folder=None):
     figures["fault_l5_gain_db"] = loop_figures(design, halved)["gain_db"]
     for name in ("p", "n"):
         fault = {f"aux_{name}_compensation": False}
-        loop = loop_figures(design, point, **fault)
+        # a loop gain that falls through 1 more than once has no margin to forecast
+        try:
+            figures[f"fault_{name}_pm_deg"] = loop_figures(design, point, **fault)["pm_deg"]
+        except NetworkError as error:
+            figures[f"fault_{name}_pm_deg"] = math.nan
+            figures[f"fault_{name}_pm_note"] = str(error)
         window = window_figures(design, point, **fault)
         try:
             settle = settling_figures(design, point, **fault)["settle_ns"]
@@ -1221,8 +1231,7 @@ def predict(design, corner, folder=None):
         figures[f"fault_{name}_w4_mhz"] = window[f"w4_{name}_mhz"]
         figures[f"fault_{name}_position"] = position(window[f"w4_{name}_mhz"], figures["beta_w5_mhz"],
                                                      figures["w6_mhz"])
-        figures[f"fault_{name}_pm_deg"] = loop["pm_deg"]
-        figures[f"fault_{name}_growth_per_us"] = loop["growth_per_us"]
+        figures[f"fault_{name}_growth_per_us"] = growth_figure(design, point, **fault)
         figures[f"fault_{name}_aux_pm_deg"] = window[f"aux_{name}_pm_deg"]
         figures[f"fault_{name}_settle_ns"] = settle
     return Prediction(corner=corner.name, figures=figures), point

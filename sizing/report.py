@@ -313,13 +313,15 @@ def fault_table(predictions):
         ("fault_p_w4_mhz", "w4 of aux_p without its compensation", "MHz"),
         ("fault_p_position", "w4_position of aux_p without its compensation", ""),
         ("fault_p_aux_pm_deg", "phase margin of the aux_p loop without its compensation", "deg"),
-        ("fault_p_pm_deg", "main phase margin without the aux_p compensation", "deg"),
+        ("fault_p_pm_deg", "main phase margin without the aux_p compensation, none where the loop gain "
+         "falls through 1 more than once", "deg"),
         ("fault_p_growth_per_us", "fastest growing mode at unity feedback without the aux_p compensation", "1/us"),
         ("fault_p_settle_ns", "settling without the aux_p compensation", "ns"),
         ("fault_n_w4_mhz", "w4 of aux_n without its compensation", "MHz"),
         ("fault_n_position", "w4_position of aux_n without its compensation", ""),
         ("fault_n_aux_pm_deg", "phase margin of the aux_n loop without its compensation", "deg"),
-        ("fault_n_pm_deg", "main phase margin without the aux_n compensation", "deg"),
+        ("fault_n_pm_deg", "main phase margin without the aux_n compensation, none where the loop gain "
+         "falls through 1 more than once", "deg"),
         ("fault_n_growth_per_us", "fastest growing mode at unity feedback without the aux_n compensation", "1/us"),
         ("fault_n_settle_ns", "settling without the aux_n compensation", "ns"),
     )
@@ -361,7 +363,7 @@ def faults_text(predictions):
     for name, block in (("p", "aux_p"), ("n", "aux_n")):
         checks = (
             ("settling", f"fault_{name}_settle_ns", lambda value: value > ota.LIMITS["settle_ns"][1]),
-            ("phase_margin", f"fault_{name}_pm_deg", lambda value: value < ota.LIMITS["pm_deg"][1]),
+            ("phase_margin", f"fault_{name}_pm_deg", lambda value: not value >= ota.LIMITS["pm_deg"][1]),
             ("the window goal", f"fault_{name}_position", lambda value: not 0 < value < 1),
         )
         parts = []
@@ -369,9 +371,13 @@ def faults_text(predictions):
             where = [p.corner for p in predictions if failing(p.figures[key])]
             parts.append(f"{row} at {', '.join(where)}" if where else None)
         caught = [part for part in parts if part]
+        refused = [p.corner for p in predictions if math.isnan(p.figures[f"fault_{name}_pm_deg"])]
         if caught:
-            lines.append(f"Without the compensation of {block}, the rows predicted to fail are "
-                         f"{'; '.join(caught)}.")
+            text = f"Without the compensation of {block}, the rows predicted to fail are {'; '.join(caught)}."
+            if refused:
+                text += (f" The main loop gain falls through 1 more than once at {', '.join(refused)}, so no phase "
+                         "margin is read there, and the loop bench refuses such a loop gain.")
+            lines.append(text)
         else:
             lines.append(f"Without the compensation of {block}, no row is predicted to fail: settling stays "
                          f"inside {ota.LIMITS['settle_ns'][1]:g} ns, the phase margin above "
@@ -595,6 +601,11 @@ def document(design, predictions, crossed, seconds, tried=(), bench=None, swung=
         "",
         "## Fault predictions",
         "",
+        "The fault forecasts keep the drain and source junctions of every finger, which the schematic netlists "
+        "leave out. Without the compensation of aux_p the gate of M4 is small enough that the junctions at the "
+        "folding node and at the aux_p fold decide how well its loop is damped, so the faulted schematic reads "
+        "that loop and the main loop better damped than these forecasts do (review findings D1 and D4).",
+        "",
         fault_table(predictions),
         "",
     ]
@@ -662,6 +673,9 @@ CHECKS = (
     ("M3 to tail ratio", "the finger counts of the mirrors", "test_mirror_ratio_against_the_finger_count", "5 %"),
     ("cmfb switch time constant", "ngspice transient of Cs through the two gates",
      "test_switch_time_constant_against_a_transient", "25 %"),
+    ("main and aux_p loops without the aux_p compensation", "the loop and window benches on the faulted "
+     "schematic at tt, with the devices of the sizing stripped of their junctions as the schematic is",
+     "test_faulted_loops_without_junctions_against_the_schematic_bench", "0.5 and 1 degree, 5 %"),
     ("ladder current", "vdd over the summed sheet resistance of the segments",
      "test_passives.py::test_ladder_current_against_hand_figure", "15 %"),
     ("MiM capacitance", "ngspice AC of the kit capacitor", "test_passives.py::test_mim_formula_against_ngspice", "1 %"),

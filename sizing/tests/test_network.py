@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from sizing.network import (Network, NetworkError, bandwidth, log_grid, settling_time,
-                            step_response, unity_crossing)
+                            step_response, sweep, unity_crossing)
 
 
 @dataclass
@@ -136,16 +136,68 @@ def test_band_pass_loop_gives_the_falling_crossing(low):
     assert abs(margin - (270 - math.degrees(math.atan(x) + math.atan(ratio * x)))) < 0.5
 
 
+def resonant_bump(frequencies, height, centre, quality):
+    ratio = frequencies / centre
+    return height * (1j * ratio / quality) / (1 - ratio ** 2 + 1j * ratio / quality)
+
+
+def test_loop_with_a_resonance_above_one_fails():
+    # a two-pole loop through 1 near 10 MHz, then a peak of 3 at 1 GHz that falls through 1 again
+    frequencies = log_grid(1e2, 1e11, 40)
+    loop = one_pole(frequencies, 1000.0, 1e5) / (1 + 1j * frequencies / 1e8)
+    peaked = loop + resonant_bump(frequencies, 3.0, 1e9, 5.0)
+    assert len(np.nonzero((np.abs(peaked[:-1]) > 1) & (np.abs(peaked[1:]) <= 1))[0]) == 2
+    with pytest.raises(NetworkError, match="more than once"):
+        unity_crossing(frequencies, peaked)
+
+
+def test_loop_with_a_resonance_under_one_is_taken():
+    frequencies = log_grid(1e2, 1e11, 40)
+    loop = one_pole(frequencies, 1000.0, 1e5) / (1 + 1j * frequencies / 1e8)
+    alone = unity_crossing(frequencies, loop)
+    peaked = unity_crossing(frequencies, loop + resonant_bump(frequencies, 0.5, 1e9, 5.0))
+    assert peaked[0] == pytest.approx(alone[0], rel=0.01)
+    assert peaked[1] == pytest.approx(alone[1], abs=1.0)
+
+
+def test_narrow_resonance_between_grid_points_is_found():
+    # a peak of 1.2 at Q = 200 is above 1 over 0.0014 decades, between two points 0.025 decades apart
+    grid = log_grid(1e2, 1e11, 40)
+    centre = math.sqrt(grid[280] * grid[281])
+
+    def loop(frequencies):
+        frequencies = np.asarray(frequencies)
+        two_pole = one_pole(frequencies, 1000.0, 1e5) / (1 + 1j * frequencies / 1e8)
+        return two_pole + resonant_bump(frequencies, 1.2, centre, 200.0)
+
+    crossing, _ = unity_crossing(grid, loop(grid))
+    assert crossing == pytest.approx(unity_crossing(grid, loop(grid) - resonant_bump(grid, 1.2, centre, 200.0))[0],
+                                     rel=1e-3)
+    frequencies, response = sweep(loop, grid)
+    assert np.all(np.diff(frequencies) > 0)
+    assert set(grid) <= set(frequencies)
+    assert np.allclose(response, loop(frequencies))
+    assert 1.1 < np.abs(response[frequencies > centre / 2]).max() <= 1.2
+    with pytest.raises(NetworkError, match="more than once"):
+        unity_crossing(frequencies, response)
+
+
+def test_sweep_without_a_peak_keeps_the_grid():
+    grid = log_grid(1e2, 1e11, 20)
+    frequencies, response = sweep(lambda points: one_pole(points, 1000.0, 1e5), grid)
+    assert np.array_equal(frequencies, grid)
+    assert np.array_equal(response, one_pole(grid, 1000.0, 1e5))
+
+
 # a loop of negative feedback starts inside +-90 degrees, so the phase that falls back starts at -80
 @pytest.mark.parametrize("start, end", [(-10.0, -170.0), (-80.0, -10.0)])
-def test_last_of_two_falling_crossings_is_taken(start, end):
+def test_two_falling_crossings_fail(start, end):
     frequencies = log_grid(1.0, 1e8, 10)
     decades = [0, 1, 2, 3, 4, 5, 6, 8]
     magnitude = 10 ** piecewise(frequencies, decades, [2, 1, -1, -1, 1, 1, -1, -3])
     phase = piecewise(frequencies, [0, 8], [start, end])
-    crossing, margin = unity_crossing(frequencies, magnitude * np.exp(1j * np.radians(phase)))
-    assert crossing == pytest.approx(10 ** 5.5, rel=1e-6)
-    assert margin == pytest.approx(180 + start + (end - start) * 5.5 / 8, abs=1e-6)
+    with pytest.raises(NetworkError, match="more than once"):
+        unity_crossing(frequencies, magnitude * np.exp(1j * np.radians(phase)))
 
 
 def test_nan_in_loop_fails():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from sizing import devices, kit, ota, report
-from sizing.network import Network, NetworkError
+from sizing.network import Network, NetworkError, log_grid
 from sizing.tests.test_devices import direct_noise
 
 
@@ -340,6 +340,58 @@ def test_faults_move_the_right_way(sized, capsys):
         assert figures["fault_n_w4_mhz"] > figures["w4_n_mhz"]
         print(f"{prediction.corner}: gain with L5 halved {figures['fault_l5_gain_db']:.1f} dB, "
               f"aux_p w4 without compensation {figures['fault_p_w4_mhz']:.0f} MHz")
+
+
+def falls_through_one(loop):
+    magnitude = np.abs(loop)
+    return int(np.count_nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1)))
+
+
+def test_fault_main_margin_refused_where_a_dense_sweep_falls_twice(sized):
+    design, predictions, points, _ = sized
+    point = points["tt"]
+    figures = predictions["tt"].figures
+    network = ota.with_unity_feedback_load(ota.half_circuit(design, point, aux_p_compensation=False), point)
+    falls = falls_through_one(-network.solve(log_grid(10.0, 1e11, 400), "in", "out"))
+    if falls > 1:
+        assert math.isnan(figures["fault_p_pm_deg"])
+        assert "more than once" in figures["fault_p_pm_note"]
+    else:
+        assert falls == 1 and math.isfinite(figures["fault_p_pm_deg"])
+
+
+# loop and window benches on the schematic with the aux_p compensation removed, at tt, 100 points a decade
+FAULTED_BENCH = {"pm_deg": 84.3, "peak": 0.51, "peak_mhz": 813.0, "aux_p_pm_deg": 12.1}
+
+
+def test_faulted_loops_without_junctions_against_the_schematic_bench(sized, tmp_path, monkeypatch):
+    # the schematic netlists write no drain or source geometry; with none in the devices of the sizing
+    # either, its faulted loops must read as the benches read them
+    design, _, _, _ = sized
+    monkeypatch.setattr(devices, "diffusion", lambda w, nf=1: dict.fromkeys(("ad", "as", "pd", "ps"), 0.0))
+    corner = kit.corner("tt")
+    first = ota.operating(design, corner, folder=tmp_path)
+    mirrors = ota.mirrors_at(design, corner, first, tmp_path)
+    point = ota.operating(design, corner, mirrors, folder=tmp_path, start=first)
+    fault = {"aux_p_compensation": False}
+    assert ota.loop_figures(design, point, **fault)["pm_deg"] == pytest.approx(FAULTED_BENCH["pm_deg"], abs=0.5)
+    assert ota.window_figures(design, point, **fault)["aux_p_pm_deg"] == \
+        pytest.approx(FAULTED_BENCH["aux_p_pm_deg"], abs=1.0)
+    network = ota.with_unity_feedback_load(ota.half_circuit(design, point, **fault), point)
+    frequencies = log_grid(3e8, 3e9, 200)
+    magnitude = np.abs(network.solve(frequencies, "in", "out"))
+    assert magnitude.max() == pytest.approx(FAULTED_BENCH["peak"], rel=0.05)
+    assert frequencies[magnitude.argmax()] / 1e6 == pytest.approx(FAULTED_BENCH["peak_mhz"], rel=0.05)
+
+
+def test_fault_text_names_a_refused_margin():
+    sound = dict(fault_l5_gain_db=110.0, fault_p_settle_ns=24.0, fault_n_settle_ns=21.0, fault_p_position=0.9,
+                 fault_n_position=0.8, fault_p_pm_deg=84.6, fault_n_pm_deg=81.5)
+    predictions = [fake("tt", **{**sound, "fault_p_pm_deg": math.nan}), fake("slow_hot", **sound)]
+    lines = report.faults_text(predictions)
+    assert "phase_margin at tt" in lines[1] and "slow_hot" not in lines[1]
+    assert "more than once at tt," in lines[1]
+    assert "no row is predicted to fail" in lines[2]
 
 
 # second figures by hand at tt

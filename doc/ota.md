@@ -265,4 +265,4 @@ The fault `aux_compensation_removed` drops both MiM compensation capacitors of a
 | `aux_compensation_removed_window` | `spec:w4_p_position_high/schematic`, at most 1 | 0.881 | 0.853 | 0.908 | 0.929, 0.911, 0.942 | miss |
 | `aux_compensation_removed_settling` | `spec:settling/schematic`, at most 40 ns | 27.3 ns | 33.7 ns | 23.0 ns | 24.2, 26.6, 22.8 ns | miss |
 
-Without the capacitor w4 of aux_p rises to 794, 630 and 980 MHz, still under w6, and its loop keeps 10 to 15 degrees of margin. A loop that poor rings in the regulation of the fold node, but at w4 near 800 MHz the ringing has died out long before the settling band is reached. The tail fit of the faulted step still finds one time constant (3.247 ns at tt against 3.244 ns), and settling moves by 0.1 ns at most. The main loop at unity feedback reads 84.3 degrees at tt and 84.0 degrees at fast_cold with the fault, against 82.3 and 82.1 without it. The sizing's half circuit forecasts -18 degrees at tt and a growing mode at fast_cold for the same fault, because it damps the ringing of the uncompensated aux_p loop too little and reads the last of three falls of the loop gain through 1 (review finding D4). The goals cannot carry a fault entry in signoff, so the two rows that the entries aim at are binding rows of the project and wait, like the specification's rows, for the layout of the blocks.
+Without the capacitor w4 of aux_p rises to 794, 630 and 980 MHz, still under w6, and its loop keeps 10 to 15 degrees of margin. A loop that poor rings in the regulation of the fold node, but at w4 near 800 MHz the ringing has died out long before the settling band is reached. The tail fit of the faulted step still finds one time constant (3.247 ns at tt against 3.244 ns), and settling moves by 0.1 ns at most. The main loop at unity feedback reads 84.3 degrees at tt and 84.0 degrees at fast_cold with the fault, against 82.3 and 82.1 without it. The sizing's half circuit, whose devices carry the drain and source junctions that the schematic leaves out, finds the faulted main loop gain falling through 1 three times at tt and fast_cold and reads no margin there (review finding D4). With those junctions added to ota_core, aux_p and aux_n in a copy of the faulted netlists, the loop bench peaks at 1.01 at tt and 1.25 at fast_cold, and at fast_cold the loop rings up in a transient, so the faulted amplifier is expected to lose its unity-feedback margin once the blocks are extracted. The goals cannot carry a fault entry in signoff, so the two rows that the entries aim at are binding rows of the project and wait, like the specification's rows, for the layout of the blocks.

@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 11:01 UTC, from the tables that `python -m sizing.devices` wrote. The run took 323 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 11:43 UTC, from the tables that `python -m sizing.devices` wrote. The run took 340 s.
 
 ## Method
 
@@ -219,6 +219,8 @@ In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror 
 
 ## Fault predictions
 
+The fault forecasts keep the drain and source junctions of every finger, which the schematic netlists leave out. Without the compensation of aux_p the gate of M4 is small enough that the junctions at the folding node and at the aux_p fold decide how well its loop is damped, so the faulted schematic reads that loop and the main loop better damped than these forecasts do (review findings D1 and D4).
+
 | Figure | Unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
 | gain, sound design | dB | 115 | 111 | 117 |
@@ -227,18 +229,18 @@ In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror 
 | w4 of aux_p without its compensation | MHz | 626 | 484 | 793 |
 | w4_position of aux_p without its compensation |  | 0.929 | 0.911 | 0.942 |
 | phase margin of the aux_p loop without its compensation | deg | 5.68 | 7.46 | 4.27 |
-| main phase margin without the aux_p compensation | deg | -18 | 84.6 | -39.2 |
+| main phase margin without the aux_p compensation, none where the loop gain falls through 1 more than once | deg | none | 84.6 | none |
 | fastest growing mode at unity feedback without the aux_p compensation | 1/us | 0 | 0 | 37.6 |
 | settling without the aux_p compensation | ns | 24.2 | 26.6 | 22.8 |
 | w4 of aux_n without its compensation | MHz | 463 | 391 | 539 |
 | w4_position of aux_n without its compensation |  | 0.803 | 0.824 | 0.778 |
 | phase margin of the aux_n loop without its compensation | deg | 16.3 | 15.8 | 16.9 |
-| main phase margin without the aux_n compensation | deg | 81.5 | 81.5 | 81.6 |
+| main phase margin without the aux_n compensation, none where the loop gain falls through 1 more than once | deg | 81.5 | 81.5 | 81.6 |
 | fastest growing mode at unity feedback without the aux_n compensation | 1/us | 0 | 0 | 0 |
 | settling without the aux_n compensation | ns | 21.4 | 26.4 | 18.1 |
 
 Halving L of M5 is predicted to leave the gain above 85 dB at every corner (110 dB at tt, 107 dB at slow_hot, 111 dB at fast_cold), so the entry on spec:gain is expected to be a miss. M5 stays at 1 um or more, because the design is not weakened to catch a fault.
-Without the compensation of aux_p, the rows predicted to fail are phase_margin at tt, fast_cold.
+Without the compensation of aux_p, the rows predicted to fail are phase_margin at tt, fast_cold. The main loop gain falls through 1 more than once at tt, fast_cold, so no phase margin is read there, and the loop bench refuses such a loop gain.
 Without the compensation of aux_n, no row is predicted to fail: settling stays inside 40 ns, the phase margin above 60 degrees and w4_position below 1 at every corner, so both entries are expected to be misses.
 
 ## Crossings
@@ -288,6 +290,7 @@ Each kind of predicted figure is compared at tt with a hand figure or a second s
 | offset | Pelgrom sigma of the pair alone, and twice it | `test_offset_against_the_hand_formula` | 1 to 2 times |
 | M3 to tail ratio | the finger counts of the mirrors | `test_mirror_ratio_against_the_finger_count` | 5 % |
 | cmfb switch time constant | ngspice transient of Cs through the two gates | `test_switch_time_constant_against_a_transient` | 25 % |
+| main and aux_p loops without the aux_p compensation | the loop and window benches on the faulted schematic at tt, with the devices of the sizing stripped of their junctions as the schematic is | `test_faulted_loops_without_junctions_against_the_schematic_bench` | 0.5 and 1 degree, 5 % |
 | ladder current | vdd over the summed sheet resistance of the segments | `test_passives.py::test_ladder_current_against_hand_figure` | 15 % |
 | MiM capacitance | ngspice AC of the kit capacitor | `test_passives.py::test_mim_formula_against_ngspice` | 1 % |
 
