@@ -4,8 +4,9 @@ Design review
 The crate and the amplifier follow the architecture plan. The plan was
 reviewed before design work began, and each finding of the design review
 changed the plan or added a test. A second review of the plan then raised five
-further cases. This document holds both sets, with the rule adopted for each
-and the test or run that covers it.
+further cases, and a third review of the built crate and sizing five faults.
+This document holds every set, with the rule adopted for each and the test or
+run that covers it.
 
 Where the covering test is not built yet, the finding names its row in
 ``signoff/pending``. That file is the one list of unmet figures and unbuilt
@@ -541,3 +542,100 @@ that carries it is built and the rule is met.
        the sizing's forecast at the eight sf and fs conditions meets every
        binding row, with the gain at 108 dB or more.
        (``kagstack:review:S5``)
+
+Findings of the third review
+----------------------------
+
+A review of the crate and the amplifier ran ``.ci/run`` on a clean clone,
+calibrated the benches on an amplifier that the project did not write, and
+drew 24 new random parameter points through sign-off. Each fault is mended at
+its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ``make test`` failed on a clean clone in another folder:
+       ``test_committed_predictions_match_the_generator`` read
+       ``flicker_share`` as 0.3334116245899482 at slow_hot where the
+       committed file held ...483, because numpy's reductions round the last
+       bit with the alignment of their arrays, and the test compared the
+       generated file byte for byte.
+     - medium
+     - ``python -m sizing.report`` writes every predicted figure at six
+       significant digits, and the tests compare a committed generated file
+       with the generator's text by parsed value, floats within 2e-5
+       relative, everything else equal. The sizes were already written at
+       four digits and whole nanometres, and ``doc/sizing.md`` rounds every
+       figure it prints.
+     - ``test_committed_sizes_match_the_generator``,
+       ``test_committed_predictions_match_the_generator`` and the tests of
+       ``toml_differences``; ``.ci/run`` green on two clean clones at two
+       different paths, each with an empty HOME.
+   * - T2
+     - op, loop and noise close the common-mode loop through a 1e13 ohm
+       restorer, and nothing held the output common mode to vcm. On a
+       folded-cascode amplifier whose common-mode control was reached only
+       through the restorer, the point settled 210 mV under vcm and the loop
+       bench printed 55.3 dB where the gain is 53.8 dB, with no error.
+     - high
+     - Every bench with the restorer (op, op_devices, loop, noise, window,
+       cmloop) takes the operating point before its sweeps, prints the
+       output common mode less vcm as ``cm_offset_mv`` and fails a run past
+       50 mV, cmloop in both phases. The guard found cmloop's phi2 point 48
+       to 83 mV under vcm from the leakage of the phi2 switches at gmin
+       1e-15, and cmloop now runs at 1e-17, where no plate of Cs floats
+       because one phase is always high. On the schematic the other five
+       benches read -15.5 to -27.3 mV and cmloop under 1 mV.
+     - ``tests/benches/test_operating_point.py``: stand-ins whose restorer
+       cannot hold the point fail, and 48 mV passes where 52 mV fails; each
+       bench's own refusal in every sign-off run.
+   * - T3
+     - Five random points with ring None were accepted and failed drc (LU.2
+       for NMOS, LU.3 and nwell.4 for PMOS) and lvs, because their bodies
+       sat on an untied substrate or a floating well.
+     - medium
+     - A ringless cell takes its taps from the block that places it, so
+       ``kagstack build`` and ``kagstack sweep`` refuse it on its own, naming
+       ``ring`` and LU.2 (NMOS) or nwell.4 (PMOS). The library still draws
+       it for a block.
+     - ``tests/cases/ringless_points.toml`` and one test a point in
+       ``tests/params.rs``, which also builds and checks each point with its
+       body-tap ring. The five ringed points pass drc, lvs, pex and lef
+       in a run of ``signoff run --only drc,lvs,pex,lef`` on them, as do the widest points ``pair_p_abba_w25940_l20200_f52_m3_d3_double`` and ``mos_n_w26860_l20000_f4_m1_d1_ptap``.
+   * - T4
+     - ``mos_p_w705_l1795_f5361_m1_d4_ntap`` was refused for a cut row of
+       32,771, naming no parameter, and
+       ``pair_p_abba_w29615_l20200_f52_m3_d3_double`` was refused by LU.3
+       without the widest w at that length.
+     - low
+     - A cell whose views cannot be written (a GDS array past 32,767, a view
+       past 50,000 B) is refused by the parameter that sets its length, with
+       the most that is written, found by bisection. A width past the
+       latch-up reach is refused with the widest width that runs of one
+       finger (one unit for a pair) reach: 5,360 fingers and 25,940 nm for
+       the two points.
+     - ``refused_points_name_their_parameter_and_rule``, which now checks the
+       quoted limit and builds the point one step inside it.
+   * - T5
+     - ``unity_crossing`` in ``sizing/network.py`` took the last of several
+       falls of a loop gain through 1, where the benches refuse such a loop,
+       and forecast -18 degrees of main margin at tt for the aux_p
+       compensation fault where the loop bench reads 84.3.
+     - medium
+     - ``unity_crossing`` refuses a second fall through 1, and loops are
+       swept with points added about every peak so that a narrow rise above
+       1 is not missed between grid points. The half circuit is not wrong:
+       its devices carry the drain and source junctions that the schematic
+       netlists leave out (finding D1), and without them its faulted loops
+       agree with the bench (finding D4). The faulted main margin is now
+       reported as none at tt and fast_cold, and 84.6 degrees at slow_hot.
+     - ``test_network.py`` (a resonant loop gain with two falls is
+       refused), ``test_faulted_loops_without_junctions_against_the_schematic_bench``
+       and ``test_fault_main_margin_refused_where_a_dense_sweep_falls_twice``.
