@@ -1,10 +1,12 @@
 import math
 import tomllib
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from sizing import devices, kit, ota, report
+from sizing import (common_mode, devices, forecast, kit, large_signal, limits, operating_point, ota, report,
+                    report_faults, small_signal, toml_files)
 from sizing.network import Network, NetworkError, log_grid
 from sizing.tests.test_devices import direct_noise
 
@@ -13,71 +15,71 @@ from sizing.tests.test_devices import direct_noise
 def sized(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ota")
     design, predictions, crossed = report.run(folder)
-    points = {corner.name: ota.at_corner(design, corner, folder)[1] for corner in kit.corners()[:1]}
+    points = {corner.name: forecast.at_corner(design, corner, folder)[1] for corner in kit.corners()[:1]}
     return design, {prediction.corner: prediction for prediction in predictions}, points, crossed
 
 
 def fake(corner, **figures):
-    return ota.Prediction(corner=corner, figures=figures)
+    return forecast.Prediction(corner=corner, figures=figures)
 
 
 # picking the worst
 
 def test_margin_just_past_each_limit():
-    assert ota.margin(84.99, (">=", 85.0)) < 0 < ota.margin(85.01, (">=", 85.0))
-    assert ota.margin(40.01, ("<=", 40.0)) < 0 < ota.margin(39.99, ("<=", 40.0))
+    assert limits.margin(84.99, (">=", 85.0)) < 0 < limits.margin(85.01, (">=", 85.0))
+    assert limits.margin(40.01, ("<=", 40.0)) < 0 < limits.margin(39.99, ("<=", 40.0))
 
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "85"])
 def test_margin_refuses_a_garbled_figure(value):
     with pytest.raises(ota.SizingError):
-        ota.margin(value, (">=", 85.0))
+        limits.margin(value, (">=", 85.0))
 
 
 def test_margin_refuses_an_unknown_sense():
     with pytest.raises(ota.SizingError):
-        ota.margin(1.0, ("==", 1.0))
+        limits.margin(1.0, ("==", 1.0))
 
 
 def test_worst_of_a_minimum_in_both_orders():
     low, high = fake("slow_hot", gain_db=86.0), fake("tt", gain_db=100.0)
-    assert ota.worst([low, high], "gain_db") == ("slow_hot", pytest.approx(1.0))
-    assert ota.worst([high, low], "gain_db") == ("slow_hot", pytest.approx(1.0))
+    assert limits.worst([low, high], "gain_db") == ("slow_hot", pytest.approx(1.0))
+    assert limits.worst([high, low], "gain_db") == ("slow_hot", pytest.approx(1.0))
 
 
 def test_worst_of_a_maximum_in_both_orders():
     slow, fast = fake("slow_hot", settle_ns=39.0), fake("fast_cold", settle_ns=20.0)
-    assert ota.worst([slow, fast], "settle_ns")[0] == "slow_hot"
-    assert ota.worst([fast, slow], "settle_ns")[0] == "slow_hot"
+    assert limits.worst([slow, fast], "settle_ns")[0] == "slow_hot"
+    assert limits.worst([fast, slow], "settle_ns")[0] == "slow_hot"
 
 
 def test_worst_needs_every_figure():
     with pytest.raises(ota.SizingError):
-        ota.worst([fake("tt", gain_db=90.0), fake("slow_hot")], "gain_db")
+        limits.worst([fake("tt", gain_db=90.0), fake("slow_hot")], "gain_db")
     with pytest.raises(ota.SizingError):
-        ota.worst([], "gain_db")
+        limits.worst([], "gain_db")
 
 
 def test_fails_just_past_the_limit():
-    assert ota.fails(fake("tt", noise_nv=15.01), "noise_nv")
-    assert not ota.fails(fake("tt", noise_nv=14.99), "noise_nv")
+    assert limits.fails(fake("tt", noise_nv=15.01), "noise_nv")
+    assert not limits.fails(fake("tt", noise_nv=14.99), "noise_nv")
 
 
 # window position
 
 def test_position_at_the_geometric_centre_is_one_half():
-    assert ota.position(math.sqrt(60 * 700), 60, 700) == pytest.approx(0.5)
+    assert small_signal.position(math.sqrt(60 * 700), 60, 700) == pytest.approx(0.5)
 
 
 def test_position_outside_the_window():
-    assert ota.position(800, 60, 700) > 1
-    assert ota.position(50, 60, 700) < 0
+    assert small_signal.position(800, 60, 700) > 1
+    assert small_signal.position(50, 60, 700) < 0
 
 
 @pytest.mark.parametrize("w4, low, high", [(100, 60, 60), (0, 60, 700), (100, -60, 700)])
 def test_position_refuses_a_bad_window(w4, low, high):
     with pytest.raises(ota.SizingError):
-        ota.position(w4, low, high)
+        small_signal.position(w4, low, high)
 
 
 # fingers and mirrors
@@ -133,17 +135,17 @@ def test_roles_that_the_netlist_reads():
 
 def test_committed_sizes_match_the_generator(sized):
     design, _, _, _ = sized
-    assert report.toml_differences(report.SIZES.read_text(), report.sizes_toml(design)) == []
+    assert toml_files.toml_differences(toml_files.SIZES.read_text(), toml_files.sizes_toml(design)) == []
 
 
 def test_committed_predictions_match_the_generator(sized):
     _, predictions, _, _ = sized
-    generated = report.predictions_toml(list(predictions.values()))
-    assert report.toml_differences(report.PREDICTIONS.read_text(), generated) == []
+    generated = toml_files.predictions_toml(list(predictions.values()))
+    assert toml_files.toml_differences(toml_files.PREDICTIONS.read_text(), generated) == []
 
 
 def test_sizes_hold_every_device_of_the_five_blocks(sized):
-    data = report.read_sizes()
+    data = toml_files.read_sizes()
     for entry in ota.ROLES:
         fields = data[entry.block][entry.name]
         assert fields["device"] in ("Nfet5v", "Pfet5v")
@@ -158,10 +160,10 @@ def test_missing_block_in_sizes_fails(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text('[ota_core.m1]\ndevice = "Nfet5v"\n')
     with pytest.raises(ota.SizingError):
-        report.read_sizes(path)
+        toml_files.read_sizes(path)
     path.write_text("[ota_core.m1\n")
     with pytest.raises(tomllib.TOMLDecodeError):
-        report.read_sizes(path)
+        toml_files.read_sizes(path)
 
 
 def test_lengths_of_the_review(sized):
@@ -173,16 +175,16 @@ def test_lengths_of_the_review(sized):
 
 def test_binding_rows_at_every_corner(sized):
     _, predictions, _, _ = sized
-    for name in ota.BINDING:
+    for name in limits.BINDING:
         for prediction in predictions.values():
-            assert not ota.fails(prediction, name), (prediction.corner, name, prediction.figures[name])
+            assert not limits.fails(prediction, name), (prediction.corner, name, prediction.figures[name])
 
 
 def test_binding_rows_at_every_crossing(sized):
     _, _, _, crossed = sized
     for prediction in crossed:
-        for name in ota.BINDING:
-            assert not ota.fails(prediction, name), (prediction.corner, name, prediction.figures[name])
+        for name in limits.BINDING:
+            assert not limits.fails(prediction, name), (prediction.corner, name, prediction.figures[name])
         assert prediction.figures["tail_margin_v"] > 0, prediction.corner
 
 
@@ -190,7 +192,7 @@ def test_tail_margin_shared_at_the_split_corner(sized):
     # bcas0 puts the M0 drain at the middle of the tail's margin where it is least, and elsewhere both
     # devices keep some of it
     _, predictions, _, crossed = sized
-    split = predictions[ota.SPLIT_CORNER].figures
+    split = predictions[operating_point.SPLIT_CORNER].figures
     assert split["m0_margin_v"] == pytest.approx(split["tail_margin_v"] / 2, abs=0.005), split
     for prediction in list(predictions.values()) + crossed:
         figures = prediction.figures
@@ -199,12 +201,12 @@ def test_tail_margin_shared_at_the_split_corner(sized):
 
 
 def test_shared_drain_and_tail_margins():
-    assert ota.shared_drain(0.5, 0.2, 0.1) == pytest.approx(0.3)
-    margins = ota.tail_figures({"tail_node": 0.5, "m0_drain": 0.3, "m0_vdsat": 0.2, "m0c_vdsat": 0.15})
+    assert operating_point.shared_drain(0.5, 0.2, 0.1) == pytest.approx(0.3)
+    margins = operating_point.tail_figures({"tail_node": 0.5, "m0_drain": 0.3, "m0_vdsat": 0.2, "m0c_vdsat": 0.15})
     assert margins == {"m0_margin_v": pytest.approx(0.1), "m0c_margin_v": pytest.approx(0.05),
                        "tail_margin_v": pytest.approx(0.15)}
     # just past: a drain 60 mV higher leaves the cascode under its saturation voltage
-    assert ota.tail_figures({"tail_node": 0.5, "m0_drain": 0.36, "m0_vdsat": 0.2,
+    assert operating_point.tail_figures({"tail_node": 0.5, "m0_drain": 0.36, "m0_vdsat": 0.2,
                              "m0c_vdsat": 0.15})["m0c_margin_v"] < 0
 
 
@@ -220,19 +222,19 @@ def test_bias_lines_leave_the_headroom_at_tt(sized):
                "p6": nodes["ps"] - small["p6"].vdsat, "n3": nodes["nf"] - small["n3"].vdsat}
     for group in (("m3",), ("m6",), ("p3", "n6"), ("p6", "n3")):
         least = min(margins[name] for name in group)
-        assert least == pytest.approx(ota.HEADROOM, abs=0.005), (group, margins)
+        assert least == pytest.approx(operating_point.HEADROOM, abs=0.005), (group, margins)
 
 
 def test_bias_width_search_meets_its_voltage_and_refuses_an_unreachable_one(sized, tmp_path):
     design, _, _, _ = sized
     corner = kit.corner("tt")
     target = 1.3
-    size = ota.widths_for(design, corner, {"bcas": (target, target, 0.0)}, tmp_path)["bcas"]
+    size = operating_point.widths_for(design, corner, {"bcas": (target, target, 0.0)}, tmp_path)["bcas"]
     found = devices.small_signal(corner, devices.Bias(size.device, size.finger, size.l,
                                                       ota.role("bcas").current / size.fingers, target), tmp_path)
     assert found.vgs == pytest.approx(target, abs=0.003)
     with pytest.raises(ota.SizingError):
-        ota.widths_for(design, corner, {"bcas": (0.2, 0.2, 0.0)}, tmp_path)
+        operating_point.widths_for(design, corner, {"bcas": (0.2, 0.2, 0.0)}, tmp_path)
 
 
 def test_start_up_device_is_off(sized):
@@ -253,9 +255,9 @@ def test_copies_sit_near_the_drain_of_their_reference(sized):
 def test_copy_drain_takes_the_largest_offset_in_both_orders(largest):
     nodes = {"pf": 2.95, "ns": 2.96, "ps": 0.36 if largest == "p6" else 0.34,
              "nf": 0.34 if largest == "p6" else 0.36}
-    point = ota.Point(corner=kit.corner("tt"), currents={}, small={}, nodes=nodes)
+    point = operating_point.Point(corner=kit.corner("tt"), currents={}, small={}, nodes=nodes)
     mirrors = {"auxp_drain": 2.955, "auxn_drain": 0.32}
-    assert ota.copy_drain_figure(point, mirrors) == pytest.approx(0.04)
+    assert operating_point.copy_drain_figure(point, mirrors) == pytest.approx(0.04)
 
 
 def test_no_growing_mode_at_unity_feedback(sized):
@@ -269,18 +271,18 @@ def test_common_mode_loops_at_every_corner_and_crossing(sized):
     _, predictions, _, crossed = sized
     for prediction in list(predictions.values()) + crossed:
         figures = prediction.figures
-        for name in ota.CM_LOOPS:
-            assert figures[f"cm_{name}_pm_deg"] >= ota.CM_MARGIN, (prediction.corner, name)
-            assert figures[f"cm_{name}_gain_db"] >= ota.CM_GAIN, (prediction.corner, name)
+        for name in common_mode.CM_LOOPS:
+            assert figures[f"cm_{name}_pm_deg"] >= common_mode.CM_MARGIN, (prediction.corner, name)
+            assert figures[f"cm_{name}_gain_db"] >= common_mode.CM_GAIN, (prediction.corner, name)
         assert figures["cm_growth_per_us"] == 0, prediction.corner
 
 
 def test_weakest_crossing_in_both_orders():
     low, high = (30e6, 48.0, 100.0), (20e6, 70.0, 120.0)
-    assert ota.weakest([low, high]) == ota.weakest([high, low]) == low
+    assert common_mode.weakest([low, high]) == common_mode.weakest([high, low]) == low
     for bad in ([], [low, (20e6, float("nan"), 1.0)], [(20e6, None, 1.0)]):
         with pytest.raises(ota.SizingError):
-            ota.weakest(bad)
+            common_mode.weakest(bad)
 
 
 def test_both_ladders_inside_10_ua(sized):
@@ -293,25 +295,25 @@ def test_cmfb_switches_settle_cs_in_one_phase(sized):
     # 0.1 % of a step in the 48 ns of a phase asks for a time constant of 6.9 ns or less
     _, predictions, _, crossed = sized
     for prediction in list(predictions.values()) + crossed:
-        assert prediction.figures["switch_tau_ns"] <= ota.PHASE / math.log(1000) * 1e9, prediction.corner
+        assert prediction.figures["switch_tau_ns"] <= common_mode.PHASE / math.log(1000) * 1e9, prediction.corner
 
 
 def test_m3_current_above_the_tail_at_every_corner(sized):
     _, predictions, _, _ = sized
     for prediction in predictions.values():
-        assert prediction.figures["m3_to_tail"] >= ota.M3_TO_TAIL, prediction.corner
+        assert prediction.figures["m3_to_tail"] >= limits.M3_TO_TAIL, prediction.corner
 
 
 def test_compensation_share_at_every_corner(sized):
     _, predictions, _, _ = sized
     for prediction in predictions.values():
         for name in ("share_p", "share_n"):
-            assert prediction.figures[name] >= ota.COMPENSATION_SHARE, (prediction.corner, name)
+            assert prediction.figures[name] >= limits.COMPENSATION_SHARE, (prediction.corner, name)
 
 
 def test_noise_with_flicker_at_slow_hot(sized):
     _, predictions, _, _ = sized
-    assert predictions["slow_hot"].figures["noise_nv"] <= ota.NOISE_SLOW_HOT
+    assert predictions["slow_hot"].figures["noise_nv"] <= limits.NOISE_SLOW_HOT
     assert predictions["slow_hot"].figures["flicker_share"] > 0.2
 
 
@@ -351,7 +353,8 @@ def test_fault_main_margin_refused_where_a_dense_sweep_falls_twice(sized):
     design, predictions, points, _ = sized
     point = points["tt"]
     figures = predictions["tt"].figures
-    network = ota.with_unity_feedback_load(ota.half_circuit(design, point, aux_p_compensation=False), point)
+    network = small_signal.with_unity_feedback_load(small_signal.half_circuit(design, point, aux_p_compensation=False),
+                                                    point)
     falls = falls_through_one(-network.solve(log_grid(10.0, 1e11, 400), "in", "out"))
     if falls > 1:
         assert math.isnan(figures["fault_p_pm_deg"])
@@ -370,14 +373,15 @@ def test_faulted_loops_without_junctions_against_the_schematic_bench(sized, tmp_
     design, _, _, _ = sized
     monkeypatch.setattr(devices, "diffusion", lambda w, nf=1: dict.fromkeys(("ad", "as", "pd", "ps"), 0.0))
     corner = kit.corner("tt")
-    first = ota.operating(design, corner, folder=tmp_path)
-    mirrors = ota.mirrors_at(design, corner, first, tmp_path)
-    point = ota.operating(design, corner, mirrors, folder=tmp_path, start=first)
+    first = operating_point.operating(design, corner, folder=tmp_path)
+    mirrors = operating_point.mirrors_at(design, corner, first, tmp_path)
+    point = operating_point.operating(design, corner, mirrors, folder=tmp_path, start=first)
     fault = {"aux_p_compensation": False}
-    assert ota.loop_figures(design, point, **fault)["pm_deg"] == pytest.approx(FAULTED_BENCH["pm_deg"], abs=0.5)
-    assert ota.window_figures(design, point, **fault)["aux_p_pm_deg"] == \
+    assert small_signal.loop_figures(design, point, **fault)["pm_deg"] == \
+        pytest.approx(FAULTED_BENCH["pm_deg"], abs=0.5)
+    assert small_signal.window_figures(design, point, **fault)["aux_p_pm_deg"] == \
         pytest.approx(FAULTED_BENCH["aux_p_pm_deg"], abs=1.0)
-    network = ota.with_unity_feedback_load(ota.half_circuit(design, point, **fault), point)
+    network = small_signal.with_unity_feedback_load(small_signal.half_circuit(design, point, **fault), point)
     frequencies = log_grid(3e8, 3e9, 200)
     magnitude = np.abs(network.solve(frequencies, "in", "out"))
     assert magnitude.max() == pytest.approx(FAULTED_BENCH["peak"], rel=0.05)
@@ -388,7 +392,7 @@ def test_fault_text_names_a_refused_margin():
     sound = dict(fault_l5_gain_db=110.0, fault_p_settle_ns=24.0, fault_n_settle_ns=21.0, fault_p_position=0.9,
                  fault_n_position=0.8, fault_p_pm_deg=84.6, fault_n_pm_deg=81.5)
     predictions = [fake("tt", **{**sound, "fault_p_pm_deg": math.nan}), fake("slow_hot", **sound)]
-    lines = report.faults_text(predictions)
+    lines = report_faults.faults_text(predictions)
     assert "phase_margin at tt" in lines[1] and "slow_hot" not in lines[1]
     assert "more than once at tt," in lines[1]
     assert "no row is predicted to fail" in lines[2]
@@ -421,14 +425,14 @@ def test_gain_against_the_hand_formula(sized):
 def test_ugf_against_the_hand_formula(sized):
     _, predictions, points, _ = sized
     small = points["tt"].small
-    load = ota.LOAD + ota.SENSE + small["m1"].cgg + small["m4"].cdb + small["m5"].cdb
+    load = small_signal.LOAD + ota.SENSE + small["m1"].cgg + small["m4"].cdb + small["m5"].cdb
     hand = small["m1"].gm / (2 * math.pi * load) / 1e6
     assert devices.within(predictions["tt"].figures["ugf_mhz"], hand, 0.25)
 
 
 def test_slew_against_the_hand_figure(sized):
     _, predictions, _, _ = sized
-    hand = ota.TAIL / 2 / (ota.LOAD + ota.SENSE + 0.3e-12) / 1e6
+    hand = ota.TAIL / 2 / (small_signal.LOAD + ota.SENSE + 0.3e-12) / 1e6
     assert devices.within(predictions["tt"].figures["slew_v_us"], hand, 0.25)
 
 
@@ -516,12 +520,12 @@ def test_settling_against_the_hand_figure(sized):
     # one pole at beta gm1 / C, slewing at half the tail current until the linear rate falls to it
     _, predictions, points, _ = sized
     small = points["tt"].small
-    load = ota.LOAD + ota.SENSE + ota.FEEDBACK * ota.BETA + small["m4"].cdb + small["m5"].cdb
-    tau = load / (ota.BETA * small["m1"].gm)
+    load = small_signal.LOAD + ota.SENSE + small_signal.FEEDBACK * small_signal.BETA + small["m4"].cdb + small["m5"].cdb
+    tau = load / (small_signal.BETA * small["m1"].gm)
     slew = ota.TAIL / 2 / load
-    final = ota.STEP / 2
+    final = small_signal.STEP / 2
     start = min(final, slew * tau)
-    hand = ((final - start) / slew + tau * math.log(start / (final * ota.ACCURACY))) * 1e9
+    hand = ((final - start) / slew + tau * math.log(start / (final * small_signal.ACCURACY))) * 1e9
     figures = predictions["tt"].figures
     assert devices.within(figures["settle_ns"], hand, 0.25), (figures["settle_ns"], hand)
     assert devices.within(figures["beta_w5_mhz"], 1 / (2 * math.pi * tau) / 1e6, 0.25)
@@ -559,7 +563,7 @@ def test_auxiliary_common_mode_loop_against_the_hand_figure(sized, name, sense, 
     # aux output node, and the main cascode follows it back to the sensed node
     design, predictions, points, _ = sized
     small = points["tt"].small
-    cm = ota.cm_operating(design, points["tt"], tmp_path)
+    cm = common_mode.cm_operating(design, points["tt"], tmp_path)
     diode_of = {"p": "pcmn", "n": "ncmp"}[name]
     fold = {"p": ("p4", "p5"), "n": ("n4", "n5")}[name]
     follower = small[cascode].gm / (small[cascode].gm + small[cascode].gmb + small[cascode].gds +
@@ -578,8 +582,9 @@ def test_main_common_mode_loop_against_the_hand_figure(sized):
     _, predictions, points, _ = sized
     small = points["tt"].small
     divider = ota.SENSE / (ota.SENSE + small["m6"].cgg)
-    sampling = ota.FEEDBACK * (1 - ota.BETA) / ota.BETA
-    load = ota.LOAD + ota.FEEDBACK * sampling / (ota.FEEDBACK + sampling) + ota.SENSE * (1 - divider)
+    sampling = small_signal.FEEDBACK * (1 - small_signal.BETA) / small_signal.BETA
+    load = small_signal.LOAD + small_signal.FEEDBACK * sampling / (small_signal.FEEDBACK + sampling) + \
+        ota.SENSE * (1 - divider)
     hand = small["m6"].gm * divider / (2 * math.pi * load) / 1e6
     figure = predictions["tt"].figures["cm_main_ugf_mhz"]
     assert devices.within(figure, hand, 0.25), (figure, hand)
@@ -601,8 +606,8 @@ def test_supply_current_counts_every_branch_from_vdd(sized):
     # M3 of both sides, aux_p 170 uA and its common-mode stage 30 uA, aux_n 140 uA and its 15 uA,
     # ibias 10 uA, bn3 20 uA, two bnx 20 uA, four bpx 40 uA, and both ladders
     currents = {entry.name: entry.current for entry in ota.ROLES if entry.current > 0}
-    nominal = ota.Point(corner=kit.corner("tt"), currents=currents, small={}, nodes={})
-    assert ota.supply_current(None, None, nominal, 3e-6) == pytest.approx(1285e-6 + 6e-6)
+    nominal = operating_point.Point(corner=kit.corner("tt"), currents=currents, small={}, nodes={})
+    assert forecast.supply_current(None, None, nominal, 3e-6) == pytest.approx(1285e-6 + 6e-6)
     _, predictions, points, _ = sized
     figures = predictions["tt"].figures
     hand = 2 * points["tt"].currents["m3"] + 445e-6 + figures["ladder_ua"] * 1e-6
@@ -644,9 +649,9 @@ def test_current_source_noise_against_ngspice(sized, name, tmp_path):
     design, _, points, _ = sized
     point = points["tt"]
     size = design.sizes[name]
-    vds = min(max(point.small[name].vdsat + ota.HEADROOM, 0.4), 1.0)
+    vds = min(max(point.small[name].vdsat + operating_point.HEADROOM, 0.4), 1.0)
     thermal, flicker = devices.table_noise(size.device, "tt", size.w, size.l, point.currents[name], vds)
-    finger = ota._bias(design, name, point.currents[name], vds)
+    finger = operating_point._bias(design, name, point.currents[name], vds)
     measured = direct_noise(finger, tmp_path) / (size.fingers * size.multiplier)
     assert devices.within(thermal + flicker, measured), (thermal + flicker, measured)
 
@@ -659,9 +664,9 @@ SMALL = devices.Small(vgs=1.0, vth=0.7, vdsat=0.2, id=1e-4, gm=1e-3, gds=1e-5, g
 
 def test_circuit_with_a_reciprocal_matrix_matches_the_two_terminal_network():
     frequencies = [1e6, 1e8, 1e9]
-    plain, circuit = Network(), ota.Circuit()
+    plain, circuit = Network(), small_signal.Circuit()
     plain.mos("d", "g", "s", "0", SMALL)
-    circuit.mos("d", "g", "s", "0", ota.reciprocal(SMALL))
+    circuit.mos("d", "g", "s", "0", small_signal.reciprocal(SMALL))
     for network in (plain, circuit):
         network.conductance("s", "0", 1e-3)
         network.capacitance("d", "0", 100e-15)
@@ -675,8 +680,8 @@ def test_drain_that_follows_the_gate_lags_the_current():
     coupling = 100e-15
     matrix = np.zeros((4, 4))
     matrix[1, 0], matrix[1, 1], matrix[3, 0], matrix[3, 1] = -coupling, coupling, coupling, -coupling
-    device = ota.replace(SMALL, gds=0.0, gmb=0.0, matrix=tuple(matrix.ravel()))
-    circuit = ota.Circuit()
+    device = replace(SMALL, gds=0.0, gmb=0.0, matrix=tuple(matrix.ravel()))
+    circuit = small_signal.Circuit()
     circuit.mos("d", "g", "0", "0", device)
     circuit.conductance("d", "0", 1e3)
     frequency = 1e9
@@ -687,34 +692,34 @@ def test_drain_that_follows_the_gate_lags_the_current():
 
 def test_circuit_refuses_a_device_without_its_matrix_and_a_garbled_value():
     with pytest.raises(ota.SizingError):
-        ota.Circuit().mos("d", "g", "0", "0", SMALL)
+        small_signal.Circuit().mos("d", "g", "0", "0", SMALL)
     with pytest.raises(NetworkError):
-        ota.Circuit().transcapacitance("d", "g", float("nan"))
+        small_signal.Circuit().transcapacitance("d", "g", float("nan"))
 
 
 # picks inside the model, each with unequal values in both orders
 
 def test_lowest_in_both_orders():
-    assert ota.lowest(700.0, 900.0) == ota.lowest(900.0, 700.0) == 700.0
+    assert small_signal.lowest(700.0, 900.0) == small_signal.lowest(900.0, 700.0) == 700.0
     with pytest.raises(ota.SizingError):
-        ota.lowest(700.0, float("nan"))
+        small_signal.lowest(700.0, float("nan"))
 
 
 def test_nearest_on_a_log_scale_in_both_orders():
-    assert ota.nearest([1e6, 3e8, 1e9], 2.5e8) == 3e8
-    assert ota.nearest([1e9, 3e8, 1e6], 2.5e8) == 3e8
+    assert small_signal.nearest([1e6, 3e8, 1e9], 2.5e8) == 3e8
+    assert small_signal.nearest([1e9, 3e8, 1e6], 2.5e8) == 3e8
     # 9e8 is nearer than 1e8 to 4e8 on a log scale, though further on a linear one
-    assert ota.nearest([1e8, 9e8], 4e8) == ota.nearest([9e8, 1e8], 4e8) == 9e8
+    assert small_signal.nearest([1e8, 9e8], 4e8) == small_signal.nearest([9e8, 1e8], 4e8) == 9e8
     with pytest.raises(ota.SizingError):
-        ota.nearest([], 1.0)
+        small_signal.nearest([], 1.0)
 
 
 def test_compensation_takes_the_larger_of_window_and_share():
-    floor = ota.SHARE_TARGET / (1 - ota.SHARE_TARGET) * 100e-15
-    assert ota.compensation_for(50e-15, 100e-15) == pytest.approx(floor)
-    assert ota.compensation_for(500e-15, 100e-15) == pytest.approx(500e-15)
+    floor = limits.SHARE_TARGET / (1 - limits.SHARE_TARGET) * 100e-15
+    assert forecast.compensation_for(50e-15, 100e-15) == pytest.approx(floor)
+    assert forecast.compensation_for(500e-15, 100e-15) == pytest.approx(500e-15)
     with pytest.raises(ota.SizingError):
-        ota.compensation_for(float("nan"), 100e-15)
+        forecast.compensation_for(float("nan"), 100e-15)
 
 
 SHIFTS = [0.0, 0.1, 0.2, 0.3, 0.4]
@@ -723,14 +728,14 @@ SHIFTS = [0.0, 0.1, 0.2, 0.3, 0.4]
 def test_six_db_swing_interpolates_in_db():
     # the mean gain falls by a factor of sqrt(2) per step, so it reaches one half exactly at the third step
     gains = [1000.0 * 0.5 ** (index / 2) for index in range(5)]
-    assert ota.six_db_swing(SHIFTS, gains, gains) == pytest.approx(4 * 0.2)
+    assert large_signal.six_db_swing(SHIFTS, gains, gains) == pytest.approx(4 * 0.2)
 
 
 def test_six_db_swing_just_inside_and_just_past():
     inside = [100.0, 90.0, 50.001, 40.0, 30.0]
     past = [100.0, 90.0, 49.999, 40.0, 30.0]
-    assert 4 * 0.2 < ota.six_db_swing(SHIFTS, inside, inside) < 4 * 0.3
-    assert 4 * 0.1 < ota.six_db_swing(SHIFTS, past, past) <= 4 * 0.2
+    assert 4 * 0.2 < large_signal.six_db_swing(SHIFTS, inside, inside) < 4 * 0.3
+    assert 4 * 0.1 < large_signal.six_db_swing(SHIFTS, past, past) <= 4 * 0.2
 
 
 def test_six_db_swing_takes_the_harmonic_mean_of_the_sides_in_both_orders():
@@ -738,17 +743,17 @@ def test_six_db_swing_takes_the_harmonic_mean_of_the_sides_in_both_orders():
     # average (59.5 of 90) would not; a collapsed side takes the whole gain
     third = [90.0, 90.0, 29.0, 29.0, 29.0]
     kept = [90.0] * 5
-    assert ota.six_db_swing(SHIFTS, third, kept) == ota.six_db_swing(SHIFTS, kept, third)
-    assert 4 * 0.1 < ota.six_db_swing(SHIFTS, third, kept) < 4 * 0.2
+    assert large_signal.six_db_swing(SHIFTS, third, kept) == large_signal.six_db_swing(SHIFTS, kept, third)
+    assert 4 * 0.1 < large_signal.six_db_swing(SHIFTS, third, kept) < 4 * 0.2
     collapsed = [100.0, 100.0, 0.0, 0.0, 0.0]
     whole = [100.0] * 5
-    assert ota.six_db_swing(SHIFTS, collapsed, whole) == ota.six_db_swing(SHIFTS, whole, collapsed)
-    assert ota.six_db_swing(SHIFTS, collapsed, whole) == pytest.approx(4 * 0.1)
+    assert large_signal.six_db_swing(SHIFTS, collapsed, whole) == large_signal.six_db_swing(SHIFTS, whole, collapsed)
+    assert large_signal.six_db_swing(SHIFTS, collapsed, whole) == pytest.approx(4 * 0.1)
 
 
 def test_six_db_swing_takes_the_first_fall():
     dip = [100.0, 40.0, 80.0, 30.0, 20.0]
-    assert ota.six_db_swing(SHIFTS, dip, dip) < 4 * 0.1
+    assert large_signal.six_db_swing(SHIFTS, dip, dip) < 4 * 0.1
 
 
 @pytest.mark.parametrize("shifts, upper, lower", [
@@ -761,7 +766,7 @@ def test_six_db_swing_takes_the_first_fall():
 ])
 def test_six_db_swing_refuses_an_undecided_or_garbled_scan(shifts, upper, lower):
     with pytest.raises(ota.SizingError):
-        ota.six_db_swing(shifts, upper, lower)
+        large_signal.six_db_swing(shifts, upper, lower)
 
 
 # the upper side binds in the first case, the lower side in the second
@@ -770,9 +775,9 @@ def test_swing_takes_the_tighter_side(f, s5, expected):
     class Device:
         vdsat = 0.2
 
-    point = ota.Point(corner=kit.corner("tt"), currents={}, small={"m4": Device, "m5": Device},
+    point = operating_point.Point(corner=kit.corner("tt"), currents={}, small={"m4": Device, "m5": Device},
                       nodes={"f": f, "s5": s5, "out": 1.65})
-    assert ota.swing_figure(point) == pytest.approx(expected)
+    assert large_signal.swing_figure(point) == pytest.approx(expected)
 
 
 def test_switch_time_constant_against_a_transient(sized, tmp_path):
@@ -814,7 +819,7 @@ def test_switch_time_constant_against_a_transient(sized, tmp_path):
 
 def test_matched_devices_have_the_finger_counts_their_cells_need():
     # the pair and the two-row cells draw units of two fingers, and a copy of a matched device is a mirror's reference
-    data = report.read_sizes()
+    data = toml_files.read_sizes()
     blocks = {entry.name: entry.block for entry in ota.ROLES}
     need = {name: math.lcm(ota.PAIRS.get(name, 1), ota.MATCHED.get(name, 1)) for name in {*ota.PAIRS, *ota.MATCHED}}
     need.update({copy: 2 for copy, target in ota.MIRRORS.items() if target in ota.MATCHED})

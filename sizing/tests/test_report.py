@@ -1,6 +1,6 @@
 import pytest
 
-from sizing import ota, report
+from sizing import common_mode, forecast, ota, report, report_faults, report_tables, toml_files
 
 SOUND = dict(gain_db=100.0, ugf_mhz=120.0, pm_deg=80.0, settle_ns=20.0, noise_nv=10.0, idd_ma=1.2,
              vpp_diff_v=3.0, offset_mv=0.9, fault_l5_gain_db=97.0, fault_p_settle_ns=21.0,
@@ -9,7 +9,7 @@ SOUND = dict(gain_db=100.0, ugf_mhz=120.0, pm_deg=80.0, settle_ns=20.0, noise_nv
 
 
 def corners(first, second):
-    return [ota.Prediction("tt", {**SOUND, **first}), ota.Prediction("slow_hot", {**SOUND, **second})]
+    return [forecast.Prediction("tt", {**SOUND, **first}), forecast.Prediction("slow_hot", {**SOUND, **second})]
 
 
 def row(table, name):
@@ -21,17 +21,17 @@ def test_least_margin_names_the_worse_corner_in_both_orders(order):
     predictions = corners({"noise_nv": 14.0}, {"noise_nv": 15.5})
     if order:
         predictions.reverse()
-    line = row(report.figure_table(predictions), "noise")
+    line = row(report_tables.figure_table(predictions), "noise")
     assert "at slow_hot, fails" in line
 
 
 def test_row_just_inside_the_limit_does_not_fail():
-    line = row(report.figure_table(corners({"gain_db": 85.01}, {})), "gain")
+    line = row(report_tables.figure_table(corners({"gain_db": 85.01}, {})), "gain")
     assert "fails" not in line and "at tt" in line
 
 
 def test_row_just_past_the_limit_fails():
-    line = row(report.figure_table(corners({}, {"ugf_mhz": 49.99})), "ugf")
+    line = row(report_tables.figure_table(corners({}, {"ugf_mhz": 49.99})), "ugf")
     assert line.endswith("at slow_hot, fails |")
 
 
@@ -39,11 +39,11 @@ def test_missing_figure_fails():
     predictions = corners({}, {})
     del predictions[1].figures["settle_ns"]
     with pytest.raises(ota.SizingError):
-        report.figure_table(predictions)
+        report_tables.figure_table(predictions)
 
 
 def test_fault_text_names_the_corner_that_catches_it():
-    lines = report.faults_text(corners({}, {"fault_l5_gain_db": 84.0, "fault_p_settle_ns": 41.0,
+    lines = report_faults.faults_text(corners({}, {"fault_l5_gain_db": 84.0, "fault_p_settle_ns": 41.0,
                                             "fault_n_position": 1.2}))
     assert "fail the gain row at slow_hot" in lines[0]
     assert "settling at slow_hot" in lines[1] and "phase_margin" not in lines[1]
@@ -51,14 +51,14 @@ def test_fault_text_names_the_corner_that_catches_it():
 
 
 def test_fault_text_names_every_failing_row_in_both_orders():
-    lines = report.faults_text(corners({"fault_p_pm_deg": 59.9}, {"fault_p_position": 1.01}))
+    lines = report_faults.faults_text(corners({"fault_p_pm_deg": 59.9}, {"fault_p_position": 1.01}))
     assert "phase_margin at tt" in lines[1] and "the window goal at slow_hot" in lines[1]
-    lines = report.faults_text(corners({"fault_p_position": 1.01}, {"fault_p_pm_deg": 59.9}))
+    lines = report_faults.faults_text(corners({"fault_p_position": 1.01}, {"fault_p_pm_deg": 59.9}))
     assert "phase_margin at slow_hot" in lines[1] and "the window goal at tt" in lines[1]
 
 
 def test_fault_text_of_a_miss():
-    lines = report.faults_text(corners({}, {}))
+    lines = report_faults.faults_text(corners({}, {}))
     assert "expected to be a miss" in lines[0]
     assert "no row is predicted to fail" in lines[1] and "misses" in lines[2]
 
@@ -77,18 +77,21 @@ def test_every_check_of_the_model_names_a_test_that_exists():
 
 
 def test_common_mode_loop_just_past_each_target_fails():
-    sound = {f"cm_{name}_{key}": value for name in ota.CM_LOOPS
-             for key, value in (("pm_deg", ota.CM_MARGIN + 0.01), ("gain_db", ota.CM_GAIN + 0.01))}
+    sound = {f"cm_{name}_{key}": value for name in common_mode.CM_LOOPS
+             for key, value in (("pm_deg", common_mode.CM_MARGIN + 0.01), ("gain_db", common_mode.CM_GAIN + 0.01))}
     sound["cm_growth_per_us"] = 0.0
-    assert report.cm_fails(ota.Prediction("tt", sound)) == []
-    assert report.cm_fails(ota.Prediction("tt", {**sound, "cm_p_pm_deg": ota.CM_MARGIN - 0.01})) == ["p"]
-    assert report.cm_fails(ota.Prediction("tt", {**sound, "cm_main_gain_db": ota.CM_GAIN - 0.01})) == ["main"]
-    assert report.cm_fails(ota.Prediction("tt", {**sound, "cm_growth_per_us": 3.0})) == ["growing common mode"]
+    assert report_tables.cm_fails(forecast.Prediction("tt", sound)) == []
+    assert report_tables.cm_fails(
+        forecast.Prediction("tt", {**sound, "cm_p_pm_deg": common_mode.CM_MARGIN - 0.01})) == ["p"]
+    assert report_tables.cm_fails(
+        forecast.Prediction("tt", {**sound, "cm_main_gain_db": common_mode.CM_GAIN - 0.01})) == ["main"]
+    assert report_tables.cm_fails(
+        forecast.Prediction("tt", {**sound, "cm_growth_per_us": 3.0})) == ["growing common mode"]
 
 
 def test_common_mode_table_needs_every_figure():
     with pytest.raises(KeyError):
-        report.cm_table([ota.Prediction("tt", {"cm_main_pm_deg": 80.0})])
+        report_tables.cm_table([forecast.Prediction("tt", {"cm_main_pm_deg": 80.0})])
 
 
 def test_predictions_read_back_with_every_number_and_no_text():
@@ -96,7 +99,7 @@ def test_predictions_read_back_with_every_number_and_no_text():
     import tomllib
 
     first = dict(fault_p_note="a note", fault_p_settle_ns=math.inf)
-    written = tomllib.loads(report.predictions_toml(corners(first, {})))
+    written = tomllib.loads(toml_files.predictions_toml(corners(first, {})))
     assert set(written) == {"tt", "slow_hot"}
     assert written["tt"]["gain_db"] == SOUND["gain_db"]
     assert written["slow_hot"]["idd_ma"] == SOUND["idd_ma"]
@@ -112,7 +115,7 @@ def test_predictions_read_back_with_every_number_and_no_text():
 def test_figure_reads_back_as_a_float_of_six_digits(value, text):
     import tomllib
 
-    assert report.toml_float(value) == text
+    assert toml_files.toml_float(value) == text
     read = tomllib.loads(f"x = {text}")["x"]
     assert isinstance(read, float) and read == pytest.approx(value, rel=5e-6)
 
@@ -121,7 +124,7 @@ def test_nan_figure_reads_back():
     import math
     import tomllib
 
-    assert math.isnan(tomllib.loads(f"x = {report.toml_float(math.nan)}")["x"])
+    assert math.isnan(tomllib.loads(f"x = {toml_files.toml_float(math.nan)}")["x"])
 
 
 # committed against generated
@@ -130,20 +133,20 @@ COMMITTED = '# generated by a test\n\n[tt]\ngain_db = 100.0\nzero = 0.0\nfault =
 
 
 def differences(old, new):
-    return report.toml_differences(COMMITTED, COMMITTED.replace(old, new))
+    return toml_files.toml_differences(COMMITTED, COMMITTED.replace(old, new))
 
 
 def test_same_text_agrees():
-    assert report.toml_differences(COMMITTED, COMMITTED) == []
+    assert toml_files.toml_differences(COMMITTED, COMMITTED) == []
 
 
 def test_float_just_inside_the_tolerance_agrees():
-    assert differences("100.0", repr(100.0 * (1 + 0.99 * report.RELATIVE))) == []
+    assert differences("100.0", repr(100.0 * (1 + 0.99 * toml_files.RELATIVE))) == []
     assert differences("zero = 0.0", "zero = -0.0") == []
 
 
 def test_float_just_past_the_tolerance_fails():
-    [line] = differences("100.0", repr(100.0 * (1 + 1.01 * report.RELATIVE)))
+    [line] = differences("100.0", repr(100.0 * (1 + 1.01 * toml_files.RELATIVE)))
     assert line.startswith("tt.gain_db:")
     assert differences("zero = 0.0", "zero = 1e-13") and differences("inf", "-inf")
 
@@ -163,7 +166,7 @@ def test_changed_string_integer_or_type_fails():
 def test_garbled_text_fails():
     [line] = differences("zero = 0.0", "zero = 0..0")
     assert "generated text is not TOML" in line
-    [line] = report.toml_differences("[tt\n", COMMITTED)
+    [line] = toml_files.toml_differences("[tt\n", COMMITTED)
     assert "committed text is not TOML" in line
 
 

@@ -4,13 +4,13 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 11:43 UTC, from the tables that `python -m sizing.devices` wrote. The run took 340 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 12:03 UTC, from the tables that `python -m sizing.devices` wrote. The run took 279 s.
 
 ## Method
 
 Each device is sized at tt from a gm/ID target at its length, with fingers of at most 6.25 um. A device that copies another has its finger width and length and a whole count of its fingers, so that a mirror ratio is a count of equal fingers. A device drawn in a matched row (the pairs, and M0, m0c, M3, M4, M5 and M6 in the cascoded mirror and the cascode stack) has a count that its cell can centre, even for the two-row cells. The copies are the bias devices, the sources and sinks of both auxiliary amplifiers on the auxiliary bias lines, the cascodes of those lines and the diodes of the common-mode loops. The five devices that set a bias voltage are sized for it in ngspice at their own current. bcas and bcasp leave the auxiliary sources and sinks 150 mV above their saturation voltage at tt, bp3c does the same for bp3 and so for M3, br5 for M6, and bcas0 gives M0 half of the tail's margin at slow_hot, where that margin is least. The kit's model moves by several percent with nf, so ngspice simulates one finger at its share of the current and the result is scaled by the finger count, which is how an extracted netlist writes the device.
 
-At each corner the bias network is simulated with every finger as a device of its own, 10 uA into ibias, the tail node held where the input pair holds it and the M3 drain on vref_p (`mirror_deck` in `sizing/ota.py`). It gives the tail and M3 currents and the voltages of the bias lines. The auxiliary common-mode loops hold f at vref_p and s5 at vref_n, the output sits at vdd/2, the auxiliary fold nodes hang from ncas and pcas through their cascodes, and every other node follows from the gate-source voltages, found in 3 passes of ngspice operating points. The half circuit contains M1, M3, M4, M5, M6 and every signal device of both auxiliary amplifiers, with the 2 pF load and the sense capacitor of cmfb on the output. Each device enters it with its conductances and the whole capacitance matrix of the kit's model, overlaps and junctions included.
+At each corner the bias network is simulated with every finger as a device of its own, 10 uA into ibias, the tail node held where the input pair holds it and the M3 drain on vref_p (`mirror_deck` in `sizing/operating_point.py`). It gives the tail and M3 currents and the voltages of the bias lines. The auxiliary common-mode loops hold f at vref_p and s5 at vref_n, the output sits at vdd/2, the auxiliary fold nodes hang from ncas and pcas through their cascodes, and every other node follows from the gate-source voltages, found in 3 passes of ngspice operating points. The half circuit contains M1, M3, M4, M5, M6 and every signal device of both auxiliary amplifiers, with the 2 pF load and the sense capacitor of cmfb on the output. Each device enters it with its conductances and the whole capacitance matrix of the kit's model, overlaps and junctions included.
 
 Loop gain, UGF and phase margin are taken at unity feedback with the gate of the half's own M1 on its output, as outp drives inn and inn steers the current of the outp side. Settling is the slew at half the tail current into each output, followed by the linear step response of the half circuit inside Cf = 1 pF and Cs = 1 pF minus the input capacitance, from the error that the slew leaves. w4 of each auxiliary amplifier is the unity-gain frequency of its loop, broken at the cascode gate inside the closed loop at beta = 0.5, and w6 is gm of the cascode over the total capacitance of its source node. Noise is the thermal and flicker density of M1, M3 and M6 at 1 MHz from the tables, referred to the input by their gm. The offset sigma uses the kit's threshold mismatch (8.2 mV um for the NMOS and 12 mV um for the PMOS device). The supply current adds both sides of M3, both auxiliary amplifiers with their common-mode stages, the 10 uA into ibias, the copies bn3, bnx and bpx that draw the rest of the bias current, and the two ladders, whose current is simulated. A growing mode of the half circuit with the M1 gate tied to its own output shows an amplifier that oscillates at unity feedback, whatever the phase margin reads. The area row is not predicted, because no layout exists yet.
 
@@ -131,7 +131,7 @@ Only an input pair of more than twice the area brings the sigma to 1 mV, and its
 
 ## Swing
 
-The swing is the specification's: the differential output range over which the gain at unity feedback stays within 6 dB of its value at zero differential output. The sizing moves one side's output up and the other's down in steps of 50 mV, finds the operating points of M4, M5 and the aux output cascodes at each step (the aux loops hold f and s5), and takes the harmonic mean of the two sides' half-circuit gains, because cmfb holds the output common mode and a differential current then sees both sides' output resistances in series (`swing_6db_figure` in `sizing/ota.py`). A side counts as collapsed once one of those devices has less than 50 mV across it. The gain of a boosted side falls long before its cascode reaches its saturation voltage, because gm ro of the cascode falls with its drain-source voltage, so this swing is below the one with every device at its saturation voltage, which the window table also gives. The attempts below were made at slow_hot by the same run, against the 2.4 V stretch row.
+The swing is the specification's: the differential output range over which the gain at unity feedback stays within 6 dB of its value at zero differential output. The sizing moves one side's output up and the other's down in steps of 50 mV, finds the operating points of M4, M5 and the aux output cascodes at each step (the aux loops hold f and s5), and takes the harmonic mean of the two sides' half-circuit gains, because cmfb holds the output common mode and a differential current then sees both sides' output resistances in series (`swing_6db_figure` in `sizing/large_signal.py`). A side counts as collapsed once one of those devices has less than 50 mV across it. The gain of a boosted side falls long before its cascode reaches its saturation voltage, because gm ro of the cascode falls with its drain-source voltage, so this swing is below the one with every device at its saturation voltage, which the window table also gives. The attempts below were made at slow_hot by the same run, against the 2.4 V stretch row.
 
 | Attempt | swing (V) | swing at vdsat (V) | noise (nV/rtHz) | settling (ns) | w4_position p, n | gain (dB) |
 |---|---|---|---|---|---|---|
@@ -200,7 +200,7 @@ At slow_hot M0 keeps 106 mV and m0c 104 mV of the tail's 210 mV. Over the corner
 
 ## Common-mode loops
 
-aux_p and aux_n each sense the mean of their two input nodes (f, s5) with two devices of a four-device pair whose other two gates sit on the reference, and feed that current through a mirror into a diode whose copies p6c or n6c carry part of the sink or source current of the amplifier's fold; the loop closes through the aux output and the main cascode. cmfb senses the outputs through Cc onto the M6 gates, and through Cs as well in phi2. Each loop is broken at the gates that it drives, in a common-mode circuit of the whole amplifier inside the step bench's feedback with every other loop closed (`cm_figures` in `sizing/ota.py`). The targets are the project's own: the specification's phase-margin row for every loop, and 20 dB of DC loop gain so that each loop holds its node within a tenth of its open-loop error.
+aux_p and aux_n each sense the mean of their two input nodes (f, s5) with two devices of a four-device pair whose other two gates sit on the reference, and feed that current through a mirror into a diode whose copies p6c or n6c carry part of the sink or source current of the amplifier's fold; the loop closes through the aux output and the main cascode. cmfb senses the outputs through Cc onto the M6 gates, and through Cs as well in phi2. Each loop is broken at the gates that it drives, in a common-mode circuit of the whole amplifier inside the step bench's feedback with every other loop closed (`cm_figures` in `sizing/common_mode.py`). The targets are the project's own: the specification's phase-margin row for every loop, and 20 dB of DC loop gain so that each loop holds its node within a tenth of its open-loop error.
 
 In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror ratios of 3.5 and 4 from the diodes. An earlier form of `cm_figures`, which held M0 at 0.3 V, run on the sizes of commit 6a8dcd2, gave the aux_p loop 48.0, 51.2 and 45.5 degrees at tt, slow_hot and fast_cold, at a unity-gain frequency of 56 to 95 MHz, and the aux_n loop 59.6 degrees at fast_cold; by hand, the pole of the diode's node sat near 140 MHz, under the aux_p crossing. Now only p6c (10 of the 35 uA) and n6c (10 of the 20 uA) are on those gates, each a copy of its diode or twice it, and p6 and n6 sit on the auxiliary bias lines. The reference half of each sense pair drains into its own copy of the sense half's diode, pcmr or ncmr, so that both halves see one drain voltage.
 
