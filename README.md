@@ -23,6 +23,8 @@ make test
 
 `make` builds the release binary (`cargo build --release --locked`), runs the sweep and the random points (`tests/cases/random_points.toml`) into `build/`, and writes the block netlists. `make test` runs `make` first, then `cargo test --release --locked`, then the sizing tests (`python -m pytest sizing` in `.venv/`, which is made from `sizing/requirements.txt` on first use), then the bench tests (`python -m pytest tests/benches`), the saturation margin of every device at the three corners (`make margins`), the bench figures against the sizing at tt (`make against-sizing`) and the least M4 current of the step against 20 % of its quiescent current (`make m4-current`, which passes a missed goal only while `signoff/pending` lists it), then both sign-off runs (`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml`). The two runs are started in parallel on a machine with more than 4 cores and one after the other otherwise. The output of each run is kept in `build/logs/NAME.out` and printed when both have ended, and `signoff/pending` is printed after them. `make test` fails when either run exits non-zero or ends on a line other than `SIGNOFF PASS` or `SIGNOFF OPEN`. `make clean` removes `build/`, `target/`, `.venv/` and the tables that signoff leaves in `spec/`.
 
+`make crossings` runs op, loop, noise, step and op_devices at the 16 crossings of `signoff/crossings.toml` (`python -m benches.crossings`, as many runs at once as the cores it may use, or `JOBS`), holds them to the binding rows and the 50 mV saturation goal, and passes a miss only while `signoff/pending` lists it. It runs outside CI and is not part of `make test`.
+
 CI runs `.ci/run`, which needs nothing on the machine beyond the Rust toolchain in `/root/.rustup`, signoff, ngspice 45 and the sky130A kit under `PDK_ROOT`. It installs the distribution packages it uses when they are missing (python3-venv among them), fetches the crates into `.cargo-home/` and numpy, sympy and pytest into `.venv/` inside the tree, runs `make test` and prints the time of each stage.
 
 ## Sign-off
@@ -54,25 +56,25 @@ The tables, the sizes and the document are generated and committed, and each say
 
 ## CI time on two cores
 
-The stages of one whole `.ci/run` on a clean clone of commit 88c93cd, restricted to two cores with `taskset -c 0,1`, with an empty HOME and a fresh crate download:
+The stages of one whole `.ci/run` on a clean clone of commit 49fa31f, restricted to two cores with `taskset -c 0,1`, with an empty HOME and a fresh crate download:
 
 | Stage | Time (min:s) |
 |---|---|
-| cargo build | 0:44 |
-| sweep (sweep and random points) | 0:00 |
+| cargo build | 1:01 |
+| sweep (sweep and random points) | 0:01 |
 | blocks (six block netlists) | 0:00 |
-| sizing set-up (venv and pip install of numpy, sympy, pytest) | 0:13 |
-| cargo test | 0:07 |
-| sizing test (250 tests, every corner and crossing) | 2:02 |
-| bench test (234 tests of the benches, the tail fit and the checks on their stand-ins) | 0:15 |
-| margins (device deck at three corners) | 0:15 |
-| against sizing (op, loop and noise at three corners) | 0:56 |
-| m4 current (step device deck at three corners) | 1:07 |
-| signoff primitives (42 cells, offset and mirror rows of 30 samples each, 3 faults) | 4:00 |
-| signoff ota (op, loop, noise, window, cmloop, step and startup at three corners on the schematic, 4 fault entries) | 14:04 |
-| total | 23:43 |
+| sizing set-up (venv and pip install of numpy, sympy, pytest) | 0:18 |
+| cargo test | 0:11 |
+| sizing test (273 tests, every corner and crossing) | 3:03 |
+| bench test (258 tests of the benches, the tail fit and the checks on their stand-ins) | 0:21 |
+| margins (device deck at three corners) | 0:16 |
+| against sizing (op, loop and noise at three corners) | 1:21 |
+| m4 current (step device deck at three corners) | 1:19 |
+| signoff primitives (42 cells, offset and mirror rows of 30 samples each, 3 faults) | 4:24 |
+| signoff ota (op, loop, noise, window, cmloop, step and startup at three corners on the schematic, 4 fault entries) | 14:41 |
+| total | 26:56 |
 
-The startup bench is the longest run, about four minutes a corner on one core for its two starts of 52 clock cycles. The ota run took 9:59 at commit 9b2d911 with the same benches and 14:04 here, and the cause of the difference was not looked into. The primitive run grew from 2:13 with the ten cells of the cascoded mirror and the cascode stack and the mirror's matching row.
+The startup bench is the longest run, about four minutes a corner on one core for its two starts of 52 clock cycles. The ota run took 9:59 at commit 9b2d911 with the same benches, 14:04 at 88c93cd and 14:41 here, and the cause of the growth was not looked into. Other work ran on the machine's remaining cores during this run.
 
 The budget of the whole run is 45 minutes on two cores, and every bench or fault that is added is timed again.
 
