@@ -20,7 +20,7 @@ signoff_run = (start=$$(date +%s); \
 	$(SIGNOFF) run signoff/$(1).toml >$(LOGS)/$(1).out 2>&1; echo $$? >$(LOGS)/$(1).status; \
 	echo $$(($$(date +%s) - start)) >$(LOGS)/signoff-$(1).seconds)
 
-.PHONY: all release sweep blocks test sizing-test bench-test margins against-sizing m4-current clean
+.PHONY: all release sweep blocks test sizing-test bench-test margins against-sizing m4-current crossings clean
 
 all: sweep blocks
 
@@ -51,6 +51,8 @@ M4_CURRENT := $(PYTHON) -m benches.m4_current$(foreach corner,$(CORNERS), --corn
 # a missed goal exits 1 and stands only while signoff/pending lists it; a run that can't be judged exits 2
 M4_LISTED := grep -q '^kagstack:goal:m4_min_ua ' signoff/pending && echo m4 current missed its goal and is listed in signoff/pending
 M4_JUDGED = $(M4_CURRENT) || { [ $$? = 1 ] && $(M4_LISTED); }
+# JOBS runs at once, by default as many as the cores that make may use
+CROSSINGS := $(PYTHON) -m benches.crossings$(if $(JOBS), --jobs $(JOBS))
 
 # one timed step of a recipe: its stage name, then its command
 define step
@@ -75,6 +77,10 @@ against-sizing: blocks $(PYTHON)
 # the least M4 current of the step, from a deck with device probes on the schematic
 m4-current: blocks $(PYTHON)
 	$(call step,m4-current,$(M4_JUDGED))
+
+# the benches at every crossing of signoff/crossings.toml, outside CI; a miss stands only while signoff/pending lists it
+crossings: blocks $(PYTHON)
+	$(call step,crossings,$(CROSSINGS))
 
 # signoff reads the cells that the sweep wrote, so the sweep comes first
 test: all $(PYTHON)
