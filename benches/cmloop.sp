@@ -1,4 +1,4 @@
-common-mode loop gains of cmfb, aux_p and aux_n with Cs = Cf = 1 pF, both phases of cmfb
+common-mode loop gains of cmfb, aux_p and aux_n at beta = 0.5, both phases of cmfb
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
@@ -16,11 +16,14 @@ xaux_n vdd 0 sink_p sink_n casn_p_drive casn_n_drive vref_n nba ncas pba pcas au
 xcmfb vdd 0 outp outn phi1 phi2 vcmr vbm6 cmfb_drive cmfb
 xbias vdd 0 ibias ncas0 pbias vref_p pba pcas nba ncas vbm6 vref_n vcm vcmr bias
 
-* capacitive feedback with Cs = Cf = 1 pF, the drives of Cs are ideal sources
-cfp outp inn 1p
-cfn outn inp 1p
-csp inp 0 1p
-csn inn 0 1p
+* capacitive feedback at beta = 0.5 as in the step bench, the drives of Cs are ideal sources. Cs is
+* 1 pF less the 414 fF that each input of the amplifier presents at tt.
+.param feedback_cap=1p
+.param sampling_cap=0.586p
+cfp outp inn {feedback_cap}
+cfn outn inp {feedback_cap}
+csp inp 0 {sampling_cap}
+csn inn 0 {sampling_cap}
 rinp inp vcm 1e13 noisy=0
 rinn inn vcm 1e13 noisy=0
 cloadp outp 0 2p

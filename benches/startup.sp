@@ -11,11 +11,14 @@ xdut vdd 0 inp inn outp outn ibias phi1 phi2 vcm cmfb ota
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* switched-capacitor feedback with Cs = Cf = 1 pF
-cfp outp inn 1p
-cfn outn inp 1p
-csp inp drivep 1p
-csn inn driven 1p
+* switched-capacitor feedback at beta = 0.5 as in the step bench. Cs is 1 pF less the 414 fF that
+* each input of the amplifier presents at tt.
+.param feedback_cap=1p
+.param sampling_cap=0.586p
+cfp outp inn {feedback_cap}
+cfn outn inp {feedback_cap}
+csp inp drivep {sampling_cap}
+csn inn driven {sampling_cap}
 
 * front-end reset in phi2, each cf shorted and both inputs on vcm
 .model reset sw vt={vdd/2} vh=0 ron=100 roff=1e13
@@ -24,9 +27,10 @@ sfn outn inp phi2 0 reset
 sip inp vcm phi2 0 reset
 sin inn vcm phi2 0 reset
 
-* steps of 0.5 V on each side at the start of every phi1 phase, +1 V then -1 V at the output
-vdrivep drivep 0 pulse({vdd/2 - 0.25} {vdd/2 + 0.25} 49.9n 0.2n 0.2n 99.8n 200n)
-vdriven driven 0 pulse({vdd/2 + 0.25} {vdd/2 - 0.25} 49.9n 0.2n 0.2n 99.8n 200n)
+* steps of 0.5 V times Cf/Cs on each side at the start of every phi1 phase, +1 V then -1 V at the output
+.param drive_step={0.5*feedback_cap/sampling_cap}
+vdrivep drivep 0 pulse({vdd/2 - drive_step/2} {vdd/2 + drive_step/2} 49.9n 0.2n 0.2n 99.8n 200n)
+vdriven driven 0 pulse({vdd/2 + drive_step/2} {vdd/2 - drive_step/2} 49.9n 0.2n 0.2n 99.8n 200n)
 
 * cmfb held at 0.3 V (high = 0) or vdd - 0.3 V (high = 1) for the operating point, released at 0.5 ns
 .param high=0

@@ -1,4 +1,4 @@
-settling of a 1 V differential output step with Cs = Cf = 1 pF, both edges
+settling of a 1 V differential output step at beta = 0.5, both edges
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
@@ -11,19 +11,26 @@ xdut vdd 0 inp inn outp outn ibias phi1 phi2 vcm cmfb ota
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* front end, Cs from each drive and Cf from the opposite output
-csp drivep inp 1p
-csn driven inn 1p
-cfp outp inn 1p
-cfn outn inp 1p
+* front end, Cs from each drive and Cf from the opposite output. Cs is 1 pF less the 414 fF that
+* each input of the amplifier presents at tt, so that beta = Cf/(Cs + Cf + Cin) is 0.5 there.
+.param feedback_cap=1p
+.param sampling_cap=0.586p
+csp drivep inp {sampling_cap}
+csn driven inn {sampling_cap}
+cfp outp inn {feedback_cap}
+cfn outn inp {feedback_cap}
 
-* drives step by 0.5 V in opposite senses at the start of each phi1 phase, up at 50 ns and back at 150 ns
-vdrivep drivep 0 pwl(0 0 50n 0 50.1n 0.5 150n 0.5 150.1n 0)
-vdriven driven 0 pwl(0 0 50n 0 50.1n -0.5 150n -0.5 150.1n 0)
+* drives step by 0.5 V times Cf/Cs in opposite senses at the start of each phi1 phase, up at 50 ns and
+* back at 150 ns, for a 1 V differential output step
+.param drive_step={0.5*feedback_cap/sampling_cap}
+vdrivep drivep 0 pwl(0 0 50n 0 50.1n {drive_step} 150n {drive_step} 150.1n 0)
+vdriven driven 0 pwl(0 0 50n 0 50.1n {-drive_step} 150n {-drive_step} 150.1n 0)
 
 * reset through the phi2 phase before each edge, shorting Cf and tying the inputs to vcm.
 * It opens in the 0.1 ns before the drives move, so that none of the step is lost into vcm.
-vreset reset 0 pulse(1 0 49.9n 0.1n 0.1n 49.9n 100n)
+* vopen is 0 V in the transient, and at -1 V it opens the reset for the step bench's beta run.
+vreset reset_phase 0 pulse(1 0 49.9n 0.1n 0.1n 49.9n 100n)
+vopen reset reset_phase dc 0
 sshortp outp inn reset 0 reset_switch
 sshortn outn inp reset 0 reset_switch
 stiep inp vcm reset 0 reset_switch
@@ -37,11 +44,33 @@ stien inn vcm reset 0 reset_switch
 brestore restore 0 v = (v(outp) + v(outn))/2 - v(xdut.vcmr) + v(xdut.vbm6)
 rrestore restore cmfb 1e9
 
+* differential injection at the outputs for the beta run, idle in the transient
+ibetap 0 outp dc 0 ac 1
+ibetan 0 outn dc 0 ac 1 180
+
 * gmin as in the op, loop and noise benches
 .option gmin=1e-15
 
 .control
 set num_threads=1
+
+* beta, the amplifier's differential input over its output with the reset open and the drives at ac
+* ground. At 100 kHz the loop holds the tail and fold nodes still, so the ratio is Cf over all the
+* capacitance on an input, the amplifier's own at this corner included.
+alter vopen dc = -1
+ac lin 1 100k 100k
+let beta = real(-(v(inp) - v(inn))/(v(outp) - v(outn)))
+print beta
+if beta < 0.49
+  echo "Error: beta of the front end is under 0.49"
+  quit 1
+end
+if beta > 0.51
+  echo "Error: beta of the front end is over 0.51"
+  quit 1
+end
+alter vopen dc = 0
+
 tran 0.1n 200n 0 0.1n
 
 let vdiff = v(outp) - v(outn)
@@ -92,7 +121,7 @@ if settled_fall < 150n
   quit 1
 end
 
-* the ideal step is Cs/Cf times the 1 V differential drive step
+* the ideal step is Cs/Cf times the drive step, 1 V differential
 let error_rise_pct = 100*abs(final_rise - start_rise - 1)
 let error_fall_pct = 100*abs(final_fall - start_fall + 1)
 

@@ -1,4 +1,4 @@
-window of the auxiliary loops with Cs = Cf = 1 pF, from the amplifier's five blocks
+window of the auxiliary loops at beta = 0.5, from the amplifier's five blocks
 
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
@@ -14,15 +14,18 @@ xbias vdd 0 ibias ncas0 pbias vref_p pba pcas nba ncas vbm6 vref_n vcm vcmr bias
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* feedback with Cs = Cf = 1 pF, each input driven through its Cs
-cfp outp inn 1p
-cfn outn inp 1p
-csp inp drivep 1p
-csn inn driven 1p
+* feedback at beta = 0.5 as in the step bench, each input driven through its Cs. Cs is 1 pF less the
+* 414 fF that each input of the amplifier presents at tt.
+.param feedback_cap=1p
+.param sampling_cap=0.586p
+cfp outp inn {feedback_cap}
+cfn outn inp {feedback_cap}
+csp inp drivep {sampling_cap}
+csn inn driven {sampling_cap}
 rinp inp vcm 1e13 noisy=0
 rinn inn vcm 1e13 noisy=0
-vdrivep drivep 0 dc 0 ac 0.5
-vdriven driven 0 dc 0 ac 0.5 180
+vdrivep drivep 0 dc 0 ac 0
+vdriven driven 0 dc 0 ac 0 180
 
 * dc restorer of the common-mode feedback, 1e13 ohm so that it acts far below 10 Hz
 brestore restore 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(vbm6)
@@ -42,6 +45,10 @@ vcasn_p casn_p aux_casn_p dc 0 ac 0
 vcasn_n casn_n aux_casn_n dc 0 ac 0 180
 icasn_p 0 aux_casn_p dc 0 ac 0
 icasn_n 0 aux_casn_n dc 0 ac 0 180
+
+* injection at the outputs for beta
+ibeta_p 0 outp dc 0 ac 0
+ibeta_n 0 outn dc 0 ac 0 180
 
 * injections into the cascode sources
 ifold_p 0 fold_p dc 0 ac 0
@@ -78,7 +85,28 @@ if abs(cm_offset_mv) > 50
   quit 1
 end
 
+* beta, the amplifier's differential input over its output with the drives at ac ground. At 100 kHz
+* the loop holds the tail and fold nodes still, so the ratio is Cf over all the capacitance on an
+* input, the amplifier's own at this corner included.
+alter ibeta_p acmag = 1
+alter ibeta_n acmag = 1
+ac lin 1 100k 100k
+alter ibeta_p acmag = 0
+alter ibeta_n acmag = 0
+let beta = real(-(v(inp) - v(inn))/(v(outp) - v(outn)))
+print beta
+if beta < 0.49
+  echo "Error: beta of the front end is under 0.49"
+  quit 1
+end
+if beta > 0.51
+  echo "Error: beta of the front end is over 0.51"
+  quit 1
+end
+
 * closed-loop response
+alter vdrivep acmag = 0.5
+alter vdriven acmag = 0.5
 ac dec 10 10 10g
 alter vdrivep acmag = 0
 alter vdriven acmag = 0
@@ -145,11 +173,11 @@ alter icasn_n acmag = 1
 ac dec 10 10 10g
 
 * responses against their 10 Hz value, each side's unit injection from the halved differential
-let closed = ac1.v(outp) - ac1.v(outn)
+let closed = ac2.v(outp) - ac2.v(outn)
 let response_closed = closed/closed[0]
-let current_fold = (ac6.vsense_p#branch - ac6.vsense_n#branch)/2
+let current_fold = (ac7.vsense_p#branch - ac7.vsense_n#branch)/2
 let response_fold = current_fold/current_fold[0]
-let current_sink = (ac7.vsense_p#branch - ac7.vsense_n#branch)/2
+let current_sink = (ac8.vsense_p#branch - ac8.vsense_n#branch)/2
 let response_sink = current_sink/current_sink[0]
 
 * the bandwidth is the first fall through -3 dB, which must lie inside the sweep
@@ -166,16 +194,16 @@ let w6_p_mhz = bandwidth_fold_hz/1e6
 let w6_n_mhz = bandwidth_sink_hz/1e6
 
 * tian's loop gain of each auxiliary loop, positive at dc for negative feedback
-let va = (ac2.v(casp_p) - ac2.v(casp_n))/2
-let ia = (ac2.vcasp_n#branch - ac2.vcasp_p#branch)/2
-let vb = (ac3.v(casp_p) - ac3.v(casp_n))/2
-let ib = (ac3.vcasp_n#branch - ac3.vcasp_p#branch)/2
+let va = (ac3.v(casp_p) - ac3.v(casp_n))/2
+let ia = (ac3.vcasp_n#branch - ac3.vcasp_p#branch)/2
+let vb = (ac4.v(casp_p) - ac4.v(casp_n))/2
+let ib = (ac4.vcasp_n#branch - ac4.vcasp_p#branch)/2
 let s = 1 - va - ib + 2*(va*ib - ia*vb)
 let loop_p = s/(1 - s)
-let va = (ac4.v(casn_p) - ac4.v(casn_n))/2
-let ia = (ac4.vcasn_n#branch - ac4.vcasn_p#branch)/2
-let vb = (ac5.v(casn_p) - ac5.v(casn_n))/2
-let ib = (ac5.vcasn_n#branch - ac5.vcasn_p#branch)/2
+let va = (ac5.v(casn_p) - ac5.v(casn_n))/2
+let ia = (ac5.vcasn_n#branch - ac5.vcasn_p#branch)/2
+let vb = (ac6.v(casn_p) - ac6.v(casn_n))/2
+let ib = (ac6.vcasn_n#branch - ac6.vcasn_p#branch)/2
 let s = 1 - va - ib + 2*(va*ib - ia*vb)
 let loop_n = s/(1 - s)
 
@@ -219,8 +247,8 @@ let aux_n_pm_deg = 180 + w4_n_deg
 
 * capacitance of each gate net at 100 MHz, where its conductance must be under a tenth of its
 * susceptance; without its compensation the aux_p node is small enough to fail this at 10 MHz
-let admittance_p = 2/(ac8.v(casp_p) - ac8.v(casp_n))
-let admittance_n = 2/(ac9.v(casn_p) - ac9.v(casn_n))
+let admittance_p = 2/(ac9.v(casp_p) - ac9.v(casp_n))
+let admittance_n = 2/(ac10.v(casn_p) - ac10.v(casn_n))
 foreach side p n
   let conductance = real(admittance_$side)
   let susceptance = imag(admittance_$side)

@@ -7,30 +7,33 @@ import pytest
 import runner
 from sizing import kit
 
-STEP = ["settle_ns", "settle_rise_ns", "settle_fall_ns", "step_error_pct", "cm_peak_mv",
+STEP = ["beta", "settle_ns", "settle_rise_ns", "settle_fall_ns", "step_error_pct", "cm_peak_mv",
         "input_cm_rise_mv", "input_cm_fall_mv"]
 SIZES = runner.ROOT / "sizing" / "ota_sizes.toml"
 
-# the bench's front end and reset switches
+# the bench's front end and reset switches, and the input capacitance of the stand-in
 LOAD = 2e-12
 FEEDBACK = 1e-12
-SAMPLING = 1e-12
+SAMPLING = 0.586e-12
 RESET_OHM = 100.0
-BETA = FEEDBACK / (FEEDBACK + SAMPLING)
+INPUT = 0.414e-12
 CM_GAIN = 1e-3
+BETA = FEEDBACK / (FEEDBACK + SAMPLING + INPUT)
+DRIVE = 0.5 * FEEDBACK / SAMPLING
 
-# each output settles to half of the 1 mV band, loaded by its capacitor and Cf in series with Cs
+# each output settles to half of the 1 mV band, loaded by its capacitor and Cf in series with Cs and the input
 HALF_BAND = 0.5e-3
-OUTPUT = LOAD + FEEDBACK * SAMPLING / (FEEDBACK + SAMPLING)
+OUTPUT = LOAD + (1 - BETA) * FEEDBACK
 
-# the drive step first pushes each output the wrong way through Cs, Cf and the load in series
-SERIES = 1 / (1 / SAMPLING + 1 / FEEDBACK + 1 / LOAD)
-START = 0.5 * (1 + SERIES / LOAD)
+# the drive step first pushes each output the wrong way, through Cs onto the input and its load, and
+# from there through Cf and the output's load in series
+ACROSS = INPUT + FEEDBACK * LOAD / (FEEDBACK + LOAD)
+START = 0.5 + DRIVE * SAMPLING / (SAMPLING + ACROSS) * FEEDBACK / (FEEDBACK + LOAD)
 
 # the rising edge has a high current limit and the lower output resistance, the falling edge slews
 # at a low limit and kicks the common mode, and the mirrored stand-in swaps the two edges
 STANDIN = {
-    "gm": 1.25e-3,
+    "gm": 1.25e-3, "input_cap": INPUT,
     "limit_rise": 500e-6, "limit_fall": 62.5e-6,
     "rout_rise": 1.0e6, "rout_fall": 4.0e6,
     "kick_rise": 0.0, "kick_fall": 0.02,
@@ -76,6 +79,7 @@ def pulled(input_cm, start=0.0):
 @pytest.mark.parametrize("values, worse", [(STANDIN, "fall"), (MIRRORED, "rise")])
 def test_figures_of_the_stand_in_follow_by_hand(values, worse):
     measured = run(values)
+    assert measured["beta"] == pytest.approx(BETA, abs=1e-5)
     for edge in ("rise", "fall"):
         assert measured[f"settle_{edge}_ns"] == pytest.approx(settle_ns(values[f"limit_{edge}"]), rel=0.05)
     better = "rise" if worse == "fall" else "fall"
@@ -86,6 +90,23 @@ def test_figures_of_the_stand_in_follow_by_hand(values, worse):
     assert measured["cm_peak_mv"] == pytest.approx(cm_peak_mv(values[f"kick_{worse}"]), rel=0.05)
     assert abs(measured["input_cm_rise_mv"]) < 0.01
     assert abs(measured["input_cm_fall_mv"]) < 0.01
+
+
+def input_cap_for(target):
+    return FEEDBACK / target - FEEDBACK - SAMPLING
+
+
+@pytest.mark.parametrize("target", [0.491, 0.509])
+def test_beta_just_inside_the_band_passes(target):
+    measured = run({**STANDIN, "input_cap": input_cap_for(target)})
+    assert measured["beta"] == pytest.approx(target, abs=1e-5)
+
+
+@pytest.mark.parametrize("target, message", [(0.489, "under 0.49"), (0.511, "over 0.51")])
+def test_beta_just_outside_the_band_fails(target, message):
+    with pytest.raises(kit.SimError, match=f"beta of the front end is {message}") as error:
+        run({**STANDIN, "input_cap": input_cap_for(target)})
+    assert runner.figures(str(error.value), ["beta"])["beta"] == pytest.approx(target, abs=1e-5)
 
 
 def test_input_common_mode_just_inside_the_limit_is_read():

@@ -7,14 +7,13 @@ import pytest
 import runner
 from sizing import kit
 
-FIGURES = ["beta_w5_mhz", "w4_p_mhz", "w4_n_mhz", "aux_p_pm_deg", "aux_n_pm_deg", "w6_p_mhz", "w6_n_mhz",
+FIGURES = ["beta", "beta_w5_mhz", "w4_p_mhz", "w4_n_mhz", "aux_p_pm_deg", "aux_n_pm_deg", "w6_p_mhz", "w6_n_mhz",
            "w6_mhz", "w4_p_position", "w4_n_position", "cap_p_ff", "cap_n_ff"]
 
 # the bench's feedback network and load
 LOAD = 2e-12
 FEEDBACK = 1e-12
-SAMPLING = 1e-12
-BETA = FEEDBACK / (FEEDBACK + SAMPLING)
+SAMPLING = 0.586e-12
 
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -46,14 +45,19 @@ def values(case):
     return found
 
 
+def beta(v):
+    """Cf over Cs, Cf and the stand-in's input capacitance."""
+    return FEEDBACK / (FEEDBACK + SAMPLING + v["input_cap"])
+
+
 def responses(v, frequency):
-    """Differential half circuit of the stand-in at beta = 0.5.
+    """Differential half circuit of the stand-in inside the bench's front end.
 
     The fold node is F = s (fold_cap + aux_p_input_cap) + 1/fold_res, the sink node S likewise with
     the series notch where a stand-in has one, the output D = s (LOAD + sense_cap + (1 - beta) Cf)
     + 1/output_res, and each auxiliary amplifier K = aux_gm / (s (aux_cap + gate_cap) + 1/aux_res)
-    on its gate. With a = beta input_gm:
-      closed loop  (1 - beta)(s Cf - G) / (D + beta G),  G = input_gm gm4 (1 + Kp) / (F + gm4 (1 + Kp))
+    on its gate. With a = beta input_gm and Ct = Cs + Cf + input_cap:
+      closed loop  (Cs/Ct)(s Cf - G) / (D + beta G),  G = input_gm gm4 (1 + Kp) / (F + gm4 (1 + Kp))
       aux_p loop   Kp gm4 (D + a) / (F D + gm4 (D + a))
       aux_n loop   Kn gm5 / (S + gm5)
       fold current gm4 / (F + gm4), sink current gm5 / (S + gm5)
@@ -64,15 +68,17 @@ def responses(v, frequency):
     sink = s * (v["sink_cap"] + v["aux_n_input_cap"]) + 1 / v["sink_res"]
     if "notch_res" in v:
         sink = sink + 1 / (v["notch_res"] + s * v["notch_ind"] + 1 / (s * v["notch_cap"]))
-    output = s * (LOAD + v["sense_cap"] + (1 - BETA) * FEEDBACK) + 1 / v["output_res"]
+    feedback = beta(v)
+    output = s * (LOAD + v["sense_cap"] + (1 - feedback) * FEEDBACK) + 1 / v["output_res"]
     boost_p = v["aux_p_gm"] / (s * (v["aux_p_cap"] + v["pgate_cap"]) + 1 / v["aux_p_res"])
     boost_n = v["aux_n_gm"] / (s * (v["aux_n_cap"] + v["ngate_cap"]) + 1 / v["aux_n_res"])
     gm4 = v["pcascode_gm"]
     gm5 = v["ncascode_gm"]
-    forward = BETA * v["input_gm"]
+    forward = feedback * v["input_gm"]
     transconductance = v["input_gm"] * gm4 * (1 + boost_p) / (fold + gm4 * (1 + boost_p))
     return {
-        "closed": (1 - BETA) * (s * FEEDBACK - transconductance) / (output + BETA * transconductance),
+        "closed": SAMPLING * feedback / FEEDBACK * (s * FEEDBACK - transconductance)
+        / (output + feedback * transconductance),
         "loop_p": boost_p * gm4 * (output + forward) / (fold * output + gm4 * (output + forward)),
         "loop_n": boost_n * gm5 / (sink + gm5),
         "fold": gm4 / (fold + gm4),
@@ -103,7 +109,7 @@ def three_db(v, name):
 
 def hand(case):
     v = values(case)
-    figures = {}
+    figures = {"beta": beta(v)}
     for name, figure in (("closed", "beta_w5_mhz"), ("fold", "w6_p_mhz"), ("sink", "w6_n_mhz")):
         figures[figure] = three_db(v, name)[0] / 1e6
     for side in "pn":
@@ -121,7 +127,9 @@ def hand(case):
 
 def assert_near(measured, expected):
     for name in FIGURES:
-        if name.endswith("_deg"):
+        if name == "beta":
+            assert measured[name] == pytest.approx(expected[name], abs=1e-5), name
+        elif name.endswith("_deg"):
             assert measured[name] == pytest.approx(expected[name], abs=2), name
         elif name.endswith("_position"):
             assert measured[name] == pytest.approx(expected[name], rel=0.03, abs=0.02), name
@@ -182,6 +190,33 @@ def test_failing_stand_ins_lie_just_past_their_limits():
 def test_stand_in_past_a_limit_fails(case, message):
     with pytest.raises(kit.SimError, match=message):
         runner.run("window.sp", case, FIGURES)
+
+
+def variant(tmp_path, **params):
+    """The window stand-in with some of its .param values replaced, as a file that includes it."""
+    path = tmp_path / "variant_bench_window.sp"
+    lines = [f".include {runner.CASES / 'bench_window.sp'}\n"]
+    lines += [f".param {name}={value:.6g}\n" for name, value in params.items()]
+    path.write_text("".join(lines))
+    return str(path)
+
+
+def input_cap_for(target):
+    return FEEDBACK / target - FEEDBACK - SAMPLING
+
+
+@pytest.mark.parametrize("target", [0.491, 0.509])
+def test_beta_just_inside_the_band_passes(tmp_path, target):
+    standin = variant(tmp_path, input_cap=input_cap_for(target))
+    assert runner.run("window.sp", standin, ["beta"])["beta"] == pytest.approx(target, abs=1e-5)
+
+
+@pytest.mark.parametrize("target, message", [(0.489, "under 0.49"), (0.511, "over 0.51")])
+def test_beta_just_outside_the_band_fails(tmp_path, target, message):
+    standin = variant(tmp_path, input_cap=input_cap_for(target))
+    with pytest.raises(kit.SimError, match=f"beta of the front end is {message}") as error:
+        runner.run("window.sp", standin, ["beta"])
+    assert runner.figures(str(error.value), ["beta"])["beta"] == pytest.approx(target, abs=1e-5)
 
 
 def test_stand_in_without_the_blocks_fails():

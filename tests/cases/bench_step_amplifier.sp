@@ -2,6 +2,10 @@
 * parameters that each test sets, most of them apart for the rising and the falling edge.
 
 .subckt step_amplifier vdd vss inp inn outp outn vcm drive
+* input capacitance of each side
+cinp inp vss {input_cap}
+cinn inn vss {input_cap}
+
 * transconductor, limited to limit_rise while inp is above inn and to limit_fall below
 bgm drive vss v = v(inp) > v(inn) ? min({gm}*(v(inp) - v(inn)), {limit_rise}) : max({gm}*(v(inp) - v(inn)), -{limit_fall})
 bp vss outp i = v(drive)

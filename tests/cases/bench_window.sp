@@ -2,6 +2,8 @@
 * into the outputs and each auxiliary amplifier an integrator on the cascode gates
 
 .param input_gm=2m
+* the amplifier's input capacitance at tt, which puts the bench's beta at 0.5
+.param input_cap=0.414p
 .param output_res=10meg
 .param cmfb_cap=1p
 .param sense_cap=0.25p
@@ -28,6 +30,8 @@
 * input pair, the current drawn from each fold node
 g1p fold_p vss inn inp {input_gm/2}
 g1n fold_n vss inp inn {input_gm/2}
+cinp inp vss {input_cap}
+cinn inn vss {input_cap}
 
 * fold nodes at 2.5 V
 cfoldp fold_p vss {fold_cap}

@@ -74,9 +74,9 @@ The benches are plain ngspice decks in `benches/` that instantiate `ota` by name
 | loop | unity feedback, a voltage and a current injection in each feedback path, driven in opposite senses so that the injection is differential, two AC runs from 10 Hz to 10 GHz at 10 points a decade | `gain_db` at 10 Hz, `ugf_mhz`, `pm_deg` |
 | noise | unity feedback, both phases low so that every switch is off, the input source in series in one feedback path | `vn_1mhz_nv`, the input-referred density at 1 MHz |
 | op_devices | as op, then every MOS device listed by ngspice | `sat_margin_mv`, the least vds less vdsat, and the device's name |
-| window | the five blocks as separate cells, closed with Cs = Cf = 1 pF, a Tian probe pair at the gates of M4 and then of M5 | `beta_w5_mhz`, `w4_p_mhz`, `w4_n_mhz`, `aux_p_pm_deg`, `aux_n_pm_deg`, `w6_p_mhz`, `w6_n_mhz`, `w6_mhz`, `w4_p_position`, `w4_n_position`, `cap_p_ff`, `cap_n_ff` |
+| window | the five blocks as separate cells, closed in the step bench's front end at beta = 0.5, a Tian probe pair at the gates of M4 and then of M5 | `beta`, `beta_w5_mhz`, `w4_p_mhz`, `w4_n_mhz`, `aux_p_pm_deg`, `aux_n_pm_deg`, `w6_p_mhz`, `w6_n_mhz`, `w6_mhz`, `w4_p_position`, `w4_n_position`, `cap_p_ff`, `cap_n_ff` |
 | cmloop | as window, with in-phase probe pairs at the cmfb net and at the gates of M4 and of M5 | `cm_gain_db`, `cm_ugf_mhz`, `cm_pm_deg` (the phase of the lower margin), `cm_pm_phi1_deg`, `cm_pm_phi2_deg`, `cm_gain_phi1_db`, `cm_gain_phi2_db`, `cm_gain_least_db`, and the same three of `cm_p` and `cm_n` |
-| step | the switched-capacitor front end (Cs = Cf = 1 pF), phases running, a +1 V and then a -1 V differential output step | `settle_ns`, `settle_rise_ns`, `settle_fall_ns`, `step_error_pct`, `cm_peak_mv`, `input_cm_rise_mv`, `input_cm_fall_mv`, and the tail fit's figures |
+| step | the switched-capacitor front end at beta = 0.5 (Cf = 1 pF, Cs = 0.586 pF), phases running, a +1 V and then a -1 V differential output step | `beta`, `settle_ns`, `settle_rise_ns`, `settle_fall_ns`, `step_error_pct`, `cm_peak_mv`, `input_cm_rise_mv`, `input_cm_fall_mv`, and the tail fit's figures |
 | step_devices | as step, with probes on every finger of M4 | `m4_min_ua`, `m4_quiescent_ua` |
 | startup | as step, with the drives alternating for 52 clock cycles, no restorer, cmfb held near vss and then near vdd until 0.5 ns | `startup_low_error_mv`, `startup_low_cycle`, `startup_low_vcm_mv` and the same of `startup_high` |
 
@@ -150,32 +150,36 @@ The tables of this document keep the figures of the runs that they name. `signof
 
 Each auxiliary amplifier must have its unity-gain frequency w4 above the closed-loop bandwidth beta w5 and below the second pole w6 of the main amplifier. Below that window the doublet that the auxiliary amplifier puts into the gain settles more slowly than the closed loop, and above it the regulation loop of the cascode loses its margin (Pole-zero doublets in settling, and the safe window of the auxiliary amplifier). The pole and zero of the doublet need not cancel (Dynamic model of the regulated cascode and gain boosting, section The bandwidth alignment of slide 264 is not a general equality), so the bench measures the three frequencies and the margin of each auxiliary loop and assumes no cancellation.
 
-The window and cmloop benches build the amplifier from its five blocks, wired as the ota cell wires them, and break each loop at a net between two blocks, because signoff will run them on the extracted cells, where no probe can reach inside a cell. The amplifier is closed in the front end's feedback, Cs = Cf = 1 pF with 2 pF on each output, and each input has a noiseless 1e13 ohm resistor to vcm so that the inputs have a DC point.
+The window and cmloop benches build the amplifier from its five blocks, wired as the ota cell wires them, and break each loop at a net between two blocks, because signoff will run them on the extracted cells, where no probe can reach inside a cell. The amplifier is closed in the step bench's front end, Cf = 1 pF and Cs = 0.586 pF with 2 pF on each output, and each input has a noiseless 1e13 ohm resistor to vcm so that the inputs have a DC point.
 
 | Figure | How it is found |
 |---|---|
+| beta | the amplifier's differential input over its differential output at 100 kHz, for a current injected at the outputs with the drives at AC ground, as in the step bench; a beta outside 0.49 to 0.51 is refused |
 | beta w5 | the first fall through -3 dB of the closed-loop differential response |
 | w4 and the margin of aux_p (aux_n) | Tian's loop gain of the differential loop broken between the aux_p outputs and the gates of M4 (the aux_n outputs and the gates of M5), with the main loop, the other auxiliary loop and cmfb closed |
 | w6 | the pole at each cascode source, from the simulation: the gates of M4 and M5 and both outputs are held at AC ground by 1 F capacitors (1e-30 F in the other runs, so no DC point moves), a differential current is injected into fold_p and fold_n (sink_p and sink_n), and the pole is the -3 dB point of the current that reaches the outputs. That current gain is (gm + gmb)/(gm + gmb + s C) of the cascode, so its -3 dB point is the cascode's transconductance over the whole capacitance of its source node. w6 is the lower of the two poles |
 | cap_p, cap_n | the capacitance of each auxiliary output net per side, Im(Y)/w at 100 MHz with fold, sink and the outputs at AC ground; the bench refuses a conductance of a tenth of the susceptance or more |
 | w4_position | log(w4 / beta w5) / log(w6 / beta w5), 0 at the lower edge and 1 at the upper |
 
-Figures of `signoff run signoff/ota.toml` at commit 6e0f567 on the schematic:
+Figures of `signoff sim signoff/ota.toml window` on the schematic netlists of commit 49fa31f, with the front end at beta = 0.5:
 
 | Figure | Goal | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| beta w5 (MHz) | | 52.1 | 39.3 | 67.0 |
-| w4 of aux_p (MHz) | | 208.4 | 142.0 | 299.0 |
-| w4 of aux_n (MHz) | | 130.0 | 99.2 | 168.2 |
-| pole at the fold node, M4 (MHz) | | 1310 | 1106 | 1540 |
-| pole at the M5 source (MHz) | | 1147 | 1020 | 1288 |
-| w6 (MHz) | | 1147 | 1020 | 1288 |
-| w4_position of aux_p | 0 to 1 | 0.448 | 0.394 | 0.506 |
-| w4_position of aux_n | 0 to 1 | 0.296 | 0.284 | 0.312 |
-| margin of the aux_p loop (deg) | >= 45 | 70.7 | 74.3 | 66.4 |
-| margin of the aux_n loop (deg) | >= 45 | 75.8 | 77.7 | 73.7 |
+| beta | 0.49 to 0.51 | 0.4999 | 0.5022 | 0.4981 |
+| beta w5 (MHz) | | 67.7 | 50.9 | 86.9 |
+| w4 of aux_p (MHz) | | 209.0 | 142.4 | 299.9 |
+| w4 of aux_n (MHz) | | 129.4 | 98.8 | 167.5 |
+| pole at the fold node, M4 (MHz) | | 1316 | 1110 | 1548 |
+| pole at the M5 source (MHz) | | 1154 | 1024 | 1299 |
+| w6 (MHz) | | 1154 | 1024 | 1299 |
+| w4_position of aux_p | 0 to 1 | 0.398 | 0.342 | 0.458 |
+| w4_position of aux_n | 0 to 1 | 0.229 | 0.221 | 0.242 |
+| margin of the aux_p loop (deg) | >= 45 | 70.6 | 74.2 | 66.2 |
+| margin of the aux_n loop (deg) | >= 45 | 75.9 | 77.8 | 73.8 |
 | aux_p output net (fF) | | 479.1 | 523.0 | 438.3 |
-| aux_n output net (fF) | | 682.3 | 742.9 | 625.3 |
+| aux_n output net (fF) | | 682.3 | 742.9 | 625.2 |
+
+With Cs = 1 pF, where beta is 0.414, the same netlists read a beta w5 of 52.1, 39.3 and 66.9 MHz and w4_position of aux_p of 0.447, 0.394 and 0.505. w4 of either loop moved by under 1 MHz and its margin by under 0.2 degree.
 
 A margin under 45 degrees peaks the regulation loop by more than 2.3 dB and rings in the doublet, hence the goal. The compensation share of each output net at tt is the MiM capacitance of the sizes over the measured net, 349.5 / 479.1 = 0.73 for aux_p and 493.5 / 682.3 = 0.72 for aux_n.
 
@@ -183,86 +187,131 @@ Hand figures at tt use the device values that `show m` prints at the operating p
 
 | Figure | Hand calculation | Hand | Bench | Sizing |
 |---|---|---|---|---|
-| fold-node pole | (gm4 + gmb4) / 2 pi C_fold, 2.744 mS over 343.6 fF (M4 source 75.5, M1 drain 50.1, M3 drain 177.1, aux_p input gates 40.9) | 1271 MHz | 1310 MHz | 742 MHz |
-| M5-source pole | (gm5 + gmb5) / 2 pi C_sink, 2.583 mS over 341.4 fF (M5 source 113.6, M6 drain 136.2, aux_n input gates 91.6) | 1204 MHz | 1147 MHz | 875 MHz |
+| fold-node pole | (gm4 + gmb4) / 2 pi C_fold, 2.744 mS over 343.6 fF (M4 source 75.5, M1 drain 50.1, M3 drain 177.1, aux_p input gates 40.9) | 1271 MHz | 1316 MHz | 742 MHz |
+| M5-source pole | (gm5 + gmb5) / 2 pi C_sink, 2.583 mS over 341.4 fF (M5 source 113.6, M6 drain 136.2, aux_n input gates 91.6) | 1204 MHz | 1154 MHz | 875 MHz |
 | aux_p output net | MiM 349.5, M4 gate 112.4, p4 and p5 drains 15.7 | 477.6 fF | 479.1 fF | |
-| w4 of aux_p | gm of p1 (0.779 mS) times the follower gain of M4 (gm4 / (gm4 + gmb4) = 0.813) over 2 pi 479.1 fF | 210.6 MHz | 208.4 MHz | 181 MHz |
-| w4 of aux_n | gm of n1 (0.750 mS) times gm5 / (gm5 + gmb5) = 0.766 over 2 pi 682.3 fF | 134.1 MHz | 130.0 MHz | 111 MHz |
-| crossover of the closed loop | beta gm1 / 2 pi C_L, beta = 1 / (2 + 0.415 pF / 1 pF) = 0.414, gm1 = 2.096 mS, C_L = 2 pF + 0.586 pF of Cf in series with Cs and the input + 0.054 pF of drains + 0.250 pF of Cc = 2.890 pF | 47.8 MHz | 52.1 MHz (-3 dB) | 67.8 MHz |
+| w4 of aux_p | gm of p1 (0.779 mS) times the follower gain of M4 (gm4 / (gm4 + gmb4) = 0.813) over 2 pi 479.1 fF | 210.6 MHz | 209.0 MHz | 181 MHz |
+| w4 of aux_n | gm of n1 (0.750 mS) times gm5 / (gm5 + gmb5) = 0.766 over 2 pi 682.3 fF | 134.1 MHz | 129.4 MHz | 111 MHz |
+| crossover of the closed loop | beta gm1 / 2 pi C_L, beta = 1 pF / (0.586 + 1 + 0.414 pF) = 0.500, gm1 = 2.096 mS, C_L = 2 pF + 0.500 pF of Cf in series with Cs and the input + 0.054 pF of drains + 0.250 pF of Cc = 2.804 pF | 59.5 MHz | 67.7 MHz (-3 dB), 61.3 MHz (step fit) | 67.8 MHz |
 
-The bench and the sizing part for three reasons. The block netlists carry no drain and source geometry, so the kit gives each finger no junction area. With the sizing's 0.29 um diffusion strips added to a copy of the netlists the fold node reads 484 fF instead of 350 fF and its pole 947 MHz. The sizing takes the pole as gm over C without the body effect, which here adds 23 % to gm4 and 31 % to gm5. The sizing also takes Cs as 1 pF less the input capacitance, which holds beta at 0.5, where the bench keeps the front end's 1 pF and sits at beta 0.41; the same deck with Cs = 0.585 pF read a beta w5 of 67.7 MHz at tt. Every one of these leaves the schematic figures on the optimistic side of the layout, and w4 keeps its place in the window.
+The bench and the sizing part for two reasons. The block netlists carry no drain and source geometry, so the kit gives each finger no junction area. With the sizing's 0.29 um diffusion strips added to a copy of the netlists the fold node reads 484 fF instead of 350 fF and its pole 947 MHz. The sizing takes the pole as gm over C without the body effect, which here adds 23 % to gm4 and 31 % to gm5. Both leave the schematic figures on the optimistic side of the layout, and w4 keeps its place in the window. The front end no longer parts them (finding D5). The sizing takes Cs as 1 pF less its own input capacitance at each corner, and the bench keeps Cs at the 0.586 pF of tt, so its beta drifts to 0.502 and 0.498 at the other corners. The bench's beta w5 reads 67.7, 50.9 and 86.9 MHz against the sizing's 67.8, 51.4 and 86.6 MHz.
 
 ## Common-mode loops
 
-cmloop breaks three loops, each where it closes and with the others closed: the cmfb loop at the cmfb net between cmfb and ota_core, and the common-mode loops of aux_p and aux_n at the gates of M4 and of M5, with both probes of a pair in phase and the mean of the two sides taken. The restorer sits on the cmfb side of the break, in parallel with Cc, where it loads the break 300 times less than Cc at 10 Hz. The cmfb loop is measured in both phases, phi1 high and phi2 high as DC levels. The phase with the lower margin gives `cm_gain_db`, `cm_ugf_mhz` and `cm_pm_deg`, and the goal on the DC loop gain reads the lower gain of the two phases (`cm_gain_least_db`), because in phi2 Cs joins Cc and raises the gain while it can lower the margin. The goals of the project are 60 degrees or more of margin and 20 dB or more of DC loop gain for every loop (finding S2). Figures of the run at commit 6e0f567, except the DC gains of the two phases, which `signoff sim signoff/ota.toml cmloop --schematic` printed at commit ef52dcc:
+cmloop breaks three loops, each where it closes and with the others closed: the cmfb loop at the cmfb net between cmfb and ota_core, and the common-mode loops of aux_p and aux_n at the gates of M4 and of M5, with both probes of a pair in phase and the mean of the two sides taken. The restorer sits on the cmfb side of the break, in parallel with Cc, where it loads the break 300 times less than Cc at 10 Hz. The cmfb loop is measured in both phases, phi1 high and phi2 high as DC levels. The phase with the lower margin gives `cm_gain_db`, `cm_ugf_mhz` and `cm_pm_deg`, and the goal on the DC loop gain reads the lower gain of the two phases (`cm_gain_least_db`), because in phi2 Cs joins Cc and raises the gain while it can lower the margin. The goals of the project are 60 degrees or more of margin and 20 dB or more of DC loop gain for every loop (finding S2). Figures of `signoff sim signoff/ota.toml cmloop` on the schematic netlists of commit 49fa31f, with the front end at beta = 0.5:
 
 | Loop | Figure | tt | slow_hot | fast_cold | Sizing at tt |
 |---|---|---|---|---|---|
-| cmfb | DC loop gain (dB), phi1 / phi2 | 65.4 / 66.7 | 55.8 / 57.0 | 69.8 / 71.2 | 63.5 |
-| cmfb | unity-gain frequency (MHz) | 21.5 | 22.4 | 22.7 | 30.8 |
-| cmfb | margin (deg), phi1 / phi2 | 88.8 / 89.0 | 90.9 / 90.4 | 87.3 / 88.2 | 92.9 |
+| cmfb | DC loop gain (dB), phi1 / phi2 | 63.7 / 65.0 | 53.9 / 55.1 | 68.3 / 69.7 | 63.5 |
+| cmfb | unity-gain frequency (MHz) | 21.4 | 22.2 | 22.6 | 30.8 |
+| cmfb | margin (deg), phi1 / phi2 | 89.4 / 89.7 | 91.6 / 91.3 | 87.8 / 88.8 | 92.9 |
 | aux_p | DC loop gain (dB) | 36.0 | 34.7 | 36.9 | 33.1 |
 | aux_p | unity-gain frequency (MHz) | 17.7 | 12.3 | 24.4 | 18.3 |
-| aux_p | margin (deg) | 80.6 | 82.7 | 78.9 | 83.9 |
+| aux_p | margin (deg) | 80.9 | 83.1 | 79.2 | 83.9 |
 | aux_n | DC loop gain (dB) | 34.9 | 35.8 | 34.5 | 33.8 |
 | aux_n | unity-gain frequency (MHz) | 11.4 | 9.0 | 14.5 | 11.7 |
-| aux_n | margin (deg) | 83.2 | 84.1 | 82.2 | 82.6 |
+| aux_n | margin (deg) | 83.4 | 84.3 | 82.4 | 82.6 |
 
-The cmfb crossover reads under the sizing's because the sizing takes Cc as 250 fF at every corner and loads the cmfb net with the two M6 devices alone (1.24 pF), where the bench sees 1.34 to 1.43 pF with the Miller part of M6's gate-drain capacitance. The two phases' margins differ by under 1 degree, so which phase counts as the lower one differs between the bench and the sizing at tt and fast_cold. `tests/benches/test_cmloop.py` holds the bench to a stand-in of five behavioural blocks whose cmfb loop is a transconductance into a capacitance with one further pole. In phi1 the bench reads 16.81 MHz and 61.03 degrees against 16.75 MHz and 61.05 degrees by hand, and in phi2 22.48 MHz and 53.45 degrees against 22.39 MHz and 53.44 degrees.
+With Cs = 1 pF the same netlists read the cmfb loop's DC gain 1.4 to 1.7 dB higher in both phases and its margins 0.6 to 0.9 degrees lower. The auxiliary common-mode loops moved by under 0.4 degree.
+
+The cmfb crossover reads under the sizing's because the sizing takes Cc as 250 fF at every corner and loads the cmfb net with the two M6 devices alone (1.24 pF), where the bench sees 1.34 to 1.43 pF with the Miller part of M6's gate-drain capacitance. The two phases' margins differ by 1.1 degrees or less, so which phase counts as the lower one differs between the bench and the sizing at tt and fast_cold. `tests/benches/test_cmloop.py` holds the bench to a stand-in of five behavioural blocks whose cmfb loop is a transconductance into a capacitance with one further pole. In phi1 the bench reads 16.81 MHz and 61.03 degrees against 16.75 MHz and 61.05 degrees by hand, and in phi2 22.48 MHz and 53.45 degrees against 22.39 MHz and 53.44 degrees.
 
 ## Closed-loop step
 
-The step bench drives the whole ota in the front end's feedback: Cs = Cf = 1 pF, 2 pF on each output and the cmfb phases running at 10 MHz with 2 ns between them. In the phi2 phase before each edge, bench switches of 100 ohm short each Cf and tie both inputs to vcm, as the front end's reset does, because the inputs have no other DC path (finding R1). They open 0.1 ns before the drives step by 0.5 V in opposite senses at the start of phi1, which gives +1 V at 50 ns and -1 V at 150 ns of differential output. The transient runs to 200 ns with a step of at most 0.1 ns. Halving it moved settle_ns by under 0.002 ns at every corner. The bench reads only ports: settling to 1 mV of the value at the end of the phi1 phase, the step against the ideal Cs/Cf times the drive, the peak of the output common mode from its value at the edge (finding S2), and the input common mode from vcm as the reset opens. It fails a run whose input common mode starts more than 50 mV from vcm, whose edge does not settle inside its phase, or whose step ends more than 0.1 % from the ideal. The restorer is kept for the operating point only. It reads vcmr, because while the reset ties the outputs to vcm a restorer on vcm sees no error, and it acts through 1e9 ohm, over milliseconds.
+The step bench drives the whole ota in the front end's feedback at beta = 0.5: Cf = 1 pF, Cs = 0.586 pF, which is 1 pF less the 414 fF that each input of the amplifier presents at tt (finding D5), 2 pF on each output and the cmfb phases running at 10 MHz with 2 ns between them. In the phi2 phase before each edge, bench switches of 100 ohm short each Cf and tie both inputs to vcm, as the front end's reset does, because the inputs have no other DC path (finding R1). They open 0.1 ns before the drives step by 0.5 V times Cf/Cs, 0.853 V, in opposite senses at the start of phi1, which gives +1 V at 50 ns and -1 V at 150 ns of differential output. The transient runs to 200 ns with a step of at most 0.1 ns. Halving it moved settle_ns by 0.003 ns at most. The bench reads only ports: settling to 1 mV of the value at the end of the phi1 phase, the step against the ideal Cs/Cf times the drive, the peak of the output common mode from its value at the edge (finding S2), and the input common mode from vcm as the reset opens. It fails a run whose input common mode starts more than 50 mV from vcm, whose edge does not settle inside its phase, or whose step ends more than 0.1 % from the ideal. The restorer is kept for the operating point only. It reads vcmr, because while the reset ties the outputs to vcm a restorer on vcm sees no error, and it acts through 1e9 ohm, over milliseconds.
+
+Before the transient the bench opens the reset and runs one AC point at 100 kHz, with a differential current injected at the outputs and the drives at AC ground. The amplifier's differential input over its differential output is then Cf over the whole capacitance on an input, Cs, Cf and the amplifier's own at that corner. The bench prints it as `beta` and refuses a run outside 0.49 to 0.51, and the window bench reads it in the same way. At 100 kHz the loop holds the tail and fold nodes still, so the gate capacitance of M1 counts whole, and the 1e13 ohm paths carry under a millionth of the current of the capacitors. A probe deck that read the gate current of the inputs found 414.4, 405.1 and 421.7 fF at tt, slow_hot and fast_cold, flat within 0.1 % from 10 Hz to 10 MHz, which gives 0.4999, 0.5022 and 0.4981 by hand, as the benches print. On the stand-ins of `tests/benches/test_step.py` and `test_window.py` the printed beta matches Cf / (Cs + Cf + Cin) within 1e-5, a stand-in whose input capacitance puts beta at 0.489 or 0.511 is refused, and one at 0.491 or 0.509 passes.
+
+Figures of `signoff sim signoff/ota.toml step` on the schematic netlists of commit 49fa31f:
 
 | Figure | Row or goal | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| settling, worse edge (ns) | <= 40 | 27.2 | 33.6 | 22.9 |
-| step error (%) | < 0.1 | 0.0009 | 0.0084 | 0.0007 |
-| peak of the output common mode (mV) | <= 100 | 14.3 | 12.3 | 22.6 |
-| input common mode at the rising edge (mV) | within 50 | 0.13 | 0.06 | 0.22 |
-| fitted time constant of the tail (ns) | | 3.244 | 4.287 | 2.542 |
-| start of the fit after the edge (ns) | | 14.7 | 17.1 | 13.2 |
-| largest residual of the fit (% of the step) | | 0.0055 | 0.0037 | 0.0084 |
+| beta | 0.49 to 0.51 | 0.4999 | 0.5022 | 0.4981 |
+| settling, worse edge (ns) | <= 40 | 23.4 | 28.4 | 20.1 |
+| step error (%) | < 0.1 | 0.0013 | 0.0029 | 0.0007 |
+| peak of the output common mode (mV) | <= 100 | 16.5 | 15.6 | 25.6 |
+| input common mode at the rising edge (mV) | within 50 | 0.14 | 0.06 | 0.23 |
+| fitted time constant of the tail (ns) | | 2.598 | 3.426 | 2.041 |
+| start of the fit after the edge (ns) | | 13.4 | 15.2 | 12.2 |
+| largest residual of the fit (% of the step) | | 0.0078 | 0.0052 | 0.0122 |
 
-The 100 mV goal on the common-mode peak leaves each output, already 0.5 V from vcm, inside the 0.73 V that the sizing gives each side at slow_hot with every output device at its saturation voltage, with the 50 mV saturation goal to spare. The sizing forecasts 21.4 ns of settling at tt at beta 0.5. At Cs = 0.585 pF the bench read 23.4 ns.
+The 100 mV goal on the common-mode peak leaves each output, already 0.5 V from vcm, inside the 0.73 V that the sizing gives each side at slow_hot with every output device at its saturation voltage, with the 50 mV saturation goal to spare. The sizing forecasts 21.4, 26.4 and 18.1 ns of settling at beta 0.5. With Cs = 1 pF, where beta is 0.414, the same netlists settled in 27.2, 33.6 and 22.9 ns, and the common-mode peak read 14.3, 12.4 and 22.6 mV.
 
-`benches/step_fit.py` runs after each step run. It reads the wave that the deck writes, takes each edge from the last point whose error exceeds 5 % of the step to the end of its amplify phase, and fits one and two exponentials with the amplitudes solved exactly for each pair of time constants. A second term counts only if both terms hold at least 0.01 % of the step with standard errors under 5 %, and a second fit from 10 % finds them within 5 %. No corner resolves a second term: each edge is one exponential to 0.009 % of the step. The fitted 3.244 ns at tt is a pole at 49.1 MHz, against the hand crossover of 47.8 MHz above. The doublets sit at the auxiliary unity-gain frequencies of the window bench, 208 and 130 MHz, which are time constants of 0.76 and 1.22 ns. w4 lies above beta w5, so they are the fast terms. By the start of the fit they have decayed by e^(-14.7/1.22), to under a millionth of their size, so an unresolved tail is what the window predicts. The fit's tests recover known constants of synthetic tails within 5 % in either order and on both edges, find no second term in a single exponential, and refuse a missing, truncated or garbled wave.
+`benches/step_fit.py` runs after each step run. It reads the wave that the deck writes, takes each edge from the last point whose error exceeds 5 % of the step to the end of its amplify phase, and fits one and two exponentials with the amplitudes solved exactly for each pair of time constants. A second term counts only if both terms hold at least 0.01 % of the step with standard errors under 5 %, and a second fit from 10 % finds them within 5 %. No corner resolves a second term: each edge is one exponential to 0.013 % of the step. The fitted 2.598 ns at tt is a pole at 61.3 MHz, against the hand crossover of 59.5 MHz above. The doublets sit at the auxiliary unity-gain frequencies of the window bench, 209 and 129 MHz, which are time constants of 0.76 and 1.23 ns. w4 lies above beta w5, so they are the fast terms. By the start of the fit they have decayed by e^(-13.4/1.23), to 2e-5 of their size, so an unresolved tail is what the window predicts. The fit's tests recover known constants of synthetic tails within 5 % in either order and on both edges, find no second term in a single exponential, and refuse a missing, truncated or garbled wave.
 
-M4 carries the difference of M3 and M1, so the steered side of the pair takes its current (finding R3). `make m4-current` runs `step_devices` with `signoff sim --schematic` at each corner and holds the least M4 current at 20 % of its quiescent current. It misses that goal at every corner (`make m4-current` at commit 6e0f567):
+M4 carries the difference of M3 and M1, so the steered side of the pair takes its current (finding R3). `make m4-current` runs `step_devices` with `signoff sim --schematic` at each corner and holds the least M4 current at 20 % of its quiescent current. It misses that goal at every corner (`python -m benches.m4_current`, as `make m4-current` runs it, on the schematic netlists of commit 49fa31f with the front end at beta = 0.5):
 
 | Corner | Least M4 current (uA) | Quiescent (uA) | Ratio (%) |
 |---|---|---|---|
-| tt | 21.0 | 271.3 | 7.76 |
-| slow_hot | 36.2 | 271.1 | 13.4 |
-| fast_cold | 7.39 | 271.7 | 2.72 |
+| tt | 6.75 | 271.3 | 2.49 |
+| slow_hot | 15.4 | 271.1 | 5.69 |
+| fast_cold | 1.40 | 271.6 | 0.51 |
 
-The deck sums the drain current of the 16 fingers of each side. Its quiescent 271.26 uA at tt matches the 271.30 uA that `show m` gives for the same fingers at the operating point of op_devices, and while the pair stays fully steered, from 2 to 4 ns after the edge, the starved side carries 115 to 126 uA at fast_cold, against 421 - 300 = 121 uA by hand. The dip lasts about 1 ns at each edge on the side whose output falls. The 0.1 ns input edge lifts the tail node by 0.15 V, and its charge flows through the steered device, whose drain current peaks at 1.06 mA at fast_cold. The fold node falls before aux_p can answer, and M4 nearly turns off. A 1 ns drive edge still leaves 18.8 uA at fast_cold. Settling meets its row at every corner regardless. The miss is listed as `kagstack:goal:m4_min_ua`.
+With Cs = 1 pF the same netlists gave 21.1, 36.2 and 7.39 uA (7.78, 13.4 and 2.72 %). Each drive puts the same 0.5 pC through Cs at the edge, but at beta = 0.5 it lands on about 1.67 pF in place of 2.08 pF, so by hand each input jumps by 0.30 V instead of 0.24 V before the amplifier answers, and the steered device takes more of the tail's charge.
+
+The deck sums the drain current of the 16 fingers of each side. Its quiescent 271.26 uA at tt matches the 271.30 uA that `show m` gives for the same fingers at the operating point of op_devices. The rest of this paragraph was read with Cs = 1 pF. While the pair stays fully steered, from 2 to 4 ns after the edge, the starved side carries 115 to 126 uA at fast_cold, against 421 - 300 = 121 uA by hand. The dip lasts about 1 ns at each edge on the side whose output falls. The 0.1 ns input edge lifts the tail node by 0.15 V, and its charge flows through the steered device, whose drain current peaks at 1.06 mA at fast_cold. The fold node falls before aux_p can answer, and M4 nearly turns off. A 1 ns drive edge still leaves 18.8 uA at fast_cold. Settling meets its row at every corner regardless. The miss is listed as `kagstack:goal:m4_min_ua`.
 
 ## Clocked start-up
 
 The startup bench runs the ota for 52 clock cycles with no restorer, in the step bench's front end, with its reset switches on phi2 and its drives alternating at every phi1 (finding S1). A bench switch holds cmfb at 0.3 V, and then at vdd - 0.3 V, for the operating point and opens at 0.5 ns, so the bias network starts from its own operating point and only cmfb is off. One sample is taken at the end of each phi1 phase. The bench prints the output common-mode error from vcm at the last sample, the first cycle from which it stays within 50 mV, and vcm from vdd/2 at the last sample. The 52 cycles are twice the slowest convergence of the error, 26 cycles at fast_cold from near vdd. Halving the 0.5 ns step moved the errors by 0.1 mV.
 
+Figures of `signoff sim signoff/ota.toml startup` on the schematic netlists of commit 49fa31f, with the front end at beta = 0.5:
+
 | Start | Figure | Goal | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| cmfb near vss | error from vcm (mV) | <= 50 | 8.6 | 5.6 | 14.4 |
-| cmfb near vss | cycle within 50 mV | | 11 | 13 | 16 |
-| cmfb near vss | vcm from vdd/2 (mV) | <= 50 | 18.1 | 17.9 | 30.2 |
-| cmfb near vdd | error from vcm (mV) | <= 50 | 6.9 | 3.7 | 13.0 |
+| cmfb near vss | error from vcm (mV) | <= 50 | 7.8 | 5.4 | 12.9 |
+| cmfb near vss | cycle within 50 mV | | 11 | 13 | 15 |
+| cmfb near vss | vcm from vdd/2 (mV) | <= 50 | 18.2 | 18.5 | 29.2 |
+| cmfb near vdd | error from vcm (mV) | <= 50 | 6.0 | 3.6 | 11.6 |
 | cmfb near vdd | cycle within 50 mV | | 19 | 22 | 26 |
-| cmfb near vdd | vcm from vdd/2 (mV) | <= 50 | 9.9 | 28.0 | 11.8 |
+| cmfb near vdd | vcm from vdd/2 (mV) | <= 50 | 10.2 | 27.4 | 12.9 |
 
-While both outputs sit at a rail, the reset drags the vcm port through the shorted Cf, to within about 0.15 V of that rail, so the error from vcm reads small from the first cycle. vcm takes 37 to 48 cycles to come within 50 mV of vdd/2, hence its own goal at the last sample. A probe deck that read vcmr found it pushed about 550 mV off at slow_hot by the charge of Cs in phi1, and still 59 mV off at cycle 40. The cycle counts and the last samples still move by 0.1 to 0.4 mV per cycle at cycle 52.
+With Cs = 1 pF the same netlists read errors of 8.5, 5.5 and 14.3 mV from near vss and 6.8, 3.6 and 12.9 mV from near vdd, and the first cycle within 50 mV from near vss at fast_cold was 16.
+
+While both outputs sit at a rail, the reset drags the vcm port through the shorted Cf, to within about 0.15 V of that rail, so the error from vcm reads small from the first cycle. vcm takes 37 to 47 cycles to come within 50 mV of vdd/2, hence its own goal at the last sample. A probe deck that read vcmr found it pushed about 550 mV off at slow_hot by the charge of Cs in phi1, and still 59 mV off at cycle 40. The cycle counts and the last samples still move by 0.1 to 0.4 mV per cycle at cycle 52.
+
+## Crossings
+
+The locked corners join slow process to 3.0 V and 125 C and fast process to 3.6 V and -40 C. `signoff/crossings.toml` adds 16 further conditions inside the specification's ranges (design review, cases S4 and S5): slow and fast process at the other two ends of supply and temperature, the skewed process corners sf and fs at 3.0 and 3.6 V, each at -40 and 125 C, and the kit's resistors and capacitors at their low and high corners against typical, slow and fast transistors. The file includes `signoff/ota.toml`, so it runs the ota's cells and benches under the same rows, and the three locked corners come with it, tt among them as the typical corner that signoff asks for. For the thick-oxide devices the kit's fs section holds the slow NMOS and the fast PMOS.
+
+`make crossings` runs `python -m benches.crossings`, which calls `signoff sim signoff/crossings.toml BENCH --schematic --corner NAME -j 1 --out build/crossings/NAME/BENCH` for op, loop, noise, step and op_devices at each of the file's own corners, with as many runs at once as the process may use cores (`JOBS` sets another count). Each run writes into a folder of its own, because signoff empties its output folder at the start of a run. Every figure is held to the binding rows of the specification that read it, with the limits taken from the specification itself, and the least saturation margin of op_devices is held to 50 mV, as in `make margins`. A margin is counted as a share of its limit, for example (40 - settle_ns) / 40, and the least share of each crossing is printed. signoff sim exits 1 when one of its own rows misses, and only that exit is accepted. Any other exit, a figure that is not printed and a line that cannot be read fail the study (exit 2). A miss passes only while `signoff/pending` lists it under `kagstack:crossings:CROSSING:ROW`, where ROW is the name of the specification's row or `saturation`, and a listed key under which nothing misses fails as well (exit 1). The study is not part of `make test` or CI. Its tests on canned signoff output (`tests/benches/test_crossings.py`) are among the bench tests.
+
+The figures below were printed by `python -m benches.crossings --jobs 4` on the block netlists of commit 49fa31f, with the step bench's front end at beta = 0.5. The 80 runs took 248 s on four cores.
+
+| Crossing | Process | VDD (V) | T (C) | R and C | gain (dB) | ugf (MHz) | phase_margin (deg) | settling (ns) | noise (nV/rtHz) | supply_current (mA) | saturation (mV) | Device | Least margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | | | >= 85 | >= 50 | >= 60 | <= 40 | <= 15 | <= 1.5 | >= 50 | | |
+| ss_30v_cold | ss | 3.0 | -40 | nominal | 117.3 | 154.8 | 81.85 | 20.65 | 7.873 | 1.296 | 73.53 | xcore.xm0_0 | supply_current 13.6 % |
+| ss_36v_hot | ss | 3.6 | 125 | nominal | 114.3 | 97.70 | 82.76 | 27.81 | 11.73 | 1.300 | 109.1 | xcore.xm0_0 | supply_current 13.3 % |
+| ff_30v_hot | ff | 3.0 | 125 | nominal | 108.8 | 97.70 | 82.61 | 27.81 | 11.70 | 1.299 | 92.78 | xcore.xm0_0 | supply_current 13.4 % |
+| ff_36v_cold | ff | 3.6 | -40 | nominal | 117.9 | 160.2 | 82.00 | 20.30 | 7.812 | 1.301 | 63.84 | xcore.xm0_0 | supply_current 13.3 % |
+| sf_30v_cold | sf | 3.0 | -40 | nominal | 116.6 | 157.0 | 81.71 | 20.54 | 7.838 | 1.297 | 26.98 | xaux_p.xpcm1r0_0 | saturation -46.0 % |
+| sf_30v_hot | sf | 3.0 | 125 | nominal | 110.1 | 97.71 | 82.48 | 27.84 | 11.69 | 1.298 | 93.58 | xcore.xm0_0 | supply_current 13.5 % |
+| sf_36v_cold | sf | 3.6 | -40 | nominal | 119.2 | 160.0 | 81.83 | 20.32 | 7.814 | 1.300 | 63.35 | xcore.xm0_0 | supply_current 13.3 % |
+| sf_36v_hot | sf | 3.6 | 125 | nominal | 112.9 | 99.10 | 82.62 | 27.52 | 11.64 | 1.301 | 95.45 | xbias.xbref_0 | supply_current 13.2 % |
+| fs_30v_cold | fs | 3.0 | -40 | nominal | 116.2 | 154.5 | 82.06 | 20.60 | 7.878 | 1.296 | 73.06 | xcore.xm0_0 | supply_current 13.6 % |
+| fs_30v_hot | fs | 3.0 | 125 | nominal | 110.0 | 96.12 | 82.77 | 28.08 | 11.80 | 1.297 | 64.77 | xcore.xm0c_0 | supply_current 13.5 % |
+| fs_36v_cold | fs | 3.6 | -40 | nominal | 118.8 | 157.8 | 82.18 | 20.46 | 7.840 | 1.299 | 75.98 | xcore.xm0_0 | supply_current 13.4 % |
+| fs_36v_hot | fs | 3.6 | 125 | nominal | 112.8 | 97.74 | 82.89 | 27.78 | 11.73 | 1.301 | 108.3 | xcore.xm0_0 | supply_current 13.3 % |
+| tt_passives_low | tt | 3.3 | 27 | low | 115.4 | 127.5 | 82.41 | 23.17 | 9.388 | 1.300 | 81.73 | xcore.xm0_0 | supply_current 13.4 % |
+| tt_passives_high | tt | 3.3 | 27 | high | 115.4 | 124.4 | 82.20 | 23.68 | 9.388 | 1.297 | 81.73 | xcore.xm0_0 | supply_current 13.5 % |
+| ss_30v_hot_passives_low | ss | 3.0 | 125 | low | 111.4 | 97.31 | 82.75 | 27.82 | 11.79 | 1.298 | 92.31 | xcore.xm0c_0 | supply_current 13.5 % |
+| ff_36v_cold_passives_high | ff | 3.6 | -40 | high | 117.9 | 158.0 | 81.90 | 20.53 | 7.812 | 1.300 | 63.84 | xcore.xm0_0 | supply_current 13.4 % |
+
+Every binding row is met at every crossing. The supply current is nearest its row at 15 of the 16 crossings, 13.2 to 13.6 % under it, and moves by under 0.5 % across them. Settling is slowest at fs_30v_hot (28.08 ns, 29.8 % under its row), where the UGF is also the lowest (96.12 MHz) and the noise the highest (11.80 nV/rtHz), and the gain is lowest at ff_30v_hot (108.8 dB). At the eight sf and fs crossings the bench lies within 1 dB of the sizing's forecast of the gain and within 4 % of its UGF and noise, and settles 1.9 to 2.1 ns slower (Sizing of the amplifier, Crossings). At ss_30v_cold, where the review expected the tail node to fall lowest, M0 keeps 73.5 mV.
+
+The least saturation margin of a crossing belongs to M0 at most crossings, to its cascode m0c at fs_30v_hot and ss_30v_hot_passives_low, and to bref of the bias at sf_36v_hot. The one miss is at sf_30v_cold, where the whole common-mode sense pair pcm1 of aux_p falls under the 50 mV goal. The run's device listing gives 26.98 mV to each of the four fingers of its reference half (xpcm1r0_0 the first) and 38.71 mV to each of the four of its sense half, while M0 keeps 61.89 mV there against the sizing's 62.1 mV. The miss is listed as `kagstack:crossings:sf_30v_cold:saturation`.
 
 ## Faults
 
 The fault `short_nmos_cascode` halves L of M5 in the sizes, and its entry asks that the gain row fail on the schematic (`spec:gain/schematic`, because the row itself stays open while no layout exists). It is a miss: the gain read 109.8 dB at tt, 107.9 dB at slow_hot and 111.0 dB at fast_cold, against the sizing's 110, 108 and 112 dB, all above the 85 dB row. The design is not weakened to catch it.
 
-The fault `aux_compensation_removed` drops both MiM compensation capacitors of aux_p, from the sizes and from the stage builder, so the gates of M4 see only 130 fF (129.6 fF at tt) in place of 479 fF. It has three entries, all on the schematic. Figures of `signoff run signoff/ota.toml` at commit 6e0f567:
+The fault `aux_compensation_removed` drops both MiM compensation capacitors of aux_p, from the sizes and from the stage builder, so the gates of M4 see only 130 fF (129.6 fF at tt) in place of 479 fF. It has three entries, all on the schematic. Figures of `signoff sim signoff/ota.toml window` and `step` on the netlists that `make blocks` builds from commit 49fa31f with the patch applied, with the front end at beta = 0.5:
 
 | Entry | Item | tt | slow_hot | fast_cold | Sizing forecast | Result |
 |---|---|---|---|---|---|---|
-| `aux_compensation_removed_margin` | `spec:aux_p_margin/schematic`, at least 45 deg | 12.1 deg | 14.6 deg | 9.9 deg | 5.7, 7.5, 4.3 deg | caught |
-| `aux_compensation_removed_window` | `spec:w4_p_position_high/schematic`, at most 1 | 0.881 | 0.853 | 0.908 | 0.929, 0.911, 0.942 | miss |
-| `aux_compensation_removed_settling` | `spec:settling/schematic`, at most 40 ns | 27.3 ns | 33.7 ns | 23.0 ns | 24.2, 26.6, 22.8 ns | miss |
+| `aux_compensation_removed_margin` | `spec:aux_p_margin/schematic`, at least 45 deg | 11.9 deg | 14.4 deg | 9.7 deg | 5.7, 7.5, 4.3 deg | caught |
+| `aux_compensation_removed_window` | `spec:w4_p_position_high/schematic`, at most 1 | 0.869 | 0.839 | 0.896 | 0.929, 0.911, 0.942 | miss |
+| `aux_compensation_removed_settling` | `spec:settling/schematic`, at most 40 ns | 23.4 ns | 28.5 ns | 20.1 ns | 24.2, 26.6, 22.8 ns | miss |
 
-Without the capacitor w4 of aux_p rises to 794, 630 and 980 MHz, still under w6, and its loop keeps 10 to 15 degrees of margin. A loop that poor rings in the regulation of the fold node, but at w4 near 800 MHz the ringing has died out long before the settling band is reached. The tail fit of the faulted step still finds one time constant (3.247 ns at tt against 3.244 ns), and settling moves by 0.1 ns at most. The main loop at unity feedback reads 84.3 degrees at tt and 84.0 degrees at fast_cold with the fault, against 82.3 and 82.1 without it. The sizing's half circuit, whose devices carry the drain and source junctions that the schematic leaves out, finds the faulted main loop gain falling through 1 three times at tt and fast_cold and reads no margin there (review finding D4). With those junctions added to ota_core, aux_p and aux_n in a copy of the faulted netlists, the loop bench peaks at 1.01 at tt and 1.25 at fast_cold, and at fast_cold the loop rings up in a transient, so the faulted amplifier is expected to lose its unity-feedback margin once the blocks are extracted. The goals cannot carry a fault entry in signoff, so the two rows that the entries aim at are binding rows of the project and wait, like the specification's rows, for the layout of the blocks.
+Without the capacitor w4 of aux_p rises to 793, 630 and 979 MHz, still under w6, and its loop keeps 10 to 14 degrees of margin. A loop that poor rings in the regulation of the fold node, but at w4 near 800 MHz the ringing has died out long before the settling band is reached. The tail fit of the faulted step still finds one time constant (2.599 ns at tt against 2.598 ns), and settling moves by 0.04 ns at most. The main loop at unity feedback reads 84.3 degrees at tt and 84.0 degrees at fast_cold with the fault, against 82.3 and 82.1 without it. The sizing's half circuit, whose devices carry the drain and source junctions that the schematic leaves out, finds the faulted main loop gain falling through 1 three times at tt and fast_cold and reads no margin there (review finding D4). With those junctions added to ota_core, aux_p and aux_n in a copy of the faulted netlists, the loop bench peaks at 1.01 at tt and 1.25 at fast_cold, and at fast_cold the loop rings up in a transient, so the faulted amplifier is expected to lose its unity-feedback margin once the blocks are extracted. The goals cannot carry a fault entry in signoff, so the two rows that the entries aim at are binding rows of the project and wait, like the specification's rows, for the layout of the blocks.
