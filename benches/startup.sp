@@ -39,6 +39,12 @@ vhold hold 0 pwl(0 1 0.4n 1 0.5n 0)
 .model hold sw vt=0.5 vh=0 ron=1 roff=1e15
 shold cmfb start hold 0 hold
 
+* the kit's xhigh_po body resistance falls with the voltage across it and turns negative far past the
+* rail, which gives the operating point a root with the vcm ladder taps hundreds of volts off; the taps
+* start from their divider values
+.nodeset v(xdut.xbias.vcm_ladder_1)={5*vdd/6} v(xdut.xbias.vcm_ladder_2)={4*vdd/6}
++ v(xdut.xbias.vcm_ladder_4)={2*vdd/6} v(xdut.xbias.vcm_ladder_5)={vdd/6}
+
 * at ngspice's default gmin the junctions of the off switches on cmfb leak up to a picoampere from a
 * node that holds its level only by charge
 .option gmin=1e-15

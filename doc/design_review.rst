@@ -366,15 +366,24 @@ amplifier.
        ``test_fault_main_margin_refused_where_a_dense_sweep_falls_twice``
        and the fault entries ``aux_compensation_removed_*``.
    * - D5
-     - With Cs = Cf = 1 pF the input capacitance of M1 (415 fF) sets beta
+     - With Cs = Cf = 1 pF the input capacitance of M1 (415 fF) set beta
        at 0.41, where the sizing holds it at 0.5 with Cs = 1 pF less that
-       capacitance, so the bench's beta w5 reads 0.77 times the sizing's and
+       capacitance, so the bench's beta w5 read 0.77 times the sizing's and
        settling 27 % longer.
      - low
-     - The benches keep the front end's 1 pF, the harder case for the
-       settling row. At Cs = 0.585 pF the step read 23.4 ns and beta w5
-       67.7 MHz at tt, against the sizing's 21.4 ns and 67.8 MHz.
-     - The window and step benches.
+     - The step, step_devices, window, cmloop and startup benches take
+       Cf = 1 pF and Cs = 0.586 pF, 1 pF less the 414 fF that the gate
+       current of the inputs reads at tt, and scale the drive by Cf/Cs so
+       that the output step stays 1 V. The step and window benches print
+       beta, the amplifier's differential input over its output at 100 kHz
+       for a current injected at the outputs, and refuse a run outside 0.49
+       to 0.51. It reads 0.4999, 0.5022 and 0.4981 at tt, slow_hot and
+       fast_cold. Settling reads 23.4, 28.4 and 20.1 ns, and beta w5 67.7,
+       50.9 and 86.9 MHz against the sizing's 67.8, 51.4 and 86.6 MHz.
+     - ``beta`` of the step and window benches;
+       ``test_beta_just_inside_the_band_passes`` and
+       ``test_beta_just_outside_the_band_fails`` in
+       ``tests/benches/test_step.py`` and ``test_window.py``.
 
 Findings of the review of the block layout plan
 -----------------------------------------------
@@ -514,12 +523,15 @@ that carries it is built and the rule is met.
        the tail node can fall near 0.25 V and take M0 out of saturation.
        None of the three locked corners combines ss or 3.0 V with -40 C.
      - ``make crossings`` runs the op, loop, noise and step benches of the
-       ota at every crossing and holds them to the binding limits. The
-       crossings stay outside CI. The sizing forecasts every binding row at
-       every crossing (``doc/sizing.md``, Crossings). All are met, and the
-       tail node keeps 0.10 V above the saturation voltages of M0 and its
-       cascode at slow_cold and 0.06 V at fs, 3.0 V, -40 C, the least of all
-       conditions. (``kagstack:review:S4``)
+       ota, and op_devices for the saturation margin of every device, at the
+       16 crossings of ``signoff/crossings.toml``, and holds each figure to
+       the binding rows of the specification and each device to 50 mV. The
+       crossings stay outside CI. The blocks meet every binding row at every
+       crossing: settling reads 28.09 ns at most (fs, 3.0 V, 125 C), the gain
+       108.7 dB at least (ff, 3.0 V, 125 C), the UGF 96.3 MHz and the phase
+       margin 81.6 degrees at least, the noise 11.80 nV/rtHz and the supply
+       current 1.300 mA at most. At slow_cold (ss, 3.0 V, -40 C) M0 keeps
+       73.5 mV of saturation margin, the least of any device there.
    * - S5
      - The kit's skewed corners sf and fs are never simulated, although the
        specification covers every process corner of the kit.
@@ -536,12 +548,15 @@ that carries it is built and the rule is met.
        and 0.90 V in its fs section, and 0.77 V against 0.70 V in fs at
        125 C. For these thick-oxide devices the kit's fs section is the one
        with slow NMOS and fast PMOS.
-     - ``make crossings`` adds sf and fs at 3.0 V and 3.6 V, each at -40 C
-       and 125 C, with the benches and limits of S4. aux_n is sized as a
-       folded stage, so its input pair does not set the M5 gate level, and
-       the sizing's forecast at the eight sf and fs conditions meets every
-       binding row, with the gain at 108 dB or more.
-       (``kagstack:review:S5``)
+     - ``make crossings`` includes sf and fs at 3.0 V and 3.6 V, each at
+       -40 C and 125 C, with the benches and limits of S4. aux_n is sized as
+       a folded stage, so its input pair does not set the M5 gate level.
+       Every binding row is met at all eight, with the gain at 110.0 dB or
+       more. The first run found the common-mode sense pair pcm1 of aux_p at
+       26.98 mV at sf, 3.0 V, -40 C, because at 0.5 um its threshold sat
+       on the short-channel drop that the sf section deepens. At 1 um it
+       keeps 162.0 mV there, and the least device of the eight is M0, with
+       61.9 mV at sf, 3.0 V, -40 C.
 
 Findings of the third review
 ----------------------------

@@ -1,6 +1,6 @@
 import math
 
-from sizing import kit
+from sizing import devices, kit
 from sizing.limits import LIMITS
 from sizing.network import fastest_growth, unity_crossing
 from sizing.operating_point import BIAS_NODES, PASSES, _bias, _fingers, scaled, small_signals
@@ -68,6 +68,37 @@ def cm_operating(design, point, folder=None):
             raise SizingError(f"{name} is out of saturation at {point.corner.name}: vds {bias.vds:.3f} V "
                               f"under vdsat {small[name].vdsat:.3f} V")
     return small
+
+
+# each sense stage: its pair, the diode of the sense half, the mirror of that diode, and the way its loop moves
+# the sensed node to take current from the sense half
+SENSE_STAGES = {"p": ("pcm1", "pcmd", "pcmm", -1.0), "n": ("ncm1", "ncmd", "ncmm", 1.0)}
+
+
+def sense_figures(design, point, cm):
+    """Margin of each sense pair above its saturation voltage, the offset of the sensed node from its
+    reference that the mirror's copy error leaves, and the sigma of that offset from threshold mismatch.
+
+    A half is two devices. The mirror's drain sits on the gate of pcmn or ncmp, well away from the diode's,
+    so at one gate voltage it copies with an error, which the loop cancels by moving the sensed node until
+    the sense half carries that much less current."""
+    vdd, nodes, sizes = point.corner.vdd, point.nodes, design.sizes
+    across = {"p": vdd - cm["pcmd"].vgs - (nodes["f"] - cm["pcm1"].vgs),
+              "n": nodes["s5"] + cm["ncm1"].vgs - cm["ncmd"].vgs}
+    figures = {}
+    for name, (pair, diode, mirror, sense) in SENSE_STAGES.items():
+        half = 2 * cm[pair].gm
+        copy = cm[diode].gm / cm[diode].id * (cm[diode].vgs - cm[mirror].vgs)
+        area = {role: sizes[role].w * sizes[role].l for role in (pair, diode, mirror)}
+        pair_sigma = devices.MISMATCH[sizes[pair].device] / math.sqrt(area[pair])
+        mirror_sigma = devices.MISMATCH[sizes[diode].device] * math.sqrt(1 / area[diode] + 1 / area[mirror])
+        figures[f"sense_{name}_margin_mv"] = (across[name] - cm[pair].vdsat) * 1e3
+        figures[f"sense_{name}_pair_vgs_v"] = cm[pair].vgs
+        figures[f"sense_{name}_diode_vgs_v"] = cm[diode].vgs
+        figures[f"sense_{name}_copy_error"] = copy
+        figures[f"sense_{name}_offset_mv"] = sense * 2 * copy * cm[diode].id / half * 1e3
+        figures[f"sense_{name}_sigma_mv"] = math.hypot(pair_sigma, 2 * cm[diode].gm / half * mirror_sigma) * 1e3
+    return figures
 
 
 def cm_circuit(design, point, cm, refresh=False):
@@ -143,7 +174,8 @@ CM_LOOPS = {"main": "cmfb", "p": "pcn", "n": "ncn"}
 
 def cm_figures(design, point, folder=None):
     """Unity-gain frequency and phase margin of the three common-mode loops, the lower of the two
-    phases of cmfb, with every other loop closed; and the fastest growing common-mode mode."""
+    phases of cmfb, with every other loop closed; the fastest growing common-mode mode; and the figures of
+    the two sense stages."""
     cm = cm_operating(design, point, folder)
     figures = {}
     for name, gate in CM_LOOPS.items():
@@ -159,6 +191,7 @@ def cm_figures(design, point, folder=None):
         figures[f"cm_{name}_gain_db"] = 20 * math.log10(gain)
     figures["cm_growth_per_us"] = max(fastest_growth(cm_circuit(design, point, cm, refresh))
                                       for refresh in (False, True)) / 1e6
+    figures.update(sense_figures(design, point, cm))
     return figures
 
 

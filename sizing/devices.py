@@ -17,6 +17,9 @@ DRAIN_LIMITS = (0.3, 1.5)
 SPOT = 1e6
 DIFFUSION = 0.29
 
+# kit mismatch, threshold only, in V um, per device
+MISMATCH = {"nfet": 8.2e-3, "pfet": 12e-3}
+
 COLUMNS = (
     "l", "vds", "vgs", "id_w", "gm_id", "gds_id", "gmb_id", "ft", "vth", "vdsat",
     "cgg_w", "cgs_w", "cgd_w", "cdb_w", "csb_w", "sth_w", "sfl_w",

@@ -13,15 +13,21 @@ from sizing.ota import (BIAS_BRANCHES, LADDERS, REFERENCE, REFERENCE_DECOUPLING,
 from sizing.small_signal import (doublet_figures, growth_figure, half_circuit, input_lag_figures, loop_figures,
                                  position, reciprocal, window_figures)
 
-# crossings of the plan run outside CI, and the skewed process corners of the second review
+# crossings of the plan, run outside CI by make crossings, with the skewed process corners of the second
+# review at every end of supply and temperature
 CROSSINGS = (
-    kit.Corner("slow_cold", "ss", 3.0, -40.0, "high", "high"),
-    kit.Corner("fast_hot_low", "ff", 3.0, 125.0, "low", "low"),
-    kit.Corner("passives_high", "ff", 3.3, 27.0, "high", "high"),
-    kit.Corner("passives_low", "ss", 3.3, 27.0, "low", "low"),
+    kit.Corner("ss_30v_cold", "ss", 3.0, -40.0, "nom", "nom"),
+    kit.Corner("ss_36v_hot", "ss", 3.6, 125.0, "nom", "nom"),
+    kit.Corner("ff_30v_hot", "ff", 3.0, 125.0, "nom", "nom"),
+    kit.Corner("ff_36v_cold", "ff", 3.6, -40.0, "nom", "nom"),
 ) + tuple(
     kit.Corner(f"{process}_{vdd * 10:.0f}v_{'cold' if temp < 0 else 'hot'}", process, vdd, temp, "nom", "nom")
     for process in ("sf", "fs") for vdd in (3.0, 3.6) for temp in (-40.0, 125.0)
+) + (
+    kit.Corner("tt_passives_low", "tt", 3.3, 27.0, "low", "low"),
+    kit.Corner("tt_passives_high", "tt", 3.3, 27.0, "high", "high"),
+    kit.Corner("ss_30v_hot_passives_low", "ss", 3.0, 125.0, "low", "low"),
+    kit.Corner("ff_36v_cold_passives_high", "ff", 3.6, -40.0, "high", "high"),
 )
 
 
@@ -58,17 +64,13 @@ def noise_figure(design, point, folder=None):
     return math.sqrt(2 * total) * 1e9, parts
 
 
-# kit mismatch, threshold only, in V um, per device
-MISMATCH = {"nfet": 8.2e-3, "pfet": 12e-3}
-
-
 def offset_figure(design, point):
     """Sigma of the input-referred offset from threshold mismatch of M1, M3 and M6, in mV."""
     gm1 = point.small["m1"].gm
     total = 0.0
     for name in ("m1", "m3", "m6"):
         size = design.sizes[name]
-        sigma = MISMATCH[size.device] / math.sqrt(size.w * size.l)
+        sigma = devices.MISMATCH[size.device] / math.sqrt(size.w * size.l)
         total += 2 * (sigma * point.small[name].gm / gm1) ** 2
     return math.sqrt(total) * 1e3
 
@@ -187,8 +189,29 @@ def design_all(folder=None):
     return design
 
 
+def _local(design, corner):
+    """The design with the compensation plates' capacitance at one corner."""
+    return replace(design, compensation={name: design.capacitors[name].capacitance(corner)
+                                         for name in ("aux_p", "aux_n")})
+
+
 def at_corner(design, corner, folder=None):
     """Predictions at one corner, with the compensation plates' capacitance at that corner."""
-    local = replace(design, compensation={name: design.capacitors[name].capacitance(corner)
-                                          for name in ("aux_p", "aux_n")})
-    return predict(local, corner, folder)
+    return predict(_local(design, corner), corner, folder)
+
+
+def common_mode_at(design, corner, folder=None):
+    """The common-mode figures alone at one corner, for attempts that change only the common-mode stages."""
+    local = _local(design, corner)
+    first = operating(local, corner, folder=folder)
+    mirrors = mirrors_at(local, corner, first, folder)
+    point = operating(local, corner, mirrors, folder=folder, start=first)
+    return Prediction(corner=corner.name, figures=cm_figures(local, point, folder)), point
+
+
+def condition(name):
+    """A locked corner or a crossing, by name."""
+    for entry in list(kit.corners()) + list(CROSSINGS):
+        if entry.name == name:
+            return entry
+    raise SizingError(f"no corner or crossing {name}")

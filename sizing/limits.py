@@ -25,6 +25,9 @@ COMPENSATION_SHARE = 2 / 3
 SHARE_TARGET = 0.72
 NOISE_SLOW_HOT = 13.0
 
+# the project's saturation goal: vds over vdsat of every device at every corner and crossing
+SATURATION_MV = 50.0
+
 
 # picking the worst
 

@@ -48,7 +48,7 @@ ROLES = (
     Role("p5", "aux_p", "nfet", 0.5, 12.0, 35e-6, 2, 0.5, "NMOS cascode"),
     Role("p6", "aux_p", "nfet", 1.0, 9.0, 25e-6, 2, 0.4, "NMOS sink, gate on the auxiliary NMOS line"),
     Role("p6c", "aux_p", "nfet", 1.0, 9.0, 10e-6, 2, 0.4, "NMOS sink beside p6, gate from the common-mode loop"),
-    Role("pcm1", "aux_p", "nfet", 0.5, 14.0, 5e-6, 4, 0.6, "common-mode sense pair, two devices a side"),
+    Role("pcm1", "aux_p", "nfet", 1.0, 14.0, 5e-6, 4, 0.6, "common-mode sense pair, two devices a side"),
     Role("pcm0", "aux_p", "nfet", 1.0, 9.0, 20e-6, 1, 0.6, "common-mode sense tail"),
     Role("pcm0c", "aux_p", "nfet", 0.5, 12.0, 20e-6, 1, 1.0, "cascode of the common-mode sense tail, gate on ncas"),
     Role("pcmd", "aux_p", "pfet", 1.0, 9.0, 10e-6, 1, 1.0, "common-mode PMOS diode"),

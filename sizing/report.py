@@ -8,13 +8,14 @@ from pathlib import Path
 from sizing import forecast, kit, limits, operating_point, ota, regulated_cascode
 from sizing.report_faults import fault_table, faults_text
 from sizing.report_tables import (ROWS, attempt_table, bias_table, cascode_table, cm_table, crossing_table,
-                                  figure_table, number, size_table, swing_table, tail_text, window_table)
+                                  figure_table, number, sense_attempt_table, sense_text, size_table, swing_table,
+                                  tail_text, window_table)
 from sizing.toml_files import COMMAND, PREDICTIONS, ROOT, SIZES, predictions_toml, sizes_toml
 
 DOC = ROOT / "doc" / "sizing.md"
 
 
-def document(design, predictions, crossed, seconds, tried=(), bench=None, swung=()):
+def document(design, predictions, crossed, seconds, tried=(), bench=None, swung=(), sensed=()):
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     tt = next(p.figures for p in predictions if p.corner == ota.SIZING_CORNER)
     fails = [(key, row) for key, row, _, _ in ROWS if any(limits.fails(p, key) for p in predictions)]
@@ -203,6 +204,34 @@ def document(design, predictions, crossed, seconds, tried=(), bench=None, swung=
         "",
         cm_table(predictions),
         "",
+        "The margin of each sense pair is the diode's drain less the pair's common source less the pair's saturation "
+        "voltage. For aux_p the drain sits a vgs of pcmd under vdd and the common source a vgs of pcm1 under f, which "
+        "the loop holds on vref_p, so the margin follows the thresholds of the two devices far more than their "
+        "widths. The offset rows give only the part of the offset of f or s5 from its reference that the copy "
+        "error of the mirror leaves, and the sigma from threshold mismatch. A difference between the current that "
+        "p6c or n6c must carry and the current of its diode moves f and s5 as well, and is not modelled. " +
+        sense_text(predictions + list(crossed)),
+        "",
+    ]
+    if sensed:
+        lines += [
+            "The least margin of the aux_p pair is at sf, 3.0 V and -40 C, where f sits low with vref_p, the slow "
+            "PMOS of the section puts the diodes' drains low and its fast NMOS puts the common source high. In the "
+            "first sizing the pair was drawn at 0.5 um, where the kit's NMOS threshold falls under its long-channel "
+            "value, furthest in the sf section, and the pair held less than the goal there. Half the current at the "
+            "same gm/ID leaves both vgs where they were. Diodes at gm/ID 14 lower their vgs by less than the pair "
+            "at 1 um raises its own. Diodes at 0.5 um lower their vgs further, but there pcmm, whose vds is well "
+            "above the diode's, copies with an error several times larger, which the loop cancels by moving f "
+            "away from vref_p. The pair at 1 um takes the vgs of the long-channel threshold and keeps the diodes "
+            "as they were. Its larger gate area lowers the sigma of the offset of f, and the larger gm and output "
+            "resistance raise the loop's gain and unity-gain frequency at the cost of a few degrees of phase "
+            "margin. The attempts below were made at "
+            f"{SENSE_CORNER} by the same run, each with the pair's gm/ID of 14.",
+            "",
+            sense_attempt_table(sensed),
+            "",
+        ]
+    lines += [
         "## Fault predictions",
         "",
         "The fault forecasts keep the drain and source junctions of every finger, which the schematic netlists "
@@ -216,8 +245,8 @@ def document(design, predictions, crossed, seconds, tried=(), bench=None, swung=
     lines += faults_text(predictions)
     if crossed:
         lines += ["", "## Crossings", "",
-                  "The crossings of the specification and the skewed process corners sf and fs at 3.0 and 3.6 V, "
-                  "each at -40 and 125 C, are predicted with the same model. Their noise comes from ngspice .noise "
+                  "The crossings of the plan, with the skewed process corners sf and fs at both ends of the supply "
+                  "and of the temperature, are predicted with the same model. Their noise comes from ngspice .noise "
                   "of one finger of M1, M3 and M6, because the tables hold the locked corners only. The "
                   "crossings are run on the blocks by `make crossings` once the blocks exist, and these figures "
                   "are the sizing's forecast of that run.", "", crossing_table(crossed)]
@@ -269,6 +298,8 @@ CHECKS = (
      "auxiliary sources and sinks", "test_bias_lines_leave_the_headroom_at_tt", "5 mV"),
     ("balance of the common-mode sense halves", "ngspice operating point of the sense pair and its two diodes",
      "test_sense_halves_drain_into_equal_diodes", "0.5 %"),
+    ("margin of the sense pairs and copy error of their mirrors", "ngspice operating point of the sense pair, its "
+     "tail, its diodes and its mirror", "test_sense_stage_against_ngspice", "10 mV and 25 %"),
     ("noise of a current source", "ngspice .noise of the device", "test_current_source_noise_against_ngspice",
      "25 %"),
     ("noise table", "ngspice .noise of one device", "test_devices.py::test_table_noise_matches_a_direct_run", "25 %"),
@@ -305,13 +336,34 @@ SWING_ATTEMPTS = (
 )
 
 
-def attempts(folder, entries=ATTEMPTS, corner_name=ota.SIZING_CORNER, label="attempt"):
-    corner = kit.corner(corner_name)
+# attempts at the margin of the aux_p sense pair where it is least, each against the sizes of ota.py
+SENSE_CORNER = "sf_30v_cold"
+FIRST_PAIR = {"pcm1": {"l": 0.5}}
+HALF_CURRENT = {"pcm1": {"l": 0.5, "current": 2.5e-6}, **{name: {"current": 10e-6} for name in ("pcm0", "pcm0c")},
+                **{name: {"current": 5e-6} for name in ("pcmd", "pcmr", "pcmm", "pcmn")}}
+
+
+def diodes(**changes):
+    return {name: dict(changes) for name in ("pcmd", "pcmr", "pcmm")}
+
+
+SENSE_ATTEMPTS = (
+    ("pair at 0.5 um, diodes at 1 um and gm/ID 9 (the first sizing)", FIRST_PAIR),
+    ("as the first, the sense stage at half its current", HALF_CURRENT),
+    ("as the first, diodes at gm/ID 14", {**FIRST_PAIR, **diodes(gm_id=14.0)}),
+    ("as the first, diodes at 0.5 um", {**FIRST_PAIR, **diodes(l=0.5)}),
+    ("as the first, diodes at 0.5 um and gm/ID 14", {**FIRST_PAIR, **diodes(l=0.5, gm_id=14.0)}),
+    ("pair at 1 um (the sizes above)", {}),
+)
+
+
+def attempts(folder, entries=ATTEMPTS, corner_name=ota.SIZING_CORNER, label="attempt", evaluate=forecast.at_corner):
+    corner = forecast.condition(corner_name)
     found = []
     for index, (about, changes) in enumerate(entries):
         with ota.roles_changed(changes):
             design = forecast.design_all(folder=folder / f"{label}{index}")
-            prediction, point = forecast.at_corner(design, corner, folder / f"{label}{index}")
+            prediction, point = evaluate(design, corner, folder / f"{label}{index}")
         found.append((about, design, prediction, point))
     return found
 
@@ -338,11 +390,12 @@ def main(argv=None):
     design, predictions, crossed = run(arguments.folder, workers=arguments.workers)
     tried = attempts(arguments.folder)
     swung = attempts(arguments.folder, SWING_ATTEMPTS, "slow_hot", "swing")
+    sensed = attempts(arguments.folder, SENSE_ATTEMPTS, SENSE_CORNER, "sense", forecast.common_mode_at)
     bench = regulated_cascode.run_bench(arguments.folder / "regulated_cascode")
     seconds = time.perf_counter() - start
     SIZES.write_text(sizes_toml(design))
     PREDICTIONS.write_text(predictions_toml(predictions))
-    DOC.write_text(document(design, predictions, crossed, seconds, tried, bench, swung))
+    DOC.write_text(document(design, predictions, crossed, seconds, tried, bench, swung, sensed))
     print(figure_table(predictions))
     print()
     print(crossing_table(crossed))

@@ -117,6 +117,14 @@ CM_ROWS = (
     ("cm_n_pm_deg", "phase margin of the aux_n common-mode loop", "deg", f">= {common_mode.CM_MARGIN:g}"),
     ("cm_n_gain_db", "DC loop gain of the aux_n common-mode loop", "dB", f">= {common_mode.CM_GAIN:g}"),
     ("cm_growth_per_us", "fastest growing common-mode mode, 0 when every mode decays", "1/us", "0"),
+    ("sense_p_margin_mv", "margin of the aux_p sense pair above its saturation voltage", "mV",
+     f">= {limits.SATURATION_MV:g}"),
+    ("sense_p_offset_mv", "offset of f from vref_p that the copy error of pcmm leaves", "mV", ""),
+    ("sense_p_sigma_mv", "sigma of that offset from threshold mismatch of the pair, pcmd and pcmm", "mV", ""),
+    ("sense_n_margin_mv", "margin of the aux_n sense pair above its saturation voltage", "mV",
+     f">= {limits.SATURATION_MV:g}"),
+    ("sense_n_offset_mv", "offset of s5 from vref_n that the copy error of ncmm leaves", "mV", ""),
+    ("sense_n_sigma_mv", "sigma of that offset from threshold mismatch of the pair, ncmd and ncmm", "mV", ""),
 )
 
 
@@ -133,6 +141,37 @@ def cm_fails(prediction):
     if figures["cm_growth_per_us"] != 0:
         failed.append("growing common mode")
     return failed
+
+
+def sense_fails(prediction):
+    """The sense pairs, as aux_p or aux_n, that hold less than the saturation goal in one prediction."""
+    return [f"aux_{name}" for name in common_mode.SENSE_STAGES
+            if prediction.figures[f"sense_{name}_margin_mv"] < limits.SATURATION_MV]
+
+
+def sense_text(predictions):
+    """The least margin of each sense pair over every prediction."""
+    parts = []
+    for name in common_mode.SENSE_STAGES:
+        least = min(predictions, key=lambda p: p.figures[f"sense_{name}_margin_mv"])
+        parts.append(f"aux_{name} {number(least.figures[f'sense_{name}_margin_mv'])} mV at {least.corner}")
+    return (f"Over the corners and the crossings the least margins of the sense pairs are {' and '.join(parts)}, "
+            f"against the goal of {limits.SATURATION_MV:g} mV that every device is held to.")
+
+
+def sense_attempt_table(found):
+    lines = ["| Attempt | pcm1 W x L (um) | pcmd, pcmr, pcmm W x L (um) | vgs of pcm1, pcmd (V) | pcm1 margin (mV) | "
+             "offset of f (mV) | sigma of the offset (mV) | UGF (MHz) | phase margin (deg) | DC loop gain (dB) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for about, design, prediction, point in found:
+        pair, diode = design.sizes["pcm1"], design.sizes["pcmd"]
+        figures = prediction.figures
+        lines.append(f"| {about} | {pair.w:.3g} x {pair.l:g} | {diode.w:.3g} x {diode.l:g} | "
+                     f"{figures['sense_p_pair_vgs_v']:.3f}, {figures['sense_p_diode_vgs_v']:.3f} | "
+                     f"{number(figures['sense_p_margin_mv'])} | {number(figures['sense_p_offset_mv'])} | "
+                     f"{number(figures['sense_p_sigma_mv'])} | {number(figures['cm_p_ugf_mhz'])} | "
+                     f"{number(figures['cm_p_pm_deg'])} | {number(figures['cm_p_gain_db'])} |")
+    return "\n".join(lines)
 
 
 def size_table(design):
@@ -216,14 +255,15 @@ def crossing_fails(prediction):
         failed.append("start-up")
     if not all(0 < figures[key] < 1 for key in ("w4_p_position", "w4_n_position")):
         failed.append("window")
+    failed += [f"{name} sense margin" for name in sense_fails(prediction)]
     return failed + cm_fails(prediction)
 
 
 def crossing_table(crossed):
     lines = ["| Crossing | Process | VDD (V) | T (C) | R and C | " +
              " | ".join(key for key in CROSSING_ROWS) + " | margins of M0, m0c (V) | bst vgs (V) | "
-             "w4_position p, n | common-mode pm main, p, n (deg) | Rows failed |",
-             "|---|---|---|---|---|" + "---|" * len(CROSSING_ROWS) + "---|---|---|---|---|"]
+             "w4_position p, n | common-mode pm main, p, n (deg) | sense pair margins p, n (mV) | Rows failed |",
+             "|---|---|---|---|---|" + "---|" * len(CROSSING_ROWS) + "---|---|---|---|---|---|"]
     for prediction in crossed:
         corner = next(entry for entry in forecast.CROSSINGS if entry.name == prediction.corner)
         figures = prediction.figures
@@ -234,5 +274,6 @@ def crossing_table(crossed):
                      f"{number(figures['bst_vgs_v'], 2)} | "
                      f"{number(figures['w4_p_position'], 2)}, {number(figures['w4_n_position'], 2)} | "
                      f"{', '.join(number(figures[f'cm_{name}_pm_deg']) for name in common_mode.CM_LOOPS)} | "
+                     f"{', '.join(number(figures[f'sense_{name}_margin_mv']) for name in common_mode.SENSE_STAGES)} | "
                      f"{', '.join(failed) if failed else 'none'} |")
     return "\n".join(lines)

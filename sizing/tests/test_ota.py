@@ -516,6 +516,56 @@ def test_sense_halves_drain_into_equal_diodes(sized, name, tmp_path):
     assert abs(railed - 1.0) > 0.02, railed
 
 
+@pytest.mark.parametrize("name", ["p", "n"])
+def test_sense_stage_against_ngspice(sized, name, tmp_path):
+    # every gate of the pair on the sensed node's level: the margin of a reference device, and the current of
+    # the mirror against that of the sense diode with the mirror's drain where the controlled devices' diode
+    # holds it
+    design, predictions, points, _ = sized
+    corner = kit.corner("tt")
+    point = points["tt"]
+    figures = predictions["tt"].figures
+    cm = common_mode.cm_operating(design, point, tmp_path)
+    pair, diode, mirror, _ = common_mode.SENSE_STAGES[name]
+    sizes = design.sizes
+    if name == "p":
+        level, rail, reference, control = point.nodes["f"], "vdd", "pcmr", cm["pcmn"].vgs
+        tail = f"itail common 0 {ota.role('pcm0').current:g}"
+    else:
+        level, rail, reference, control = point.nodes["s5"], "0", "ncmr", corner.vdd - cm["ncmp"].vgs
+        tail = f"itail vdd common {ota.role('ncm0').current:g}"
+    bulk = "0" if sizes[pair].device == "nfet" else "vdd"
+
+    def instances(label, size, drain, gate, source, body):
+        return [devices.instance(f"{label}_{finger}", size.device, drain, gate, source, body, size.finger, size.l, 1)
+                for finger in range(size.fingers)]
+
+    lines = ["* common-mode sense stage", kit.header(corner).rstrip(), f"vsupply vdd 0 {corner.vdd}",
+             f"vlevel level 0 {level:.6f}", f"vcontrol control 0 {control:.6f}", tail]
+    for half, load in (("sense", diode), ("reference", reference)):
+        for index in range(2):
+            lines += instances(f"{half}{index}", sizes[pair], f"{half}_drain", "level", "common", bulk)
+        lines.append(f"vmeter{half} {half}_drain {half}_diode 0")
+        lines += instances(f"{half}diode", sizes[load], f"{half}_diode", f"{half}_diode", rail, rail)
+    lines.append("vmetermirror control mirror_drain 0")
+    lines += instances("mirror", sizes[mirror], "mirror_drain", "sense_diode", rail, rail)
+    device = sizes[pair].device
+    lines += [".control", "op",
+              f"let margin_mv = 1e3 * (abs({devices.probe('reference0_0', device, 'vds')}) - "
+              f"abs({devices.probe('reference0_0', device, 'vdsat')}))",
+              "let copy = abs(i(vmetermirror) / i(vmetersense)) - 1", "print margin_mv copy", ".endc", ".end", ""]
+    measured = kit.figures(kit.run("\n".join(lines), tmp_path, "sense"), ["margin_mv", "copy"])
+    assert measured["margin_mv"] == pytest.approx(figures[f"sense_{name}_margin_mv"], abs=10.0), measured
+    assert devices.within(figures[f"sense_{name}_copy_error"], measured["copy"]), measured
+
+
+def test_sense_pairs_hold_the_saturation_goal(sized):
+    _, predictions, _, crossed = sized
+    for prediction in list(predictions.values()) + crossed:
+        for name in common_mode.SENSE_STAGES:
+            assert prediction.figures[f"sense_{name}_margin_mv"] >= limits.SATURATION_MV, (prediction.corner, name)
+
+
 def test_settling_against_the_hand_figure(sized):
     # one pole at beta gm1 / C, slewing at half the tail current until the linear rate falls to it
     _, predictions, points, _ = sized

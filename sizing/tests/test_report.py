@@ -1,6 +1,6 @@
 import pytest
 
-from sizing import common_mode, forecast, ota, report, report_faults, report_tables, toml_files
+from sizing import common_mode, forecast, limits, ota, report, report_faults, report_tables, toml_files
 
 SOUND = dict(gain_db=100.0, ugf_mhz=120.0, pm_deg=80.0, settle_ns=20.0, noise_nv=10.0, idd_ma=1.2,
              vpp_diff_v=3.0, offset_mv=0.9, fault_l5_gain_db=97.0, fault_p_settle_ns=21.0,
@@ -87,6 +87,21 @@ def test_common_mode_loop_just_past_each_target_fails():
         forecast.Prediction("tt", {**sound, "cm_main_gain_db": common_mode.CM_GAIN - 0.01})) == ["main"]
     assert report_tables.cm_fails(
         forecast.Prediction("tt", {**sound, "cm_growth_per_us": 3.0})) == ["growing common mode"]
+
+
+def test_sense_margin_just_past_the_goal_fails():
+    inside = {f"sense_{name}_margin_mv": limits.SATURATION_MV + 0.01 for name in common_mode.SENSE_STAGES}
+    assert report_tables.sense_fails(forecast.Prediction("tt", inside)) == []
+    past = {**inside, "sense_p_margin_mv": limits.SATURATION_MV - 0.01}
+    assert report_tables.sense_fails(forecast.Prediction("tt", past)) == ["aux_p"]
+
+
+def test_sense_text_names_the_least_margin_in_both_orders():
+    low = forecast.Prediction("sf_30v_cold", {"sense_p_margin_mv": 60.0, "sense_n_margin_mv": 700.0})
+    high = forecast.Prediction("tt", {"sense_p_margin_mv": 400.0, "sense_n_margin_mv": 600.0})
+    for order in ([low, high], [high, low]):
+        text = report_tables.sense_text(order)
+        assert "aux_p 60 mV at sf_30v_cold" in text and "aux_n 600 mV at tt" in text
 
 
 def test_common_mode_table_needs_every_figure():

@@ -29,4 +29,16 @@ sshare top cmfb share vss refresh
 rbias ibias vss 100k
 vmid vcm vss {vdd/2 + shift}
 vbm vbm6 vss 1.1
+
+* the bias block's vcm ladder, whose taps the bench starts from their divider values
+xbias vdd vss ladder
+.ends
+
+.subckt ladder vdd vss
+r0 vdd vcm_ladder_1 1meg
+r1 vcm_ladder_1 vcm_ladder_2 1meg
+r2 vcm_ladder_2 vcm_ladder_3 1meg
+r3 vcm_ladder_3 vcm_ladder_4 1meg
+r4 vcm_ladder_4 vcm_ladder_5 1meg
+r5 vcm_ladder_5 vss 1meg
 .ends

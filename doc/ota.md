@@ -161,7 +161,7 @@ The window and cmloop benches build the amplifier from its five blocks, wired as
 | cap_p, cap_n | the capacitance of each auxiliary output net per side, Im(Y)/w at 100 MHz with fold, sink and the outputs at AC ground; the bench refuses a conductance of a tenth of the susceptance or more |
 | w4_position | log(w4 / beta w5) / log(w6 / beta w5), 0 at the lower edge and 1 at the upper |
 
-Figures of `signoff sim signoff/ota.toml window` on the schematic netlists of commit 49fa31f, with the front end at beta = 0.5:
+Figures of `signoff sim signoff/ota.toml window` on the schematic netlists with the sense pair pcm1 of aux_p at 1 um, with the front end at beta = 0.5:
 
 | Figure | Goal | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -169,17 +169,17 @@ Figures of `signoff sim signoff/ota.toml window` on the schematic netlists of co
 | beta w5 (MHz) | | 67.7 | 50.9 | 86.9 |
 | w4 of aux_p (MHz) | | 209.0 | 142.4 | 299.9 |
 | w4 of aux_n (MHz) | | 129.4 | 98.8 | 167.5 |
-| pole at the fold node, M4 (MHz) | | 1316 | 1110 | 1548 |
+| pole at the fold node, M4 (MHz) | | 1261 | 1065 | 1484 |
 | pole at the M5 source (MHz) | | 1154 | 1024 | 1299 |
 | w6 (MHz) | | 1154 | 1024 | 1299 |
-| w4_position of aux_p | 0 to 1 | 0.398 | 0.342 | 0.458 |
+| w4_position of aux_p | 0 to 1 | 0.397 | 0.342 | 0.457 |
 | w4_position of aux_n | 0 to 1 | 0.229 | 0.221 | 0.242 |
-| margin of the aux_p loop (deg) | >= 45 | 70.6 | 74.2 | 66.2 |
+| margin of the aux_p loop (deg) | >= 45 | 70.1 | 73.8 | 65.7 |
 | margin of the aux_n loop (deg) | >= 45 | 75.9 | 77.8 | 73.8 |
 | aux_p output net (fF) | | 479.1 | 523.0 | 438.3 |
 | aux_n output net (fF) | | 682.3 | 742.9 | 625.2 |
 
-With Cs = 1 pF, where beta is 0.414, the same netlists read a beta w5 of 52.1, 39.3 and 66.9 MHz and w4_position of aux_p of 0.447, 0.394 and 0.505. w4 of either loop moved by under 1 MHz and its margin by under 0.2 degree.
+With pcm1 at 0.5 um the gates of the sense pair loaded the fold node less, and the fold pole read 1316, 1110 and 1548 MHz and the aux_p margin 70.6, 74.2 and 66.2 degrees. With Cs = 1 pF, where beta is 0.414, the netlists of commit 49fa31f read a beta w5 of 52.1, 39.3 and 66.9 MHz and w4_position of aux_p of 0.447, 0.394 and 0.505. w4 of either loop moved by under 1 MHz and its margin by under 0.2 degree.
 
 A margin under 45 degrees peaks the regulation loop by more than 2.3 dB and rings in the doublet, hence the goal. The compensation share of each output net at tt is the MiM capacitance of the sizes over the measured net, 349.5 / 479.1 = 0.73 for aux_p and 493.5 / 682.3 = 0.72 for aux_n.
 
@@ -187,7 +187,7 @@ Hand figures at tt use the device values that `show m` prints at the operating p
 
 | Figure | Hand calculation | Hand | Bench | Sizing |
 |---|---|---|---|---|
-| fold-node pole | (gm4 + gmb4) / 2 pi C_fold, 2.744 mS over 343.6 fF (M4 source 75.5, M1 drain 50.1, M3 drain 177.1, aux_p input gates 40.9) | 1271 MHz | 1316 MHz | 742 MHz |
+| fold-node pole | (gm4 + gmb4) / 2 pi C_fold, 2.744 mS over 343.6 fF (M4 source 75.5, M1 drain 50.1, M3 drain 177.1, aux_p input gates 40.9), with pcm1 at 0.5 um | 1271 MHz | 1316 MHz with pcm1 at 0.5 um, 1261 MHz at 1 um | 742 MHz |
 | M5-source pole | (gm5 + gmb5) / 2 pi C_sink, 2.583 mS over 341.4 fF (M5 source 113.6, M6 drain 136.2, aux_n input gates 91.6) | 1204 MHz | 1154 MHz | 875 MHz |
 | aux_p output net | MiM 349.5, M4 gate 112.4, p4 and p5 drains 15.7 | 477.6 fF | 479.1 fF | |
 | w4 of aux_p | gm of p1 (0.779 mS) times the follower gain of M4 (gm4 / (gm4 + gmb4) = 0.813) over 2 pi 479.1 fF | 210.6 MHz | 209.0 MHz | 181 MHz |
@@ -198,21 +198,21 @@ The bench and the sizing part for two reasons. The block netlists carry no drain
 
 ## Common-mode loops
 
-cmloop breaks three loops, each where it closes and with the others closed: the cmfb loop at the cmfb net between cmfb and ota_core, and the common-mode loops of aux_p and aux_n at the gates of M4 and of M5, with both probes of a pair in phase and the mean of the two sides taken. The restorer sits on the cmfb side of the break, in parallel with Cc, where it loads the break 300 times less than Cc at 10 Hz. The cmfb loop is measured in both phases, phi1 high and phi2 high as DC levels. The phase with the lower margin gives `cm_gain_db`, `cm_ugf_mhz` and `cm_pm_deg`, and the goal on the DC loop gain reads the lower gain of the two phases (`cm_gain_least_db`), because in phi2 Cs joins Cc and raises the gain while it can lower the margin. The goals of the project are 60 degrees or more of margin and 20 dB or more of DC loop gain for every loop (finding S2). Figures of `signoff sim signoff/ota.toml cmloop` on the schematic netlists of commit 49fa31f, with the front end at beta = 0.5:
+cmloop breaks three loops, each where it closes and with the others closed: the cmfb loop at the cmfb net between cmfb and ota_core, and the common-mode loops of aux_p and aux_n at the gates of M4 and of M5, with both probes of a pair in phase and the mean of the two sides taken. The restorer sits on the cmfb side of the break, in parallel with Cc, where it loads the break 300 times less than Cc at 10 Hz. The cmfb loop is measured in both phases, phi1 high and phi2 high as DC levels. The phase with the lower margin gives `cm_gain_db`, `cm_ugf_mhz` and `cm_pm_deg`, and the goal on the DC loop gain reads the lower gain of the two phases (`cm_gain_least_db`), because in phi2 Cs joins Cc and raises the gain while it can lower the margin. The goals of the project are 60 degrees or more of margin and 20 dB or more of DC loop gain for every loop (finding S2). Figures of `signoff sim signoff/ota.toml cmloop` on the schematic netlists with the sense pair pcm1 of aux_p at 1 um, with the front end at beta = 0.5:
 
 | Loop | Figure | tt | slow_hot | fast_cold | Sizing at tt |
 |---|---|---|---|---|---|
-| cmfb | DC loop gain (dB), phi1 / phi2 | 63.7 / 65.0 | 53.9 / 55.1 | 68.3 / 69.7 | 63.5 |
-| cmfb | unity-gain frequency (MHz) | 21.4 | 22.2 | 22.6 | 30.8 |
-| cmfb | margin (deg), phi1 / phi2 | 89.4 / 89.7 | 91.6 / 91.3 | 87.8 / 88.8 | 92.9 |
-| aux_p | DC loop gain (dB) | 36.0 | 34.7 | 36.9 | 33.1 |
-| aux_p | unity-gain frequency (MHz) | 17.7 | 12.3 | 24.4 | 18.3 |
-| aux_p | margin (deg) | 80.9 | 83.1 | 79.2 | 83.9 |
+| cmfb | DC loop gain (dB), phi1 / phi2 | 63.7 / 65.0 | 53.9 / 55.1 | 68.4 / 69.8 | 63.4 |
+| cmfb | unity-gain frequency (MHz) | 21.3 | 22.0 | 22.6 | 30.2 |
+| cmfb | margin (deg), phi1 / phi2 | 89.1 / 89.6 | 91.4 / 91.3 | 87.3 / 88.5 | 92.7 |
+| aux_p | DC loop gain (dB) | 37.2 | 35.8 | 38.3 | 34.4 |
+| aux_p | unity-gain frequency (MHz) | 20.1 | 14.1 | 28.3 | 21.2 |
+| aux_p | margin (deg) | 78.2 | 80.9 | 75.8 | 81.3 |
 | aux_n | DC loop gain (dB) | 34.9 | 35.8 | 34.5 | 33.8 |
 | aux_n | unity-gain frequency (MHz) | 11.4 | 9.0 | 14.5 | 11.7 |
 | aux_n | margin (deg) | 83.4 | 84.3 | 82.4 | 82.6 |
 
-With Cs = 1 pF the same netlists read the cmfb loop's DC gain 1.4 to 1.7 dB higher in both phases and its margins 0.6 to 0.9 degrees lower. The auxiliary common-mode loops moved by under 0.4 degree.
+With pcm1 at 0.5 um the aux_p loop read 36.0, 34.7 and 36.9 dB, 17.7, 12.3 and 24.4 MHz and 80.9, 83.1 and 79.2 degrees; the longer pair raises its gain and crossover and takes 2 to 3.4 degrees of its margin. With Cs = 1 pF the netlists of commit 49fa31f read the cmfb loop's DC gain 1.4 to 1.7 dB higher in both phases and its margins 0.6 to 0.9 degrees lower. The auxiliary common-mode loops moved by under 0.4 degree.
 
 The cmfb crossover reads under the sizing's because the sizing takes Cc as 250 fF at every corner and loads the cmfb net with the two M6 devices alone (1.24 pF), where the bench sees 1.34 to 1.43 pF with the Miller part of M6's gate-drain capacitance. The two phases' margins differ by 1.1 degrees or less, so which phase counts as the lower one differs between the bench and the sizing at tt and fast_cold. `tests/benches/test_cmloop.py` holds the bench to a stand-in of five behavioural blocks whose cmfb loop is a transconductance into a capacitance with one further pole. In phi1 the bench reads 16.81 MHz and 61.03 degrees against 16.75 MHz and 61.05 degrees by hand, and in phi2 22.48 MHz and 53.45 degrees against 22.39 MHz and 53.44 degrees.
 
@@ -276,31 +276,31 @@ The locked corners join slow process to 3.0 V and 125 C and fast process to 3.6 
 
 `make crossings` runs `python -m benches.crossings`, which calls `signoff sim signoff/crossings.toml BENCH --schematic --corner NAME -j 1 --out build/crossings/NAME/BENCH` for op, loop, noise, step and op_devices at each of the file's own corners, with as many runs at once as the process may use cores (`JOBS` sets another count). Each run writes into a folder of its own, because signoff empties its output folder at the start of a run. Every figure is held to the binding rows of the specification that read it, with the limits taken from the specification itself, and the least saturation margin of op_devices is held to 50 mV, as in `make margins`. A margin is counted as a share of its limit, for example (40 - settle_ns) / 40, and the least share of each crossing is printed. signoff sim exits 1 when one of its own rows misses, and only that exit is accepted. Any other exit, a figure that is not printed and a line that cannot be read fail the study (exit 2). A miss passes only while `signoff/pending` lists it under `kagstack:crossings:CROSSING:ROW`, where ROW is the name of the specification's row or `saturation`, and a listed key under which nothing misses fails as well (exit 1). The study is not part of `make test` or CI. Its tests on canned signoff output (`tests/benches/test_crossings.py`) are among the bench tests.
 
-The figures below were printed by `python -m benches.crossings --jobs 4` on the block netlists of commit 49fa31f, with the step bench's front end at beta = 0.5. The 80 runs took 248 s on four cores.
+The figures below were printed by `make crossings JOBS=6` on the block netlists of this change, with the sense pair pcm1 of aux_p at 1 um (Sizing of the amplifier, Common-mode sense pairs) and the step bench's front end at beta = 0.5. The 80 runs took 141 s at six at once.
 
 | Crossing | Process | VDD (V) | T (C) | R and C | gain (dB) | ugf (MHz) | phase_margin (deg) | settling (ns) | noise (nV/rtHz) | supply_current (mA) | saturation (mV) | Device | Least margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | | | | | >= 85 | >= 50 | >= 60 | <= 40 | <= 15 | <= 1.5 | >= 50 | | |
-| ss_30v_cold | ss | 3.0 | -40 | nominal | 117.3 | 154.8 | 81.85 | 20.65 | 7.873 | 1.296 | 73.53 | xcore.xm0_0 | supply_current 13.6 % |
-| ss_36v_hot | ss | 3.6 | 125 | nominal | 114.3 | 97.70 | 82.76 | 27.81 | 11.73 | 1.300 | 109.1 | xcore.xm0_0 | supply_current 13.3 % |
-| ff_30v_hot | ff | 3.0 | 125 | nominal | 108.8 | 97.70 | 82.61 | 27.81 | 11.70 | 1.299 | 92.78 | xcore.xm0_0 | supply_current 13.4 % |
-| ff_36v_cold | ff | 3.6 | -40 | nominal | 117.9 | 160.2 | 82.00 | 20.30 | 7.812 | 1.301 | 63.84 | xcore.xm0_0 | supply_current 13.3 % |
-| sf_30v_cold | sf | 3.0 | -40 | nominal | 116.6 | 157.0 | 81.71 | 20.54 | 7.838 | 1.297 | 26.98 | xaux_p.xpcm1r0_0 | saturation -46.0 % |
-| sf_30v_hot | sf | 3.0 | 125 | nominal | 110.1 | 97.71 | 82.48 | 27.84 | 11.69 | 1.298 | 93.58 | xcore.xm0_0 | supply_current 13.5 % |
-| sf_36v_cold | sf | 3.6 | -40 | nominal | 119.2 | 160.0 | 81.83 | 20.32 | 7.814 | 1.300 | 63.35 | xcore.xm0_0 | supply_current 13.3 % |
-| sf_36v_hot | sf | 3.6 | 125 | nominal | 112.9 | 99.10 | 82.62 | 27.52 | 11.64 | 1.301 | 95.45 | xbias.xbref_0 | supply_current 13.2 % |
-| fs_30v_cold | fs | 3.0 | -40 | nominal | 116.2 | 154.5 | 82.06 | 20.60 | 7.878 | 1.296 | 73.06 | xcore.xm0_0 | supply_current 13.6 % |
-| fs_30v_hot | fs | 3.0 | 125 | nominal | 110.0 | 96.12 | 82.77 | 28.08 | 11.80 | 1.297 | 64.77 | xcore.xm0c_0 | supply_current 13.5 % |
-| fs_36v_cold | fs | 3.6 | -40 | nominal | 118.8 | 157.8 | 82.18 | 20.46 | 7.840 | 1.299 | 75.98 | xcore.xm0_0 | supply_current 13.4 % |
-| fs_36v_hot | fs | 3.6 | 125 | nominal | 112.8 | 97.74 | 82.89 | 27.78 | 11.73 | 1.301 | 108.3 | xcore.xm0_0 | supply_current 13.3 % |
-| tt_passives_low | tt | 3.3 | 27 | low | 115.4 | 127.5 | 82.41 | 23.17 | 9.388 | 1.300 | 81.73 | xcore.xm0_0 | supply_current 13.4 % |
-| tt_passives_high | tt | 3.3 | 27 | high | 115.4 | 124.4 | 82.20 | 23.68 | 9.388 | 1.297 | 81.73 | xcore.xm0_0 | supply_current 13.5 % |
-| ss_30v_hot_passives_low | ss | 3.0 | 125 | low | 111.4 | 97.31 | 82.75 | 27.82 | 11.79 | 1.298 | 92.31 | xcore.xm0c_0 | supply_current 13.5 % |
-| ff_36v_cold_passives_high | ff | 3.6 | -40 | high | 117.9 | 158.0 | 81.90 | 20.53 | 7.812 | 1.300 | 63.84 | xcore.xm0_0 | supply_current 13.4 % |
+| ss_30v_cold | ss | 3.0 | -40 | nominal | 117.3 | 155.1 | 81.74 | 20.66 | 7.873 | 1.295 | 73.53 | xcore.xm0_0 | supply_current 13.6 % |
+| ss_36v_hot | ss | 3.6 | 125 | nominal | 114.2 | 97.87 | 82.66 | 27.82 | 11.73 | 1.300 | 109.1 | xcore.xm0_0 | supply_current 13.4 % |
+| ff_30v_hot | ff | 3.0 | 125 | nominal | 108.7 | 97.87 | 82.51 | 27.82 | 11.70 | 1.298 | 92.78 | xcore.xm0_0 | supply_current 13.4 % |
+| ff_36v_cold | ff | 3.6 | -40 | nominal | 117.8 | 160.7 | 81.88 | 20.30 | 7.812 | 1.300 | 63.84 | xcore.xm0_0 | supply_current 13.3 % |
+| sf_30v_cold | sf | 3.0 | -40 | nominal | 116.5 | 157.4 | 81.57 | 20.54 | 7.838 | 1.296 | 61.89 | xcore.xm0_0 | supply_current 13.6 % |
+| sf_30v_hot | sf | 3.0 | 125 | nominal | 110.1 | 97.89 | 82.38 | 27.84 | 11.69 | 1.298 | 93.58 | xcore.xm0_0 | supply_current 13.5 % |
+| sf_36v_cold | sf | 3.6 | -40 | nominal | 119.0 | 160.5 | 81.69 | 20.32 | 7.814 | 1.300 | 63.35 | xcore.xm0_0 | supply_current 13.4 % |
+| sf_36v_hot | sf | 3.6 | 125 | nominal | 112.8 | 99.28 | 82.51 | 27.53 | 11.64 | 1.301 | 95.45 | xbias.xbref_0 | supply_current 13.3 % |
+| fs_30v_cold | fs | 3.0 | -40 | nominal | 116.1 | 154.9 | 81.95 | 20.61 | 7.878 | 1.296 | 73.06 | xcore.xm0_0 | supply_current 13.6 % |
+| fs_30v_hot | fs | 3.0 | 125 | nominal | 110.0 | 96.29 | 82.67 | 28.09 | 11.80 | 1.297 | 64.73 | xcore.xm0c_0 | supply_current 13.5 % |
+| fs_36v_cold | fs | 3.6 | -40 | nominal | 118.7 | 158.1 | 82.07 | 20.46 | 7.840 | 1.299 | 75.98 | xcore.xm0_0 | supply_current 13.4 % |
+| fs_36v_hot | fs | 3.6 | 125 | nominal | 112.7 | 97.91 | 82.79 | 27.79 | 11.73 | 1.300 | 108.3 | xcore.xm0_0 | supply_current 13.3 % |
+| tt_passives_low | tt | 3.3 | 27 | low | 115.3 | 127.8 | 82.31 | 23.17 | 9.388 | 1.299 | 81.72 | xcore.xm0_0 | supply_current 13.4 % |
+| tt_passives_high | tt | 3.3 | 27 | high | 115.3 | 124.6 | 82.08 | 23.68 | 9.388 | 1.297 | 81.72 | xcore.xm0_0 | supply_current 13.5 % |
+| ss_30v_hot_passives_low | ss | 3.0 | 125 | low | 111.4 | 97.49 | 82.66 | 27.82 | 11.79 | 1.298 | 92.27 | xcore.xm0c_0 | supply_current 13.5 % |
+| ff_36v_cold_passives_high | ff | 3.6 | -40 | high | 117.8 | 158.4 | 81.78 | 20.53 | 7.812 | 1.299 | 63.84 | xcore.xm0_0 | supply_current 13.4 % |
 
-Every binding row is met at every crossing. The supply current is nearest its row at 15 of the 16 crossings, 13.2 to 13.6 % under it, and moves by under 0.5 % across them. Settling is slowest at fs_30v_hot (28.08 ns, 29.8 % under its row), where the UGF is also the lowest (96.12 MHz) and the noise the highest (11.80 nV/rtHz), and the gain is lowest at ff_30v_hot (108.8 dB). At the eight sf and fs crossings the bench lies within 1 dB of the sizing's forecast of the gain and within 4 % of its UGF and noise, and settles 1.9 to 2.1 ns slower (Sizing of the amplifier, Crossings). At ss_30v_cold, where the review expected the tail node to fall lowest, M0 keeps 73.5 mV.
+Every binding row is met at every crossing, and every device holds the 50 mV goal. The supply current is nearest its row, 13.3 to 13.6 % under it, and moves by under 0.5 % across the crossings. Settling is slowest at fs_30v_hot (28.09 ns, 29.8 % under its row), where the UGF is also the lowest (96.29 MHz) and the noise the highest (11.80 nV/rtHz), and the gain is lowest at ff_30v_hot (108.7 dB). At the eight sf and fs crossings the bench lies within 1 dB of the sizing's forecast of the gain and within 4 % of its UGF and noise, and settles about 2 ns slower (Sizing of the amplifier, Crossings). At ss_30v_cold, where the review expected the tail node to fall lowest, M0 keeps 73.5 mV.
 
-The least saturation margin of a crossing belongs to M0 at most crossings, to its cascode m0c at fs_30v_hot and ss_30v_hot_passives_low, and to bref of the bias at sf_36v_hot. The one miss is at sf_30v_cold, where the whole common-mode sense pair pcm1 of aux_p falls under the 50 mV goal. The run's device listing gives 26.98 mV to each of the four fingers of its reference half (xpcm1r0_0 the first) and 38.71 mV to each of the four of its sense half, while M0 keeps 61.89 mV there against the sizing's 62.1 mV. The miss is listed as `kagstack:crossings:sf_30v_cold:saturation`.
+The least saturation margin of a crossing belongs to M0 at most crossings, 61.89 mV at sf_30v_cold the least, to its cascode m0c at fs_30v_hot and ss_30v_hot_passives_low, and to bref of the bias at sf_36v_hot. With pcm1 at 0.5 um the same study found its reference half at 26.98 mV and its sense half at 38.71 mV at sf_30v_cold, the one miss of the first run. At 1 um the pair keeps 162.0 and 172.3 mV there, and 254.4 mV or more at every other crossing, in a run of `signoff sim signoff/crossings.toml op_devices --schematic` at each crossing.
 
 ## Faults
 

@@ -4,7 +4,7 @@
 
 The device sizes of ota_core, aux_p, aux_n, cmfb and bias are computed in `sizing/ota.py` from gm/ID tables of the kit's thick-oxide devices (`sizing/devices.py`), and the figures of the specification are predicted at each locked corner from a linear model of the differential half circuit whose small-signal values come from ngspice operating points of every device at its own current. The sizes are written to `sizing/ota_sizes.toml` with the crate's parameter names, for the blocks to read.
 
-Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 12:03 UTC, from the tables that `python -m sizing.devices` wrote. The run took 279 s.
+Every figure in this document was made by the run of `python -m sizing.report` that wrote it, on 2026-12-25 13:57 UTC, from the tables that `python -m sizing.devices` wrote. The run took 318 s.
 
 ## Method
 
@@ -45,7 +45,7 @@ In the amplifier the same model gives the zero and the pole of the doublet of ea
 | aux_p | p5 | Nfet5v | 5.66 | 0.5 | 2 | 2 | 35 | NMOS cascode |
 | aux_p | p6 | Nfet5v | 2.225 | 1 | 5 | 2 | 25 | NMOS sink, gate on the auxiliary NMOS line |
 | aux_p | p6c | Nfet5v | 4.515 | 1 | 1 | 2 | 10 | NMOS sink beside p6, gate from the common-mode loop |
-| aux_p | pcm1 | Nfet5v | 1.305 | 0.5 | 2 | 4 | 5 | common-mode sense pair, two devices a side |
+| aux_p | pcm1 | Nfet5v | 3.655 | 1 | 2 | 4 | 5 | common-mode sense pair, two devices a side |
 | aux_p | pcm0 | Nfet5v | 2.225 | 1 | 4 | 1 | 20 | common-mode sense tail |
 | aux_p | pcm0c | Nfet5v | 3.235 | 0.5 | 2 | 1 | 20 | cascode of the common-mode sense tail, gate on ncas |
 | aux_p | pcmd | Pfet5v | 4.81 | 1 | 2 | 1 | 10 | common-mode PMOS diode |
@@ -207,15 +207,34 @@ In the first sizing p6 and n6 were wholly on the common-mode gates, with mirror 
 | Figure | Unit | Target | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | unity-gain frequency of the cmfb loop | MHz |  | 30.2 | 23.8 | 36.6 |
-| phase margin of the cmfb loop, the lower of the two phases | deg | >= 60 | 92.7 | 91.8 | 93.8 |
-| DC loop gain of the cmfb loop | dB | >= 20 | 63.3 | 53.7 | 66.8 |
-| unity-gain frequency of the aux_p common-mode loop | MHz |  | 18.3 | 12.6 | 25.9 |
-| phase margin of the aux_p common-mode loop | deg | >= 60 | 83.9 | 85.3 | 82.4 |
-| DC loop gain of the aux_p common-mode loop | dB | >= 20 | 33.1 | 31.9 | 34.3 |
+| phase margin of the cmfb loop, the lower of the two phases | deg | >= 60 | 92.7 | 91.7 | 93.7 |
+| DC loop gain of the cmfb loop | dB | >= 20 | 63.4 | 53.8 | 66.9 |
+| unity-gain frequency of the aux_p common-mode loop | MHz |  | 21.2 | 14.4 | 30.4 |
+| phase margin of the aux_p common-mode loop | deg | >= 60 | 81.3 | 83.2 | 79.2 |
+| DC loop gain of the aux_p common-mode loop | dB | >= 20 | 34.4 | 33 | 35.7 |
 | unity-gain frequency of the aux_n common-mode loop | MHz |  | 11.7 | 9.09 | 15.1 |
 | phase margin of the aux_n common-mode loop | deg | >= 60 | 82.5 | 83.5 | 81.3 |
 | DC loop gain of the aux_n common-mode loop | dB | >= 20 | 33.8 | 34.1 | 33.7 |
 | fastest growing common-mode mode, 0 when every mode decays | 1/us | 0 | 0 | 0 | 0 |
+| margin of the aux_p sense pair above its saturation voltage | mV | >= 50 | 442 | 455 | 447 |
+| offset of f from vref_p that the copy error of pcmm leaves | mV |  | -8.54 | -9.9 | -8.22 |
+| sigma of that offset from threshold mismatch of the pair, pcmd and pcmm | mV |  | 7.04 | 7.72 | 6.49 |
+| margin of the aux_n sense pair above its saturation voltage | mV | >= 50 | 595 | 560 | 634 |
+| offset of s5 from vref_n that the copy error of ncmm leaves | mV |  | 8.23 | 8.53 | 8.22 |
+| sigma of that offset from threshold mismatch of the pair, ncmd and ncmm | mV |  | 13.3 | 12.5 | 13.9 |
+
+The margin of each sense pair is the diode's drain less the pair's common source less the pair's saturation voltage. For aux_p the drain sits a vgs of pcmd under vdd and the common source a vgs of pcm1 under f, which the loop holds on vref_p, so the margin follows the thresholds of the two devices far more than their widths. The offset rows give only the part of the offset of f or s5 from its reference that the copy error of the mirror leaves, and the sigma from threshold mismatch. A difference between the current that p6c or n6c must carry and the current of its diode moves f and s5 as well, and is not modelled. Over the corners and the crossings the least margins of the sense pairs are aux_p 169 mV at sf_30v_cold and aux_n 365 mV at fs_30v_hot, against the goal of 50 mV that every device is held to.
+
+The least margin of the aux_p pair is at sf, 3.0 V and -40 C, where f sits low with vref_p, the slow PMOS of the section puts the diodes' drains low and its fast NMOS puts the common source high. In the first sizing the pair was drawn at 0.5 um, where the kit's NMOS threshold falls under its long-channel value, furthest in the sf section, and the pair held less than the goal there. Half the current at the same gm/ID leaves both vgs where they were. Diodes at gm/ID 14 lower their vgs by less than the pair at 1 um raises its own. Diodes at 0.5 um lower their vgs further, but there pcmm, whose vds is well above the diode's, copies with an error several times larger, which the loop cancels by moving f away from vref_p. The pair at 1 um takes the vgs of the long-channel threshold and keeps the diodes as they were. Its larger gate area lowers the sigma of the offset of f, and the larger gm and output resistance raise the loop's gain and unity-gain frequency at the cost of a few degrees of phase margin. The attempts below were made at sf_30v_cold by the same run, each with the pair's gm/ID of 14.
+
+| Attempt | pcm1 W x L (um) | pcmd, pcmr, pcmm W x L (um) | vgs of pcm1, pcmd (V) | pcm1 margin (mV) | offset of f (mV) | sigma of the offset (mV) | UGF (MHz) | phase margin (deg) | DC loop gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| pair at 0.5 um, diodes at 1 um and gm/ID 9 (the first sizing) | 2.61 x 0.5 | 9.62 x 1 | 1.138, 1.380 | 31 | -5.05 | 10 | 16.8 | 85.7 | 31 |
+| as the first, the sense stage at half its current | 1.31 x 0.5 | 4.81 x 1 | 1.120, 1.380 | 8.44 | -5.34 | 14.5 | 14.7 | 85.7 | 29.6 |
+| as the first, diodes at gm/ID 14 | 2.61 x 0.5 | 31.5 x 1 | 1.130, 1.292 | 117 | -6.26 | 9.16 | 21.3 | 80.2 | 33.1 |
+| as the first, diodes at 0.5 um | 2.61 x 0.5 | 4.66 x 0.5 | 1.131, 1.303 | 106 | -23 | 14.9 | 19.7 | 86.6 | 32.3 |
+| as the first, diodes at 0.5 um and gm/ID 14 | 2.61 x 0.5 | 17.1 x 0.5 | 1.125, 1.207 | 200 | -35.3 | 12.8 | 21.5 | 84.7 | 33.1 |
+| pair at 1 um (the sizes above) | 7.31 x 1 | 9.62 x 1 | 1.271, 1.380 | 169 | -4.27 | 6.62 | 24.8 | 80.1 | 34.4 |
 
 ## Fault predictions
 
@@ -245,22 +264,26 @@ Without the compensation of aux_n, no row is predicted to fail: settling stays i
 
 ## Crossings
 
-The crossings of the specification and the skewed process corners sf and fs at 3.0 and 3.6 V, each at -40 and 125 C, are predicted with the same model. Their noise comes from ngspice .noise of one finger of M1, M3 and M6, because the tables hold the locked corners only. The crossings are run on the blocks by `make crossings` once the blocks exist, and these figures are the sizing's forecast of that run.
+The crossings of the plan, with the skewed process corners sf and fs at both ends of the supply and of the temperature, are predicted with the same model. Their noise comes from ngspice .noise of one finger of M1, M3 and M6, because the tables hold the locked corners only. The crossings are run on the blocks by `make crossings` once the blocks exist, and these figures are the sizing's forecast of that run.
 
-| Crossing | Process | VDD (V) | T (C) | R and C | gain_db | ugf_mhz | pm_deg | settle_ns | noise_nv | idd_ma | vpp_diff_v | margins of M0, m0c (V) | bst vgs (V) | w4_position p, n | common-mode pm main, p, n (deg) | Rows failed |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | ss | 3 | -40 | high | 118 | 158 | 80.7 | 18.7 | 7.63 | 1.29 | 3.16 | 0.074, 0.13 | -0.19 | 0.39, 0.14 | 94.3, 84.6, 83 | none |
-| fast_hot_low | ff | 3 | 125 | low | 108 | 99 | 82.4 | 25.8 | 11.4 | 1.29 | 2.61 | 0.093, 0.18 | -0.27 | 0.42, 0.26 | 91.9, 84.1, 82 | none |
-| passives_high | ff | 3.3 | 27 | high | 114 | 130 | 81.3 | 21.2 | 9.07 | 1.29 | 3.49 | 0.076, 0.31 | -0.21 | 0.37, 0.16 | 92.9, 84.7, 83.4 | none |
-| passives_low | ss | 3.3 | 27 | low | 116 | 127 | 81.9 | 21.6 | 9.12 | 1.29 | 3.4 | 0.088, 0.24 | -0.23 | 0.46, 0.25 | 92.5, 83, 81.6 | none |
-| sf_30v_cold | sf | 3 | -40 | nom | 117 | 161 | 80.9 | 18.5 | 7.6 | 1.29 | 3.2 | 0.062, 0.22 | -0.17 | 0.43, 0.18 | 93.9, 85.7, 82.5 | none |
-| sf_30v_hot | sf | 3 | 125 | nom | 110 | 99.3 | 81.8 | 25.9 | 11.4 | 1.29 | 2.55 | 0.094, 0.2 | -0.27 | 0.39, 0.24 | 91.7, 84.9, 82.9 | none |
-| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 164 | 81 | 18.2 | 7.55 | 1.29 | 4.25 | 0.064, 0.46 | -0.17 | 0.43, 0.18 | 93.7, 83.9, 82.2 | none |
-| sf_36v_hot | sf | 3.6 | 125 | nom | 112 | 101 | 81.8 | 25.6 | 11.3 | 1.29 | 3.61 | 0.096, 0.44 | -0.27 | 0.39, 0.24 | 91.6, 84.4, 82.6 | none |
-| fs_30v_cold | fs | 3 | -40 | nom | 116 | 157 | 81.5 | 18.6 | 7.63 | 1.29 | 3.19 | 0.074, 0.11 | -0.19 | 0.42, 0.17 | 94.6, 83.7, 82.2 | none |
-| fs_30v_hot | fs | 3 | 125 | nom | 110 | 97.1 | 82.2 | 26.2 | 11.5 | 1.29 | 2.55 | 0.1, 0.079 | -0.29 | 0.39, 0.23 | 92.1, 84.8, 82.7 | none |
-| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 161 | 81.6 | 18.4 | 7.57 | 1.29 | 4.23 | 0.076, 0.34 | -0.19 | 0.43, 0.17 | 94.1, 83.2, 82 | none |
-| fs_36v_hot | fs | 3.6 | 125 | nom | 112 | 98.9 | 82.3 | 25.9 | 11.4 | 1.29 | 3.61 | 0.11, 0.31 | -0.29 | 0.38, 0.23 | 91.7, 84.3, 82.5 | none |
+| Crossing | Process | VDD (V) | T (C) | R and C | gain_db | ugf_mhz | pm_deg | settle_ns | noise_nv | idd_ma | vpp_diff_v | margins of M0, m0c (V) | bst vgs (V) | w4_position p, n | common-mode pm main, p, n (deg) | sense pair margins p, n (mV) | Rows failed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_30v_cold | ss | 3 | -40 | nom | 118 | 158 | 81.1 | 18.7 | 7.63 | 1.29 | 3.16 | 0.074, 0.13 | -0.19 | 0.43, 0.18 | 94.1, 80.8, 82.3 | 308, 574 | none |
+| ss_36v_hot | ss | 3.6 | 125 | nom | 114 | 99 | 82 | 26 | 11.4 | 1.29 | 3.54 | 0.11, 0.34 | -0.29 | 0.4, 0.24 | 91.3, 81.8, 82.5 | 562, 647 | none |
+| ff_30v_hot | ff | 3 | 125 | nom | 108 | 99.1 | 82.1 | 25.8 | 11.4 | 1.29 | 2.61 | 0.093, 0.18 | -0.27 | 0.38, 0.23 | 91.9, 82.5, 82.9 | 487, 524 | none |
+| ff_36v_cold | ff | 3.6 | -40 | nom | 117 | 164 | 81.4 | 18.1 | 7.54 | 1.29 | 4.28 | 0.064, 0.43 | -0.17 | 0.42, 0.17 | 93.8, 80.4, 82.2 | 447, 634 | none |
+| sf_30v_cold | sf | 3 | -40 | nom | 117 | 161 | 80.9 | 18.5 | 7.6 | 1.29 | 3.2 | 0.062, 0.22 | -0.17 | 0.43, 0.18 | 93.7, 80.1, 82.5 | 169, 741 | none |
+| sf_30v_hot | sf | 3 | 125 | nom | 110 | 99.3 | 81.8 | 25.9 | 11.4 | 1.29 | 2.55 | 0.094, 0.2 | -0.27 | 0.39, 0.24 | 91.6, 82.3, 82.9 | 313, 718 | none |
+| sf_36v_cold | sf | 3.6 | -40 | nom | 119 | 164 | 81 | 18.2 | 7.55 | 1.29 | 4.25 | 0.064, 0.46 | -0.17 | 0.43, 0.18 | 93.6, 80, 82.2 | 272, 826 | none |
+| sf_36v_hot | sf | 3.6 | 125 | nom | 112 | 101 | 81.8 | 25.6 | 11.3 | 1.29 | 3.61 | 0.096, 0.44 | -0.27 | 0.39, 0.24 | 91.5, 81.8, 82.6 | 419, 804 | none |
+| fs_30v_cold | fs | 3 | -40 | nom | 116 | 157 | 81.5 | 18.6 | 7.63 | 1.29 | 3.19 | 0.074, 0.11 | -0.19 | 0.42, 0.17 | 94.5, 81.1, 82.2 | 483, 386 | none |
+| fs_30v_hot | fs | 3 | 125 | nom | 110 | 97.1 | 82.2 | 26.2 | 11.5 | 1.29 | 2.55 | 0.1, 0.079 | -0.29 | 0.39, 0.23 | 92.1, 82.6, 82.7 | 628, 365 | none |
+| fs_36v_cold | fs | 3.6 | -40 | nom | 119 | 161 | 81.6 | 18.4 | 7.57 | 1.29 | 4.23 | 0.076, 0.34 | -0.19 | 0.43, 0.17 | 94, 80.5, 82 | 588, 469 | none |
+| fs_36v_hot | fs | 3.6 | 125 | nom | 112 | 98.9 | 82.3 | 25.9 | 11.4 | 1.29 | 3.61 | 0.11, 0.31 | -0.29 | 0.38, 0.23 | 91.6, 82, 82.5 | 736, 449 | none |
+| tt_passives_low | tt | 3.3 | 27 | low | 115 | 128 | 82 | 21.4 | 9.1 | 1.29 | 3.45 | 0.082, 0.27 | -0.22 | 0.45, 0.25 | 92.6, 80.2, 81.7 | 442, 595 | none |
+| tt_passives_high | tt | 3.3 | 27 | high | 115 | 128 | 81.2 | 21.4 | 9.1 | 1.29 | 3.45 | 0.082, 0.27 | -0.22 | 0.37, 0.17 | 92.8, 82.3, 83.3 | 442, 595 | none |
+| ss_30v_hot_passives_low | ss | 3 | 125 | low | 111 | 97.2 | 82.3 | 26.4 | 11.5 | 1.29 | 2.48 | 0.11, 0.1 | -0.29 | 0.43, 0.28 | 91.5, 81.3, 81.9 | 455, 560 | none |
+| ff_36v_cold_passives_high | ff | 3.6 | -40 | high | 117 | 164 | 81 | 18.1 | 7.54 | 1.29 | 4.28 | 0.064, 0.43 | -0.17 | 0.38, 0.13 | 93.9, 81.4, 83 | 447, 634 | none |
 
 ## Checks of the model
 
@@ -285,6 +308,7 @@ Each kind of predicted figure is compared at tt with a hand figure or a second s
 | tail margins of M0 and m0c | half of the tail's margin at slow_hot | `test_tail_margin_shared_at_the_split_corner` | 5 mV |
 | bias voltages at tt | 150 mV above the saturation voltage of M3, M6 and the auxiliary sources and sinks | `test_bias_lines_leave_the_headroom_at_tt` | 5 mV |
 | balance of the common-mode sense halves | ngspice operating point of the sense pair and its two diodes | `test_sense_halves_drain_into_equal_diodes` | 0.5 % |
+| margin of the sense pairs and copy error of their mirrors | ngspice operating point of the sense pair, its tail, its diodes and its mirror | `test_sense_stage_against_ngspice` | 10 mV and 25 % |
 | noise of a current source | ngspice .noise of the device | `test_current_source_noise_against_ngspice` | 25 % |
 | noise table | ngspice .noise of one device | `test_devices.py::test_table_noise_matches_a_direct_run` | 25 % |
 | offset | Pelgrom sigma of the pair alone, and twice it | `test_offset_against_the_hand_formula` | 1 to 2 times |
