@@ -255,18 +255,18 @@ The deck sums the drain current of the 16 fingers of each side. Its quiescent 27
 
 The startup bench runs the ota for 52 clock cycles with no restorer, in the step bench's front end, with its reset switches on phi2 and its drives alternating at every phi1 (finding S1). A bench switch holds cmfb at 0.3 V, and then at vdd - 0.3 V, for the operating point and opens at 0.5 ns, so the bias network starts from its own operating point and only cmfb is off. One sample is taken at the end of each phi1 phase. The bench prints the output common-mode error from vcm at the last sample, the first cycle from which it stays within 50 mV, and vcm from vdd/2 at the last sample. The 52 cycles are twice the slowest convergence of the error, 26 cycles at fast_cold from near vdd. Halving the 0.5 ns step moved the errors by 0.1 mV.
 
-Figures of `signoff sim signoff/ota.toml startup` on the schematic netlists of commit 49fa31f, with the front end at beta = 0.5:
+Figures of `signoff sim signoff/ota.toml startup` on the schematic netlists with the sense pair pcm1 of aux_p at 1 um, with the front end at beta = 0.5:
 
 | Start | Figure | Goal | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| cmfb near vss | error from vcm (mV) | <= 50 | 7.8 | 5.4 | 12.9 |
+| cmfb near vss | error from vcm (mV) | <= 50 | 7.7 | 5.3 | 13.0 |
 | cmfb near vss | cycle within 50 mV | | 11 | 13 | 15 |
-| cmfb near vss | vcm from vdd/2 (mV) | <= 50 | 18.2 | 18.5 | 29.2 |
-| cmfb near vdd | error from vcm (mV) | <= 50 | 6.0 | 3.6 | 11.6 |
+| cmfb near vss | vcm from vdd/2 (mV) | <= 50 | 18.6 | 18.5 | 29.0 |
+| cmfb near vdd | error from vcm (mV) | <= 50 | 5.9 | 3.5 | 11.7 |
 | cmfb near vdd | cycle within 50 mV | | 19 | 22 | 26 |
-| cmfb near vdd | vcm from vdd/2 (mV) | <= 50 | 10.2 | 27.4 | 12.9 |
+| cmfb near vdd | vcm from vdd/2 (mV) | <= 50 | 10.3 | 27.6 | 12.8 |
 
-With Cs = 1 pF the same netlists read errors of 8.5, 5.5 and 14.3 mV from near vss and 6.8, 3.6 and 12.9 mV from near vdd, and the first cycle within 50 mV from near vss at fast_cold was 16.
+On these netlists the operating point of the start from near vdd at tt first fell on a false root, with the taps of the vcm ladder hundreds of volts off and an error of 93.7 V, because the body resistance of the kit's xhigh_po falls with the voltage across it and turns negative far past the rail. The bench therefore starts the four taps of the ladder from their divider values with a nodeset, and its stand-in carries a ladder of its own so that the nodeset has nodes to set. On the netlists of commit 49fa31f, with pcm1 at 0.5 um and no nodeset, the errors read 7.8, 5.4 and 12.9 mV from near vss and 6.0, 3.6 and 11.6 mV from near vdd. With Cs = 1 pF those netlists read errors of 8.5, 5.5 and 14.3 mV from near vss and 6.8, 3.6 and 12.9 mV from near vdd, and the first cycle within 50 mV from near vss at fast_cold was 16.
 
 While both outputs sit at a rail, the reset drags the vcm port through the shorted Cf, to within about 0.15 V of that rail, so the error from vcm reads small from the first cycle. vcm takes 37 to 47 cycles to come within 50 mV of vdd/2, hence its own goal at the last sample. A probe deck that read vcmr found it pushed about 550 mV off at slow_hot by the charge of Cs in phi1, and still 59 mV off at cycle 40. The cycle counts and the last samples still move by 0.1 to 0.4 mV per cycle at cycle 52.
 
