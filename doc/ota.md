@@ -239,15 +239,15 @@ The 100 mV goal on the common-mode peak leaves each output, already 0.5 V from v
 
 `benches/step_fit.py` runs after each step run. It reads the wave that the deck writes, takes each edge from the last point whose error exceeds 5 % of the step to the end of its amplify phase, and fits one and two exponentials with the amplitudes solved exactly for each pair of time constants. A second term counts only if both terms hold at least 0.01 % of the step with standard errors under 5 %, and a second fit from 10 % finds them within 5 %. No corner resolves a second term: each edge is one exponential to 0.013 % of the step. The fitted 2.598 ns at tt is a pole at 61.3 MHz, against the hand crossover of 59.5 MHz above. The doublets sit at the auxiliary unity-gain frequencies of the window bench, 209 and 129 MHz, which are time constants of 0.76 and 1.23 ns. w4 lies above beta w5, so they are the fast terms. By the start of the fit they have decayed by e^(-13.4/1.23), to 2e-5 of their size, so an unresolved tail is what the window predicts. The fit's tests recover known constants of synthetic tails within 5 % in either order and on both edges, find no second term in a single exponential, and refuse a missing, truncated or garbled wave.
 
-M4 carries the difference of M3 and M1, so the steered side of the pair takes its current (finding R3). `make m4-current` runs `step_devices` with `signoff sim --schematic` at each corner and holds the least M4 current at 20 % of its quiescent current. It misses that goal at every corner (`python -m benches.m4_current`, as `make m4-current` runs it, on the schematic netlists of commit 49fa31f with the front end at beta = 0.5):
+M4 carries the difference of M3 and M1, so the steered side of the pair takes its current (finding R3). `make m4-current` runs `step_devices` with `signoff sim --schematic` at each corner and holds the least M4 current at 20 % of its quiescent current. It misses that goal at every corner (`python -m benches.m4_current`, as `make m4-current` runs it in `.ci/run` on a clean clone of commit ddcd16c, with pcm1 at 1 um and the front end at beta = 0.5):
 
 | Corner | Least M4 current (uA) | Quiescent (uA) | Ratio (%) |
 |---|---|---|---|
-| tt | 6.75 | 271.3 | 2.49 |
-| slow_hot | 15.4 | 271.1 | 5.69 |
-| fast_cold | 1.40 | 271.6 | 0.51 |
+| tt | 8.02 | 271.2 | 2.96 |
+| slow_hot | 17.3 | 271.0 | 6.37 |
+| fast_cold | 1.85 | 271.5 | 0.68 |
 
-With Cs = 1 pF the same netlists gave 21.1, 36.2 and 7.39 uA (7.78, 13.4 and 2.72 %). Each drive puts the same 0.5 pC through Cs at the edge, but at beta = 0.5 it lands on about 1.67 pF in place of 2.08 pF, so by hand each input jumps by 0.30 V instead of 0.24 V before the amplifier answers, and the steered device takes more of the tail's charge.
+On the netlists of commit 49fa31f, with pcm1 at 0.5 um, the same front end gave 6.75, 15.4 and 1.40 uA (2.49, 5.69 and 0.51 %). With Cs = 1 pF those netlists gave 21.1, 36.2 and 7.39 uA (7.78, 13.4 and 2.72 %). Each drive puts the same 0.5 pC through Cs at the edge, but at beta = 0.5 it lands on about 1.67 pF in place of 2.08 pF, so by hand each input jumps by 0.30 V instead of 0.24 V before the amplifier answers, and the steered device takes more of the tail's charge.
 
 The deck sums the drain current of the 16 fingers of each side. Its quiescent 271.26 uA at tt matches the 271.30 uA that `show m` gives for the same fingers at the operating point of op_devices. The rest of this paragraph was read with Cs = 1 pF. While the pair stays fully steered, from 2 to 4 ns after the edge, the starved side carries 115 to 126 uA at fast_cold, against 421 - 300 = 121 uA by hand. The dip lasts about 1 ns at each edge on the side whose output falls. The 0.1 ns input edge lifts the tail node by 0.15 V, and its charge flows through the steered device, whose drain current peaks at 1.06 mA at fast_cold. The fold node falls before aux_p can answer, and M4 nearly turns off. A 1 ns drive edge still leaves 18.8 uA at fast_cold. Settling meets its row at every corner regardless. The miss is listed as `kagstack:goal:m4_min_ua`.
 
