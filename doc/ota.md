@@ -306,12 +306,12 @@ The least saturation margin of a crossing belongs to M0 at most crossings, 61.89
 
 The fault `short_nmos_cascode` halves L of M5 in the sizes, and its entry asks that the gain row fail on the schematic (`spec:gain/schematic`, because the row itself stays open while no layout exists). It is a miss: the gain read 109.8 dB at tt, 107.9 dB at slow_hot and 111.0 dB at fast_cold, against the sizing's 110, 108 and 112 dB, all above the 85 dB row. The design is not weakened to catch it.
 
-The fault `aux_compensation_removed` drops both MiM compensation capacitors of aux_p, from the sizes and from the stage builder, so the gates of M4 see only 130 fF (129.6 fF at tt) in place of 479 fF. It has three entries, all on the schematic. Figures of `signoff sim signoff/ota.toml window` and `step` on the netlists that `make blocks` builds from commit 49fa31f with the patch applied, with the front end at beta = 0.5:
+The fault `aux_compensation_removed` drops both MiM compensation capacitors of aux_p, from the sizes and from the stage builder, so the gates of M4 see only 130 fF (129.6 fF at tt) in place of 479 fF. It has three entries, all on the schematic. Figures of the fault entries of `signoff run signoff/ota.toml` in `.ci/run` on a clean clone of commit ddcd16c, with pcm1 at 1 um and the front end at beta = 0.5:
 
 | Entry | Item | tt | slow_hot | fast_cold | Sizing forecast | Result |
 |---|---|---|---|---|---|---|
-| `aux_compensation_removed_margin` | `spec:aux_p_margin/schematic`, at least 45 deg | 11.9 deg | 14.4 deg | 9.7 deg | 5.7, 7.5, 4.3 deg | caught |
-| `aux_compensation_removed_window` | `spec:w4_p_position_high/schematic`, at most 1 | 0.869 | 0.839 | 0.896 | 0.929, 0.911, 0.942 | miss |
+| `aux_compensation_removed_margin` | `spec:aux_p_margin/schematic`, at least 45 deg | 11.3 deg | 13.8 deg | 9.2 deg | 5.7, 7.5, 4.3 deg | caught |
+| `aux_compensation_removed_window` | `spec:w4_p_position_high/schematic`, at most 1 | 0.864 | 0.835 | 0.891 | 0.929, 0.911, 0.942 | miss |
 | `aux_compensation_removed_settling` | `spec:settling/schematic`, at most 40 ns | 23.4 ns | 28.5 ns | 20.1 ns | 24.2, 26.6, 22.8 ns | miss |
 
-Without the capacitor w4 of aux_p rises to 793, 630 and 979 MHz, still under w6, and its loop keeps 10 to 14 degrees of margin. A loop that poor rings in the regulation of the fold node, but at w4 near 800 MHz the ringing has died out long before the settling band is reached. The tail fit of the faulted step still finds one time constant (2.599 ns at tt against 2.598 ns), and settling moves by 0.04 ns at most. The main loop at unity feedback reads 84.3 degrees at tt and 84.0 degrees at fast_cold with the fault, against 82.3 and 82.1 without it. The sizing's half circuit, whose devices carry the drain and source junctions that the schematic leaves out, finds the faulted main loop gain falling through 1 three times at tt and fast_cold and reads no margin there (review finding D4). With those junctions added to ota_core, aux_p and aux_n in a copy of the faulted netlists, the loop bench peaks at 1.01 at tt and 1.25 at fast_cold, and at fast_cold the loop rings up in a transient, so the faulted amplifier is expected to lose its unity-feedback margin once the blocks are extracted. The goals cannot carry a fault entry in signoff, so the two rows that the entries aim at are binding rows of the project and wait, like the specification's rows, for the layout of the blocks.
+Without the capacitor w4 of aux_p rises to 783, 622 and 965 MHz, still under w6, and its loop keeps 9 to 14 degrees of margin. The tail fit and the main loop figures below were read on the netlists of commit 49fa31f. A loop that poor rings in the regulation of the fold node, but at w4 near 800 MHz the ringing has died out long before the settling band is reached. The tail fit of the faulted step still finds one time constant (2.599 ns at tt against 2.598 ns), and settling moves by 0.04 ns at most. The main loop at unity feedback reads 84.3 degrees at tt and 84.0 degrees at fast_cold with the fault, against 82.3 and 82.1 without it. The sizing's half circuit, whose devices carry the drain and source junctions that the schematic leaves out, finds the faulted main loop gain falling through 1 three times at tt and fast_cold and reads no margin there (review finding D4). With those junctions added to ota_core, aux_p and aux_n in a copy of the faulted netlists, the loop bench peaks at 1.01 at tt and 1.25 at fast_cold, and at fast_cold the loop rings up in a transient, so the faulted amplifier is expected to lose its unity-feedback margin once the blocks are extracted. The goals cannot carry a fault entry in signoff, so the two rows that the entries aim at are binding rows of the project and wait, like the specification's rows, for the layout of the blocks.
