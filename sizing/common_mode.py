@@ -5,7 +5,8 @@ from sizing.limits import LIMITS
 from sizing.network import fastest_growth, unity_crossing
 from sizing.operating_point import BIAS_NODES, PASSES, _bias, _fingers, scaled, small_signals
 from sizing.ota import REFRESH, SENSE, SizingError
-from sizing.small_signal import BETA, FEEDBACK, LOAD, Circuit, _break_at, aux_stage, loop_gain, lowest
+from sizing.small_signal import (FEEDBACK, LOAD, Circuit, _break_at, aux_stage, loop_gain, lowest,
+                                  sampling_capacitance)
 
 # the common-mode loops: aux_p and aux_n each sense their input common mode against a reference and
 # set their output common mode through the gates of p6c or n6c, and cmfb senses the outputs through Cc
@@ -120,7 +121,7 @@ def cm_circuit(design, point, cm, refresh=False):
     sense = 2 * (SENSE + (REFRESH if refresh else 0.0))
     network.capacitance("out", "cmfb", sense)
     network.conductance("cmfb", "0", 1e-13)
-    sampling = FEEDBACK * (1 - BETA) / BETA - point.small["m1"].cgg
+    sampling = sampling_capacitance(point)
     network.capacitance("x", "0", 2 * sampling)
     network.capacitance("x", "out", 2 * FEEDBACK)
     network.conductance("x", "0", 1e-13)

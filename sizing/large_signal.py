@@ -6,14 +6,15 @@ import numpy as np
 from sizing.network import bandwidth, settling_time, step_response
 from sizing.operating_point import _bias, small_signals
 from sizing.ota import SENSE, SizingError
-from sizing.small_signal import ACCURACY, BETA, FEEDBACK, FREQUENCIES, LOAD, STEP, closed_loop, half_circuit, lowest
+from sizing.small_signal import (ACCURACY, FEEDBACK, FREQUENCIES, LOAD, STEP, closed_loop, half_circuit, lowest,
+                                  sampling_capacitance)
 
 
 def settling_figures(design, point, **faults):
     """Settling of a 1 V differential step at beta = 0.5: slewing at the tail current, then the
     linear response of the half circuit from the error that slewing leaves."""
     network = closed_loop(design, point, **faults)
-    sampling = FEEDBACK * (1 - BETA) / BETA - point.small["m1"].cgg
+    sampling = sampling_capacitance(point)
     half_step = STEP / 2
     # a step at the source side of Cs puts -Cs times the input step on the summing node
     input_step = half_step * FEEDBACK / sampling

@@ -100,12 +100,17 @@ def with_unity_feedback_load(network, point):
     return network
 
 
+def sampling_capacitance(point):
+    """Cs of the front end, Cf less the input capacitance of M1, so that beta is BETA at this point."""
+    return FEEDBACK * (1 - BETA) / BETA - point.small["m1"].cgg
+
+
 def closed_loop(design, point, driven=False, **faults):
     """Half circuit inside the step bench's capacitive feedback at beta = 0.5, summing node x.
 
     With driven, Cs goes to a source node src, otherwise to ground as after the step."""
     network = half_circuit(design, point, gate="x", **faults)
-    sampling = FEEDBACK * (1 - BETA) / BETA - point.small["m1"].cgg
+    sampling = sampling_capacitance(point)
     if sampling <= 0:
         raise SizingError("input capacitance is larger than Cf")
     network.capacitance("x", "src" if driven else "0", sampling)
