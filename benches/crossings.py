@@ -114,13 +114,8 @@ def binding_rows(path):
 
 def corners(config, root):
     """({name: entry} of every corner of the configuration and its includes, names of its own corners)."""
-    found, own, waiting, seen = {}, [], [root / config], set()
-    while waiting:
-        path = waiting.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        table = read_toml(path)
+    found, own = {}, []
+    for path, table in signoff_sim.tables(config, root, CrossingError):
         for entry in table.get("corner", []):
             name = entry.get("name")
             if not isinstance(name, str):
@@ -128,8 +123,6 @@ def corners(config, root):
             found.setdefault(name, entry)
             if path == root / config:
                 own.append(name)
-        included = table.get("include", [])
-        waiting += [root / name for name in ([included] if isinstance(included, str) else included)]
     if not own:
         raise CrossingError(f"{config} names no corner of its own")
     return found, own

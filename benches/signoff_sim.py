@@ -50,9 +50,9 @@ def summary(text, bench, corner, error):
     return values
 
 
-def corners(config, root, error):
-    """Corner names of a signoff configuration and of the files it includes, all paths from the root."""
-    names, waiting, seen = [], [root / config], set()
+def tables(config, root, error):
+    """(path, table) of a signoff configuration and of every file that it includes, all paths from the root."""
+    found, waiting, seen = [], [root / config], set()
     while waiting:
         path = waiting.pop(0)
         if path in seen:
@@ -63,9 +63,15 @@ def corners(config, root, error):
                 table = tomllib.load(handle)
         except (OSError, tomllib.TOMLDecodeError) as cause:
             raise error(f"cannot read {path}: {cause}") from cause
-        names += [entry.get("name") for entry in table.get("corner", [])]
+        found.append((path, table))
         included = table.get("include", [])
         waiting += [root / name for name in ([included] if isinstance(included, str) else included)]
+    return found
+
+
+def corners(config, root, error):
+    """Corner names of a signoff configuration and of the files it includes."""
+    names = [entry.get("name") for _, table in tables(config, root, error) for entry in table.get("corner", [])]
     if not names:
         raise error(f"{config} names no corner")
     return names
