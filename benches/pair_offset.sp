@@ -1,4 +1,4 @@
-input pair offset, drains held at 2 V, 300 uA ideal tail
+offset of the sweep's 150 um pair (not the amplifier's M1), drains held at 2 V, 300 uA ideal tail
 
 xdut da db ga gb s 0 pair_n_cc2d_w6250_l1000_f24_m1_d2_ptap
 

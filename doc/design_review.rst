@@ -166,7 +166,7 @@ the amplifier are built and simulated, and no block layout is drawn yet.
        ``make against-sizing`` holds the noise bench to the sizing at tt
        within 10 % (9.39 against 9.11 nV/rtHz).
    * - R10
-     - Drawn contact by contact, the input pair (2 x 150 um) needs about
+     - Drawn contact by contact, the plan's input pair (2 x 150 um) needs about
        1,760 licon and mcon boundaries (113 KB), the M3 and M4 stack about
        7,300 (470 KB), and a guard ring of 140 um perimeter reaches 52 KB.
      - medium

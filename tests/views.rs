@@ -106,7 +106,7 @@ fn cost_per_finger(family: &str, fingers: u32) -> (f64, f64) {
 
 #[test]
 fn a_finger_costs_a_few_bytes() {
-    // the amplifier's M3 and input pair; neither needs tap strips at these widths
+    // the plan's M3 row (168 fingers) and the sweep's 150 um pair; neither needs tap strips at these widths
     for (family, fingers) in [("mos_p_w5645_l2000_f{f}_m1_d2_ntap", 168), ("pair_n_cc2d_w6250_l1000_f{f}_m1_d2_ptap", 96)] {
         let (gds, lef) = cost_per_finger(family, fingers);
         println!("{family}: {gds:.2} B of GDS and {lef:.2} B of LEF a finger, from f{fingers} to f{}", 2 * fingers);

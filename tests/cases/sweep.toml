@@ -58,7 +58,7 @@ multiplier = 2
 dummies = 1
 ring = "Double"
 
-# guard rings of each kind, and the one that surrounds the input pair
+# guard rings of each kind, and the one that surrounds the first cc2d pair below
 [[cell]]
 kind = "ring"
 ring = "PTap"
@@ -83,7 +83,8 @@ ring = "PTap"
 width = 38600
 height = 18380
 
-# diff pairs in each pattern; the first cc2d point is the amplifier's input pair
+# diff pairs in each pattern; the first cc2d point is the 150 um pair that the plan estimated
+# for the input pair, not the amplifier's M1 (28 fingers of 5.9 um a side)
 [[cell]]
 kind = "pair"
 device = "Nfet5v"

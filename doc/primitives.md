@@ -107,11 +107,11 @@ The named patterns need fingers times multiplier to be a multiple of 4. The cent
 | b | body, the ring's net |
 | guard | outer ring, only with ring `Double` |
 
-The amplifier's input pair is `pair_n_cc2d_w6250_l1000_f24_m1_d2_ptap`: each side has 24 fingers of 6.25 um by 1 um (150 um by 1 um in all), in two rows with 2 dummy fingers at each row end and a p-tap ring. Its netlist holds `XA0` and `XB0` with `w=150 l=1 nf=24` and four dummies `XDUMMY0` to `XDUMMY3` with `w=12.5 l=1 nf=2`.
+The sweep's first cc2d point, `pair_n_cc2d_w6250_l1000_f24_m1_d2_ptap` (24 fingers of 6.25 um by 1 um a side, 150 um), is the input pair that the architecture plan estimated in its section Budget, drawn before the sizing. The amplifier's M1 is 28 fingers of 5.9 um by 1 um a side (165.2 um), and no sweep point draws it yet. The 150 um pair lies in two rows with 2 dummy fingers at each row end and a p-tap ring. Its netlist holds `XA0` and `XB0` with `w=150 l=1 nf=24` and four dummies `XDUMMY0` to `XDUMMY3` with `w=12.5 l=1 nf=2`.
 
-## Offset of the input pair
+## Offset of the 150 um pair
 
-The testbench `benches/pair_offset.sp` holds both drains at 2.0 V with voltage sources, draws an ideal 300 uA tail from `s`, ties `b` to 0 V and sets the gate common mode to vdd/2. The differential input is swept from -20 mV to +20 mV in 0.05 mV steps (801 points), and `vos_mv` is the differential input at which the two drain currents are equal. When the currents do not cross inside the sweep, the measure fails and the run is void.
+The row measures the 150 um pair of the sweep, not the amplifier's M1. The testbench `benches/pair_offset.sp` holds both drains at 2.0 V with voltage sources, draws an ideal 300 uA tail from `s`, ties `b` to 0 V and sets the gate common mode to vdd/2. The differential input is swept from -20 mV to +20 mV in 0.05 mV steps (801 points), and `vos_mv` is the differential input at which the two drain currents are equal. When the currents do not cross inside the sweep, the measure fails and the run is void.
 
 ### Kit mismatch
 
@@ -220,7 +220,7 @@ The areas are those that `signoff run signoff/primitives.toml` printed at the co
 
 The testbench `benches/mirror_match.sp` feeds 10 uA from an ideal current source into `iref` of the tail mirror `mirror_n_cc_w4525_l1000_f2-60_cw4815_cl1000_cf4_d2_ptap`, holds `vcas` at 1.147 V and `iout` at 0.5486 V with voltage sources, and ties `s` and `b` to 0 V. The two voltages are ncas0 (the gate of brefc and of m0c) and the tail node of the amplifier's schematic at tt, read from the op bench with `signoff sim signoff/ota.toml op --schematic`, so every device of the mirror sits at its bias in the amplifier. `err_pct` is the output current less 300 uA, in percent of 300 uA. Without mismatch it reads -0.093 %, because the output device's drain lies 1.4 mV below that of the reference.
 
-The kit's mismatch is the threshold term given under Offset of the input pair. The reference current is forced, so a threshold shift of the reference device moves the common gate by the same amount, and the output current follows the difference of the two shifts through gm/ID of the output device.
+The kit's mismatch is the threshold term given under Offset of the 150 um pair. The reference current is forced, so a threshold shift of the reference device moves the common gate by the same amount, and the output current follows the difference of the two shifts through gm/ID of the output device.
 
 | Quantity | Value |
 |---|---|
