@@ -34,8 +34,8 @@ fn cell(name: &str) -> Cell {
     Params::from_name(name).unwrap().build().unwrap()
 }
 
-// the sweep's first cc2d point, 150 um a side as the plan estimated the input pair; the
-// amplifier's M1 is 165.2 um a side and no sweep point draws it
+// the sweep's first cc2d point, 150 um a side as the plan estimated the input pair, not the
+// amplifier's M1 (the primitive library's document, section Differential pair)
 const INPUT_PAIR: &str = "pair_n_cc2d_w6250_l1000_f24_m1_d2_ptap";
 
 #[test]

@@ -84,7 +84,7 @@ width = 38600
 height = 18380
 
 # diff pairs in each pattern; the first cc2d point is the 150 um pair that the plan estimated
-# for the input pair, not the amplifier's M1 (28 fingers of 5.9 um a side)
+# for the input pair, not the amplifier's M1
 [[cell]]
 kind = "pair"
 device = "Nfet5v"
